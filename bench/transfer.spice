@@ -1,0 +1,65 @@
+Conveyor current transfer with Z held
+.option num_threads=1
+.include $ROOT/bench/fixture.spice
+.param analyte=1n
+
+* Supply and levels
+VVDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 10
+VVSET vset_source 0 0.5
+RVSET vset_source vset 1k
+VVRST vrst_source 0 1.3
+RVRST vrst_source vrst 10
+VRSTB rst_b_source 0 {vdd}
+RRSTB rst_b_source rst_b 50
+
+* Hold Z, and measure the current into it
+VZ z_source 0 {vz}
+RZ z_source z 10
+
+* Bias and core, X joined to XS
+XBIAS vdd 0 ibias pbias pcas ncas nbias bias
+XSOURCE ibias bias_source
+XCORE vdd 0 vset we vrst rst_b z x x pbias pcas ncas nbias core
+
+* Comparator input, modelled as one nfet_01v8 gate
+XCMP 0 z 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Randles cell behind an ammeter at WE
+VWE we we_cell 0
+XCELL we_cell 0 randles iana={analyte}
+
+.control
+let points = 21
+let index = 0
+set analyte_list = ( )
+set ix_list = ( )
+set iz_list = ( )
+
+* Step the analyte current from 1 nA to 100 nA, log-spaced
+while index < points
+  let analyte_now = 1e-9 * 10 ^ (2 * index / (points - 1))
+  alterparam analyte = $&analyte_now
+  reset
+  op
+  let ix_now = i(vwe)
+  let iz_now = -i(vz)
+  set analyte_list = ( $analyte_list $&analyte_now )
+  set ix_list = ( $ix_list $&ix_now )
+  set iz_list = ( $iz_list $&iz_now )
+  destroy
+  let index = index + 1
+end
+
+* Write the sweep
+echo "transfer: $&points points at vz"
+setplot new
+compose analyte values $analyte_list
+compose ix values $ix_list
+compose iz values $iz_list
+setscale analyte
+set wr_singlescale
+set wr_vecnames
+wrdata transfer.dat ix iz
+.endc
+.end

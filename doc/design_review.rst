@@ -1,0 +1,130 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was designed, by reviewers who saw only the
+specification and the plan. They worked concrete cases through it by hand and ran no
+simulation. A second reading of the plan added the cases C1 and C2. The table keeps each case
+that held, with the fix that the design carries and the test or run that covers it. No limit of
+the specification was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - 10 pA of offset current at any corner, points from 1 to 100 nA. An ordinary
+       least-squares line of count against 1/I has an intercept of 17 counts instead of 2 and
+       misreads 100 nA by 6.7%, so the 1% linearity row fails on a linear channel.
+     - serious
+     - The calibration and every linearity figure minimise relative error (weights 1/N^2),
+       against the electrode current at WE. The conveyor transfer fit uses the same weights.
+     - ``tests/test_fit.py`` (10 pA offset: 0.65% with the relative fit, 5.8% with an
+       ordinary one); ``transfer`` bench; the linearity row arrives with the model.
+   * - R2
+     - 1 nA, a folded cascode of 85 dB and 1 MHz. The OTA integrates at the crossover, which
+       falls below the RD zero, so the margin is about 29 degrees.
+     - serious
+     - The OTA's unity-gain bandwidth into the pass gate is at least 8 MHz at every corner, so
+       the crossover lies above the zero at 1/(RD Ci).
+     - ``loop`` bench at 1 and 100 nA, VSET 0.4 and 0.6 V, every corner; it prints the OTA's
+       gain and bandwidth beside the margin.
+   * - R3
+     - Slow corner, VSET 0.6 V, 100 nA. RD at its high corner, 45 dB of gain and 5.5 mV of
+       random offset add up to 8.3 mV.
+     - serious
+     - Budget of 4.5 mV random, 0.5 mV systematic (60 dB or more of gain) and 1.2 mV for I RD.
+       The input pair and folding sinks are sized from the kit's mismatch models.
+     - ``offset`` bench, 30 mismatch samples at VSET 0.4 and 0.6 V.
+   * - R4
+     - Typical corner, 10 nA. About 36 flip-flops at 52 nA each put the channel at 3.9 uA
+       against 4.0 uA, and a 100 MOhm bias shunt adds up to 13%.
+     - serious
+     - The output register, VALID and OVF are clocked through the kit's clock gate, the logic
+       is budgeted at 1.4 uA, and the bias source has 1 GOhm in parallel.
+     - ``supply`` bench with the hand-written control now, and again once the synthesised
+       logic is in the channel.
+   * - R5
+     - The synthesised channel has about 1,500 transistors. A 1 ms supply record at one to two
+       seconds of CPU per clock takes up to an hour.
+     - serious
+     - No CI transient of the whole channel runs past 500 clocks. The supply bench takes 128
+       clocks of the ramp and one reset event, spread over the conversion time.
+     - ``supply`` and ``channel`` benches; the cost per clock is recorded in the README.
+   * - R6
+     - A: the current stops mid-ramp and nothing is ever transferred, so COUNT keeps showing
+       100 nA. B: a 10 mV downward step of VSET at 100 nA cuts the pass device off for 1 ms and
+       the conversion reads 9.1 nA with no flag.
+     - serious
+     - At 32,767 the counter ends the conversion with a reset and a transfer with OVF set.
+       Conversions after a downward VSET step are invalid for a stated time (see C2).
+     - Logic bench cases for a stalled current and a VSET step, which arrive with the
+       SystemVerilog control.
+   * - M1
+     - The first count after RESET_N left out the reset clock (201 instead of 202).
+     - minor
+     - The counter restarts at 1 when RST_B is released.
+     - Logic bench; ``channel`` bench measures between reset assertions.
+   * - M2
+     - 10 mV at the AC generator puts 31 uV on SOL, and a mean of per-conversion readings
+       reads 4.9% high.
+     - minor
+     - About 3.2 V peak at the generator for 10 mV on SOL, and the reading is total charge over
+       whole probe periods.
+     - Stretch row ``ac_reading`` on the model.
+   * - M3
+     - Supply current and leakage come out of ngspice with either sign, but their rows have
+       only a maximum.
+     - minor
+     - Benches print magnitudes, and the measurement scripts are tested with negative inputs.
+     - ``supply`` and ``leakage`` benches; ``tests/test_scripts.py``.
+   * - M4
+     - Fast process, 70 C and 1.62 V. The reset switch's reverse gate drive falls to 0.32 V and
+       its channel leakage can rise about 6000 times over the 1.98 V case.
+     - minor
+     - The crossing is run once outside CI; a longer or stacked switch if needed.
+     - Crossing run of the ``leakage`` bench at 1.62 V, recorded in the design notes.
+   * - M5
+     - Above about 40 uA the count equals d and the reading divides by zero.
+     - minor
+     - OVR is set for a count below 4.
+     - Logic bench, with the SystemVerilog control.
+   * - M6
+     - A series voltage source at the pass gate sits between two capacitive impedances and
+       reads no crossover.
+     - minor
+     - The loop is opened at the OTA's sense input (X to XS) by Tian's method.
+     - ``loop`` bench.
+   * - M7
+     - A 100 MOhm shunt on the bias current source moves IBIAS by 6 to 12% across corners.
+     - minor
+     - 1 GOhm shunt.
+     - Bench fixture (``bias_source``).
+   * - M8
+     - The reset edge couples through the pass device's Cgd and adds up to 1.5 counts to d.
+     - minor
+     - None needed, because it scales with the current in weak inversion, so the count stays
+       linear in 1/I.
+     - Linearity and agreement rows, with the model.
+   * - C1
+     - Steady 100 nA. VALID shares the clock gate that opens only for a transfer, so it is set
+       by the first transfer and never cleared. A reader waiting for an edge gets one result,
+       and a reader polling the level cannot count conversions.
+     - serious
+     - VALID is high for exactly one clock after every transfer (overflow included) and is
+       clocked from the free-running clock. COUNT, OVF and OVR hold until the next transfer.
+     - Not built yet: the logic bench, with the SystemVerilog control, checks one VALID pulse
+       per transfer.
+   * - C2
+     - Steady 100 nA, VSET steps down 10 mV mid-ramp. The interrupted conversion ends just
+       after the 1 ms cut-off with about 2,100 counts and no flag, so a rule that discards
+       results arriving within 1 ms discards nothing. The 5 pC that WE sags while the gate
+       recovers returns through RD over about 100 us, so the next readings are high too.
+     - serious
+     - Every conversion that overlaps the interval from the step to Ci dVSET / I plus 1 ms is
+       invalid. The datasheet and the downward-step case of the logic bench use that rule.
+     - Not built yet: the logic bench's VSET-step case and the datasheet.

@@ -1,0 +1,20 @@
+* oripstat channel
+
+.subckt channel VDD VSS WE VSET VRST VCMP IBIAS CLK RESET_N FIRE
+
+xbias VDD VSS IBIAS pbias pcas ncas nbias bias
+xcore VDD VSS VSET WE VRST rst_b z x x pbias pcas ncas nbias core
+xcomparator VDD VSS CLK z VCMP FIRE comparator
+xcontrol VDD VSS CLK RESET_N FIRE rst_b control
+
+* estimated wire loads between blocks, 0.2 fF/um
+cw_z z VSS 16f
+cw_rst_b rst_b VSS 16f
+cw_fire FIRE VSS 8f
+cw_clk CLK VSS 20f
+cw_pbias pbias VSS 10f
+cw_pcas pcas VSS 10f
+cw_ncas ncas VSS 10f
+cw_nbias nbias VSS 10f
+
+.ends channel

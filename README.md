@@ -1,0 +1,93 @@
+# oripstat
+
+oripstat is a time-based potentiostat channel on SKY130 for an implantable electrochemical
+sensor chip. It holds a working electrode at a set potential between 0.4 and 0.6 V and turns
+an anodic electrode current of 1 to 100 nA into a count of 2 MHz clock periods, from a 1.8 V
+supply and within a budget of 4 uA.
+
+The channel counts charge. A second-generation current conveyor (CCII) holds the electrode at
+VSET and passes its current, through a common-gate NMOS pass device, out of a 20 pF MIM
+capacitor that starts each conversion at 1.3 V. A clocked StrongARM comparator fires when the
+capacitor reaches 0.8 V, and the control closes a PMOS reset switch for one clock. Every
+conversion therefore moves exactly C (VRST - VCMP) = 10 pC, and the count is
+
+    N = fclk C (VRST - VCMP) / I + d
+
+with d about 2 clocks of detection and reset. The gain is set by a capacitor, two levels and
+the clock, so the channel needs no ADC and no gain resistor. The reading is linear in 1/N and is
+calibrated by a line of N against 1/I that minimises relative error.
+
+```
+              VSET   IBIAS                       VRST          VCMP    CLK   RESET_N
+               |       |                          |              |      |       |
+               |    +--v---+  bias gates      +---+--+           |      |       |
+               |    | bias |----------------->| reset|           |      |       |
+               |    +------+                  |switch|<--RST_B---+------+-------+--+
+            +--v---------------+              +---+--+           |      |          |
+            | folded-cascode   |  G   pass       |  Z            |      |          |
+            | OTA (PMOS pair)  |---->|nfet|<-----+--||-- 20 pF   |      |          |
+            +--^---------------+      |          |               |      |          |
+               | XS                 X |          +--->+----------v-+    |    +-----+---+
+               +----------------------+               | StrongARM  |<---+--->| control |
+                                      | RD 10k        | comparator |--FIRE-->|         |
+                                      v               +------------+         +---------+
+                                     WE  (electrode; Randles cell to CE)
+```
+
+## Results
+
+Figures on the schematic, from `signoff sim signoff/oripstat.toml BENCH --corner CORNER` with
+the netlists of this commit. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
+high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+
+| Row | Limit | typical | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Counts per conversion at 100 nA | 190 to 220 (typical), 160 to 240 | 204 | 228 | 181 | `channel` |
+| Conveyor transfer, worst deviation | at most 1% | 0.0003% | 0.0005% | 0.0001% | `transfer` |
+| Electrode offset, 3 sigma of 30 samples | at most 8 mV | 4.37 mV | | | `offset` |
+| Capacitor-node leakage | at most 10 pA at fast | 0.009 pA | 0.002 pA | 0.78 pA | `leakage` |
+| Loop phase margin, worst | at least 45 deg | 63.1 deg | 60.8 deg | 65.7 deg | `loop` |
+| Supply current at 10 nA | at most 4 uA (typical) | 0.81 uA | | | `supply` |
+
+Rows that are not built yet (the real-number model, its agreement with the transistors, the
+SystemVerilog logic and its flow, the drawn core and the planted faults) stand in
+`signoff/pending` with their reasons. CI prints that list after every run.
+
+A whole-channel transient costs about 0.38 s of CPU per clock with the hand-written control
+(20 us slice at typical, `make slice`, on this repository's CI machine). No CI transient of the
+whole channel runs past 500 clocks.
+
+## Getting started
+
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Python 3.11 and `signoff`,
+the sign-off command of this project. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+Set up the Python tools, then run the tests and the whole sign-off:
+
+    make setup
+    make check
+
+`make channel` runs the main job alone: the whole channel converting 100 nA at the typical
+corner. `make test` runs the measurement tests only. `.ci/run` installs what it needs and calls
+the same two commands.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, `control`, and `channel`, which wires them |
+| `bench/` | ngspice testbenches, one per figure group, and the bench fixture (Randles cell, bias source) |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`) and the `measure` package |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them |
+| `doc/` | Design review and design notes |
+
+## Blocks
+
+| Block | Contents | Supply current, typical |
+|---|---|---|
+| `bias` | PMOS reference diode fed by IBIAS (100 nA out of the pin), copies giving PBIAS, PCAS, NCAS and NBIAS | 0.31 uA with IBIAS (slow) |
+| `core` | Folded-cascode OTA, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm | 0.34 uA (slow) |
+| `comparator` | StrongARM latch with a NOR SR latch, no static current | |
+| `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | |
