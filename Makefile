@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
 
-.PHONY: setup test channel signoff check clean
+.PHONY: setup test channel slice signoff check clean
 
 setup: $(VENV)/.installed
 
@@ -18,6 +18,9 @@ test: setup
 
 channel:
 	signoff sim $(CONFIG) channel --corner typical
+
+slice: channel
+	$(PYTHON) scripts/time_slice.py
 
 signoff:
 	signoff run $(CONFIG)

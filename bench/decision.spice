@@ -1,7 +1,7 @@
 * Decision path testbench
 
 * Tighten the charge tolerance, because the default of 10 fC is larger than the charge on the
-* latch nodes and shifts the sub-mV decisions by several mV. 1 fC agrees with 0.1 fC to 0.03 mV.
+* latch nodes and shifts sub-mV decisions by several mV. 1 fC agrees with 0.1 fC to 0.03 mV.
 .option num_threads=1 chgtol=1e-15
 
 .param period=500n
@@ -11,39 +11,39 @@
 .param ramp_end=210u
 .param assert=247u
 
-* supply, one ammeter per block
+* feed each block through its own ammeter
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 vcomparator_current vdd vdd_comparator 0
 vcontrol_current vdd vdd_control 0
 
-* clock, 50% duty, first rising edge at 250 ns
+* drive the clock, first rising edge at 250 ns
 vclock clock_source 0 pulse(0 {vdd} 250n 5n 5n 245n {period})
 rclock clock_source clk 50
 
-* RESET_N released in the low phase, asserted again at the end
+* release RESET_N in a low phase and assert it again at the end
 vreset reset_source 0 pwl(0 0 {release} 0 {release+5n} {vdd} {assert} {vdd} {assert+5n} 0)
 rreset reset_source reset_n 50
 
-* comparator threshold
+* set the comparator threshold
 vcmp cmp_source 0 0.8
 rcmp cmp_source vcmp 1k
 
-* capacitor node stand-in for the core
-* Eleven 30 x 30 um MIM units make 20 pF.
+* stand in for the core
+* Eleven 30 x 30 um MIM units make 20 pF. pfet_01v8_lvt has a minimum length of 0.35 um.
 xcz z 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 iz z 0 100n
 vrst rst_source 0 1.3
 rrst rst_source vrst 10
 xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* blocks under test
+* connect the blocks under test
 xcomparator vdd_comparator 0 clk z vcmp fire comparator
 xcontrol vdd_control 0 clk reset_n fire rst_b control
 
-* second comparator on a slow triangle for offset and small-signal delay
-* The ramp moves 0.3 mV per clock, so each trip is resolved to 0.3 mV
-* and the decision at the trip edge sees less than 0.3 mV of overdrive.
+* sweep a second comparator slowly
+* The triangle moves 0.3 mV per clock, so each trip is resolved to 0.3 mV and the decision at
+* the trip edge sees less than 0.3 mV of overdrive.
 vprobe probe_source 0 pwl(0 0.77 {ramp_start} 0.77 {ramp_peak} 0.83 {ramp_end} 0.77)
 rprobe probe_source probe_in 1k
 rprobe_ref cmp_source probe_ref 1k
@@ -51,20 +51,20 @@ xprobe vdd 0 clk probe_in probe_ref probe_fire comparator
 
 .tran 20n 250u
 
-* conversion interval and reset pulse
+* measure the conversion interval and the reset pulse
 .meas tran reset_first when v(rst_b)={vdd/2} fall=1
 .meas tran reset_second when v(rst_b)={vdd/2} fall=2
 .meas tran release_first when v(rst_b)={vdd/2} rise=2
 .meas tran count param='(reset_second-reset_first)/period'
 .meas tran rst_clocks param='(release_first-reset_first)/period'
 
-* asynchronous assertion and synchronised release
+* measure the asynchronous assertion and the synchronised release
 .meas tran assert_delay trig v(reset_n) val={vdd/2} fall=1 targ v(rst_b) val={vdd/2} fall=3
 .meas tran assert_ns param='assert_delay*1e9'
-.meas tran release_first_edge when v(rst_b)={vdd/2} rise=1
-.meas tran release_clocks param='(release_first_edge-release)/period'
+.meas tran release_start when v(rst_b)={vdd/2} rise=1
+.meas tran release_clocks param='(release_start-release)/period'
 
-* control delay from CLK falling to RST_B falling, and RST_B fall time
+* measure the control delay from CLK falling and the RST_B edges
 .meas tran clock_fall_before param='floor((reset_first-502.5n)/period)*period+502.5n'
 .meas tran control_delay_ns param='(reset_first-clock_fall_before)*1e9'
 .meas tran rst_b_fall trig v(rst_b) val={0.9*vdd} fall=1 targ v(rst_b) val={0.1*vdd} fall=1
@@ -72,21 +72,21 @@ xprobe vdd 0 clk probe_in probe_ref probe_fire comparator
 .meas tran rst_b_fall_ns param='rst_b_fall*1e9'
 .meas tran rst_b_rise_ns param='rst_b_rise*1e9'
 
-* comparator delay at the end of the first conversion
+* measure the comparator delay at the end of the first conversion
 .meas tran fire_first when v(fire)={vdd/2} rise=1 td=10u
 .meas tran clock_rise_before param='floor((fire_first-252.5n)/period)*period+252.5n'
 .meas tran delay_ns param='(fire_first-clock_rise_before)*1e9'
 .meas tran z_trip find v(z) when v(fire)={vdd/2} rise=1 td=10u
 
-* kickback on the 1 kOhm reference node over one clock
+* measure the kickback on the 1 kOhm reference node over one clock
 .meas tran vcmp_max max v(vcmp) from=100u to=100.5u
 .meas tran vcmp_min min v(vcmp) from=100u to=100.5u
 .meas tran kickback_mv param='(vcmp_max-vcmp_min)*1e3'
 
-* level of Z when the switch opens
+* measure Z when the switch opens
 .meas tran z_reset_v find v(z) when v(rst_b)={vdd/2} rise=2
 
-* probe trip levels and delays
+* measure the trip levels and delays of the second comparator
 .meas tran probe_up when v(probe_fire)={vdd/2} fall=1 td={ramp_start}
 .meas tran probe_down when v(probe_fire)={vdd/2} rise=1 td={ramp_peak}
 .meas tran trip_up find v(probe_in) when v(probe_fire)={vdd/2} fall=1 td={ramp_start}
@@ -97,7 +97,7 @@ xprobe vdd 0 clk probe_in probe_ref probe_fire comparator
 .meas tran delay_fall_ns param='(probe_up-floor((probe_up-252.5n)/period)*period-252.5n)*1e9'
 .meas tran delay_rise_ns param='(probe_down-floor((probe_down-252.5n)/period)*period-252.5n)*1e9'
 
-* supply current after release, each block and both
+* measure the mean supply current after release
 .meas tran comparator_mean avg i(vcomparator_current) from=5u to=245u
 .meas tran control_mean avg i(vcontrol_current) from=5u to=245u
 .meas tran idd_comparator_ua param='abs(comparator_mean)*1e6'

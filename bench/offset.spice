@@ -30,6 +30,7 @@ XCELL we 0 randles iana=100n
 .control
 op
 let error_mv = 1000 * (v(we) - v(vset_source))
-print error_mv
+let analog_supply_ua = -1e6 * i(vvdd)
+print error_mv analog_supply_ua
 .endc
 .end

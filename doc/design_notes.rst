@@ -43,3 +43,55 @@ Leakage read high by gmin
    With the default gmin of 1 pS on every junction the ``leakage`` bench read 1.9 pA at fast.
    That current is the simulator's, not the circuit's. The bench sets gmin to 1e-15 and reads
    0.78 pA.
+
+Comparator
+----------
+
+Hysteresis from the SR latch
+   Kit NAND cells wired straight to the StrongARM's latch nodes gave 4.9 mV of hysteresis
+   (``decision`` bench, typical), because the NAND whose output is about to switch loads its
+   node more. Minimum inverters now sit between the latch and a NOR SR latch, so both latch
+   nodes see the same load. About -2 mV of hysteresis is left.
+
+Decisions that moved with the time step
+   With ngspice's default charge tolerance of 10 fC, sub-millivolt decisions depended on the
+   time step, and at reltol=1e-3 the comparator decided wrongly 30 mV from its threshold. Every
+   bench now runs with chgtol=1e-15 and reltol=1e-4. On the ``channel`` bench at typical this
+   moved the first reset by one clock and left the count at 204.
+
+Supply current at fast
+   The comparator first drew 0.23 uA at fast, nearly all of it through the tail while the slow
+   CLK edge turned the precharge and tail devices on together. The precharge devices are now
+   1 um long, which gives 0.10 uA and still precharges in a few ns at slow.
+
+Reset control
+-------------
+
+RST_B released one clock early
+   The synchronised run signal first drove the pulse flop's reset pin, and its release fell
+   inside that flop's removal window on the same edge. In 3 of 10 mismatch samples
+   (``decision`` bench, typical) RST_B was released one clock early. run now gates the flop's D
+   input and RESET_N drives its reset pin, so every sample releases on the third falling edge.
+
+Clock current of the flops at fast
+   The control draws 0.33 uA at fast against 0.08 uA at typical. Most of it flows through each
+   flop's clock inverter while the 5 ns bench edge passes. A clkbuf_1 in front of the flops cut
+   fast to 0.21 uA but raised typical to 0.092 uA, and the supply row is judged at typical, so
+   the buffer was left out.
+
+Whole channel
+-------------
+
+Second reset missing at slow
+   The ``channel`` bench first stopped at 215 us. At slow the kit's high capacitance corner
+   puts 11.5% more on Z, the count rises to 228 and the second reset fell past the end of the
+   run. The bench now releases RESET_N at 1 us and runs 248 us (496 clocks).
+
+Crossings run outside CI
+------------------------
+
+The reset switch's reverse gate drive is smallest at fast process, 70 C and 1.62 V. The
+``leakage`` bench at that crossing (``signoff sim signoff/oripstat.toml leakage --corner fast
+--at vdd=1.62``) reads 1.08 pA at Z = 0.8 V and 0.78 pA at Z = 1.3 V on the schematic, so the
+0.5 um switch needs no stacking. The other crossings of the ranges (slow and cold for every
+block, passives against transistors) have not been run yet.

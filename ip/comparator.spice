@@ -2,44 +2,44 @@
 
 .subckt comparator VDD VSS CLK VIN VREF FIRE
 
-* tail switch
-* Small, because the evaluation has the whole 250 ns high phase and its width adds only CLK load.
+* switch the tail with CLK
+* Small, because evaluation has the whole 250 ns high phase and width only adds CLK load.
 XTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* input pair
-* Two instances, so that each draws its own mismatch. The lvt device keeps the overdrive at
-* 0.8 V on the ss corner, and 1 um2 of gate holds the input offset to a few mV.
+* compare VIN with VREF
+* Two instances, so that each draws its own mismatch. lvt keeps the overdrive at 0.8 V on
+* the ss corner, and 1 um2 of gate holds the input offset to about 8 mV (1 sigma).
 XINPUT drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XREFERENCE drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cross-coupled latch
-* Minimum devices, because the switched charge on these nodes sets the supply current.
+* regenerate
+* Minimum devices, because the charge switched on these nodes sets the supply current.
 XNLATCHIN latch_in latch_ref drain_in VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNLATCHREF latch_ref latch_in drain_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPLATCHIN latch_in latch_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPLATCHREF latch_ref latch_in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge while CLK is low
-* The 1 um length limits the current that flows through the tail while the slow CLK edge
-* passes the thresholds. It halves the supply current at the fast corner and still
-* precharges in a few ns at the slow one. The drain nodes are precharged as well, so that
-* no charge from the previous decision is left on them.
+* The 1 um length limits the current through the tail while the 5 ns CLK edge passes both
+* thresholds. It halves the supply current at the fast corner and still precharges within a
+* few ns at the slow one. The drain nodes are precharged too, so that no charge from the
+* previous decision is left on them.
 XPRECHARGEIN latch_in CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPRECHARGEREF latch_ref CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPRECHARGEDRAININ drain_in CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPRECHARGEDRAINREF drain_ref CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output inverters
-* These give both latch nodes the same load whatever FIRE holds. A NAND latch wired straight
-* to the latch nodes loads them unequally and gave 5 mV of hysteresis. Minimum devices put
-* the threshold below VDD/2, so the dip of the winning side does not reach it.
+* buffer the latch nodes
+* The inverters give both latch nodes the same load whatever FIRE holds. A NAND latch on the
+* latch nodes loads them unequally and gave 5 mV of hysteresis. Minimum devices put the
+* threshold below VDD/2, so the dip of the winning side does not reach it.
 XSETN set latch_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSETP set latch_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLEARN clear latch_in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLEARP clear latch_in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* SR latch holds the decision through the low phase
-* set rises when VIN < VREF, clear when VIN > VREF, and both are low during precharge.
+* hold the decision through the low phase
+* set rises when VIN < VREF and clear when VIN > VREF. Both are low during precharge.
 XSET set FIRE VSS VSS VDD VDD fire_b sky130_fd_sc_hd__nor2_1
 XCLEAR clear fire_b VSS VSS VDD VDD FIRE sky130_fd_sc_hd__nor2_1
 

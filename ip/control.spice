@@ -2,7 +2,7 @@
 
 .subckt control VDD VSS CLK RESET_N FIRE RST_B
 
-* tie-high for the synchroniser input
+* tie the synchroniser input high
 XTIE VSS VSS VDD VDD high low sky130_fd_sc_hd__conb_1
 
 * synchronise the release of RESET_N
@@ -10,7 +10,7 @@ XTIE VSS VSS VDD VDD high low sky130_fd_sc_hd__conb_1
 XSYNCFIRST CLK high RESET_N VSS VSS VDD VDD sync sky130_fd_sc_hd__dfrtn_1
 XSYNCSECOND CLK sync RESET_N VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtn_1
 
-* one-clock reset pulse
+* form the one-clock reset pulse
 * The flop stores RST_B itself, so RESET_N clears it and closes the switch at once. Its next
 * state is run AND NOT (FIRE AND RST_B): a high FIRE pulls RST_B low for one clock, and the
 * low RST_B forces the release on the following falling edge even when FIRE is still high.
@@ -19,7 +19,7 @@ XSYNCSECOND CLK sync RESET_N VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtn_1
 XNEXT FIRE rst_b_q run VSS VSS VDD VDD rst_b_d sky130_fd_sc_hd__a21boi_0
 XPULSE CLK rst_b_d RESET_N VSS VSS VDD VDD rst_b_q sky130_fd_sc_hd__dfrtn_1
 
-* switch gate driver
+* drive the switch gate
 * buf_2 drives the 10 to 20 um reset switch gate (30 to 60 fF) and its route in under 1 ns at ss.
 XDRIVE rst_b_q VSS VSS VDD VDD RST_B sky130_fd_sc_hd__buf_2
 

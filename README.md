@@ -36,25 +36,29 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures on the schematic, from `signoff sim signoff/oripstat.toml BENCH --corner CORNER` with
-the netlists of this commit. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
-high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+Figures on the schematic from `signoff run signoff/oripstat.toml` on this commit (SIGNOFF OPEN,
+with the open rows below). The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
+high R and C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the
+row is not judged.
 
 | Row | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Counts per conversion at 100 nA | 190 to 220 (typical), 160 to 240 | 204 | 228 | 181 | `channel` |
+| Counts per conversion at 100 nA | 190 to 220 (typical), 160 to 240 | 204 | 229 | 181 | `channel` |
 | Conveyor transfer, worst deviation | at most 1% | 0.0003% | 0.0005% | 0.0001% | `transfer` |
-| Electrode offset, 3 sigma of 30 samples | at most 8 mV | 4.37 mV | | | `offset` |
-| Capacitor-node leakage | at most 10 pA at fast | 0.009 pA | 0.002 pA | 0.78 pA | `leakage` |
-| Loop phase margin, worst | at least 45 deg | 63.1 deg | 60.8 deg | 65.7 deg | `loop` |
-| Supply current at 10 nA | at most 4 uA (typical) | 0.81 uA | | | `supply` |
+| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.37 mV | | | `offset` |
+| Capacitor-node leakage | at most 10 pA | | | 0.78 pA | `leakage` |
+| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 63.1 deg | 60.8 deg | 65.7 deg | `loop` |
+| Supply current at 10 nA | at most 4 uA | 0.80 uA | | | `supply` |
+
+The count moves with the kit's MIM capacitance corners (about 11% each way). The calibration
+line absorbs it, so it is no error of the reading.
 
 Rows that are not built yet (the real-number model, its agreement with the transistors, the
 SystemVerilog logic and its flow, the drawn core and the planted faults) stand in
 `signoff/pending` with their reasons. CI prints that list after every run.
 
-A whole-channel transient costs about 0.38 s of CPU per clock with the hand-written control
-(20 us slice at typical, `make slice`, on this repository's CI machine). No CI transient of the
+A whole-channel transient costs about 0.3 s of CPU per clock with the hand-written control
+(a 20 us slice at typical, `make slice`, which includes the operating point). No CI transient of the
 whole channel runs past 500 clocks.
 
 ## Getting started
@@ -87,7 +91,12 @@ the same two commands.
 
 | Block | Contents | Supply current, typical |
 |---|---|---|
-| `bias` | PMOS reference diode fed by IBIAS (100 nA out of the pin), copies giving PBIAS, PCAS, NCAS and NBIAS | 0.31 uA with IBIAS (slow) |
-| `core` | Folded-cascode OTA, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm | 0.34 uA (slow) |
-| `comparator` | StrongARM latch with a NOR SR latch, no static current | |
-| `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | |
+| `bias` | PMOS reference diodes fed by IBIAS (100 nA out of the pin) and copies that set PBIAS, PCAS, NCAS and NBIAS | 0.64 uA with `core` and IBIAS |
+| `core` | Folded-cascode OTA, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm | (with `bias`) |
+| `comparator` | StrongARM latch, matched inverters and a NOR SR latch, no static current | 0.077 uA |
+| `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | 0.081 uA |
+
+The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V. The
+comparator and control figures are the mean over the `decision` bench at typical, which drives
+both blocks from a bench ramp on a 20 pF capacitor (`signoff sim signoff/oripstat.toml decision
+--corner typical`; no row judges that bench).
