@@ -84,6 +84,19 @@ def test_transfer_sign_error_shows(tmp_path):
     assert figures["error_pct"] > 100.0
 
 
+def test_transfer_reads_negative_currents_as_magnitudes(tmp_path):
+    # Currents written with the opposite sign convention give the same deviation
+    currents = [1e-9 * 100 ** (k / 20) for k in range(21)]
+    rows = [[c, c, 0.998 * c * (1.004 if index == 12 else 1.0)] for index, c in enumerate(currents)]
+    positive = run("transfer_fit.py", write(tmp_path / "positive.dat", ["i-sweep", "ix", "iz"], rows))
+    negative_rows = [[c, -x, -z] for c, x, z in rows]
+    negative = run("transfer_fit.py", write(tmp_path / "negative.dat", ["i-sweep", "ix", "iz"], negative_rows))
+    assert positive[0] == 0 and negative[0] == 0
+    assert negative[1]["error_pct"] > 0
+    assert negative[1]["error_pct"] == pytest.approx(positive[1]["error_pct"], rel=1e-6)
+    assert negative[1]["transfer_worst_na"] == pytest.approx(-positive[1]["transfer_worst_na"], rel=1e-6)
+
+
 def test_transfer_fails_without_its_columns(tmp_path):
     rows = [[1e-9 * k, 1e-9 * k, 1e-9 * k] for k in range(1, 6)]
     code, figures, error = run("transfer_fit.py", write(tmp_path / "transfer.dat", ["i-sweep", "ix", "iy"], rows))

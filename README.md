@@ -87,6 +87,24 @@ the same two commands.
 | `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them |
 | `doc/` | Design review and design notes |
 
+## Ports of `channel`
+
+| Port | Direction | Level | Note |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | |
+| WE | analog inout | VSET - I RD | Working electrode. Anodic current leaves the chip here. |
+| VSET | analog in | 0.4 to 0.6 V | Set potential, conveyor Y input. No DC current. |
+| VRST | analog in | 1.3 V | Reset level. It supplies the charge of each reset, up to 0.2 mA peak. |
+| VCMP | analog in | 0.8 V | Comparator threshold. It sees the comparator's kickback, so feed it from 1 kOhm or less. |
+| IBIAS | analog in | 100 nA | Drawn out of the pin. The pin sits at VDD less two PMOS diodes, about 0.17 V at slow, so the sink that draws it must stay saturated there. |
+| CLK | digital in | 2 MHz, 50% | |
+| RESET_N | digital in | active low | Holds the reset switch closed. Its release is synchronised to CLK falling. |
+| FIRE | digital out | | Comparator decision, held through the low phase of CLK. |
+
+COUNT[14:0], VALID, OVF and OVR come with the SystemVerilog counter and output register. Until
+then the count is the number of clock periods between successive falls of the internal RST_B,
+which the `channel` bench measures.
+
 ## Blocks
 
 | Block | Contents | Supply current, typical |
