@@ -31,6 +31,7 @@ XCELL we 0 randles iana=100n
 op
 let error_mv = 1000 * (v(we) - v(vset_source))
 let analog_supply_ua = -1e6 * i(vvdd)
-print error_mv analog_supply_ua
+let ibias_pin_v = v(ibias)
+print error_mv analog_supply_ua ibias_pin_v
 .endc
 .end

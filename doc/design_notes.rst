@@ -21,6 +21,14 @@ Operating point failed at slow
    nfet_01v8 at w=0.42 l=20 fails the kit's model check at ss (negative pclm), so the slow
    operating point failed. Those devices use w=0.5.
 
+Headroom at the IBIAS pin
+   The reference is two PMOS diodes in series, and the pin is the lower diode's drain, so it
+   sits at VDD less two source-gate voltages: 0.63 V at typical, 1.16 V at fast and 0.17 V at
+   slow (``offset`` bench, ``ibias_pin_v``). The bench's current source is ideal and does not
+   mind. A real sink must stay saturated at 0.17 V, which an NMOS mirror in weak inversion at
+   100 nA does, but one in strong inversion does not. This is stated in the README and is open
+   for the shared-bias array.
+
 Conveyor core
 -------------
 
