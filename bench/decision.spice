@@ -1,8 +1,6 @@
 * Decision path testbench
 
-* Tighten the charge tolerance, because the default of 10 fC is larger than the charge on the
-* latch nodes and shifts sub-mV decisions by several mV. 1 fC agrees with 0.1 fC to 0.03 mV.
-.option num_threads=1 chgtol=1e-15
+.option num_threads=1
 
 .param period=500n
 .param release=2.1u
