@@ -2,23 +2,34 @@
 
 .subckt core VDD VSS VSET WE VRST RST_B Z X XS PBIAS PCAS NCAS NBIAS
 
-* OTA tail, three reference widths
-* The kit's width bins give 2.4 times the reference, about 120 nA in each input device.
-XMT TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* OTA tail, three reference units
+* Each unit copies the bias reference at its own size, so the tail carries 300 nA whatever the
+* width bins do, 150 nA in each input device for the bandwidth into the pass gate.
+XMT1 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT3 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Input pair
-* Wide and 300 um2 each: weak inversion for gm per current, and area for the offset.
-XM1 FL VSET TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XM2 FR XS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* Input pair, two halves a side for the common-centroid row
+* Wide and 300 um2 a side: weak inversion for gm per current, and area for the offset. Each half
+* is its own instance, so it draws its own mismatch as the drawn halves do.
+XM1A FL VSET TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM1B FL VSET TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2A FR XS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XM2B FR XS TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* Folding sinks, about 170 nA each
-* Two 20 um devices in series keep the sinks in strong inversion, so their mismatch adds little offset.
-XMS1A FL NBIAS SL VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMS1B SL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMS2A FR NBIAS SR VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
-XMS2B SR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.44 as=0.44 pd=3.58 ps=3.58
+* Folding sinks, two reference units a side, 200 nA each
+* A unit is two 20 um devices in series, as the NBIAS reference, which keeps the sinks in strong
+* inversion so that their mismatch adds little offset.
+XMS1A FL NBIAS SL1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1B SL1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1C FL NBIAS SL2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS1D SL2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2A FR NBIAS SR1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2B SR1 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2C FR NBIAS SR2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS2D SR2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascodes, about 50 nA
+* NMOS cascodes, 50 nA
 XMC1 DL NCAS FL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMC2 G NCAS FR VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
