@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
 
-.PHONY: setup test channel slice signoff check clean
+.PHONY: setup test channel slice layout layout-trial signoff check clean
 
 setup: $(VENV)/.installed
 
@@ -21,6 +21,14 @@ channel:
 
 slice: channel
 	$(PYTHON) scripts/time_slice.py
+
+layout:
+	$(PYTHON) layout/core.py
+
+layout-trial:
+	$(PYTHON) layout/trial/devices.py
+	$(PYTHON) layout/core.py --cell ota_core --out build/layout/ota_core.gds
+	signoff run layout/trial/ota.toml --only drc,lvs
 
 signoff:
 	signoff run $(CONFIG)
