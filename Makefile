@@ -3,8 +3,10 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
+CONFIGS := signoff/oripstat.toml signoff/core.toml
+LAYOUT := build/layout/core.gds
 
-.PHONY: setup test channel slice layout layout-trial signoff check clean
+.PHONY: setup test layout picture channel slice signoff check clean
 
 setup: $(VENV)/.installed
 
@@ -16,24 +18,26 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(VENV)/bin/python -m pytest tests
 
-channel:
+# Draw the core
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/core.py $(VENV)/.installed
+	$(VENV)/bin/python layout/core.py --out $@
+
+# Render the committed picture of the core
+picture: $(LAYOUT)
+	$(VENV)/bin/python layout/render.py $(LAYOUT) doc/core_layout.png --width 920 --height 420
+
+channel: $(LAYOUT)
 	signoff sim $(CONFIG) channel --corner typical
 
 slice: channel
 	$(PYTHON) scripts/time_slice.py
 
-layout:
-	$(PYTHON) layout/core.py
-
-layout-trial:
-	$(PYTHON) layout/trial/devices.py
-	$(PYTHON) layout/core.py --cell ota_core --out build/layout/ota_core.gds
-	signoff run layout/trial/ota.toml --only drc,lvs
-
-signoff:
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+# Run every configuration, then print the open rows
+signoff: $(LAYOUT)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
 

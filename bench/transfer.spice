@@ -1,6 +1,7 @@
 Conveyor current transfer with Z held
 .option num_threads=1
 .include $ROOT/bench/fixture.spice
+.include $ROOT/ip/bias.spice
 .param analyte=1n
 
 * Supply and levels

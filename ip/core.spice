@@ -66,14 +66,4 @@ XC9 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC10 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC11 Z VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* Wire loads, estimated at 0.2 fF/um of route
-CWG G VSS 4f
-CWX X VSS 6f
-CWXS XS VSS 4f
-CWZ Z VSS 40f
-CWFL FL VSS 6f
-CWFR FR VSS 6f
-CWDL DL VSS 4f
-CWT TAIL VSS 6f
-
 .ends core

@@ -9,9 +9,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
-    "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20),
 }
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 SD = 0.45         # contacted source or drain length
 GATE_PAD = 0.85   # poly below the diffusion that carries the gate contacts
@@ -223,6 +224,7 @@ class Block:
             s.box("met3", tx - 0.2, low, tx + 0.2, max(ys) + 0.2)
             if net in ports:
                 s.label("met3", tx, low + 0.2 if net in south_nets else max(ys), net)
+        return trunk_x
 
 
 # Core MOSFETs
@@ -292,29 +294,169 @@ def draw_mosfets(layout, name):
     return sheet, block, east, trunks
 
 
+# Passives
+
+METALS = ["li", "met1", "met2", "met3", "met4"]
+
+# Cut to the next metal up: cut, size, space, enclosure
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085),
+    "met2": ("via2", 0.2, 0.2, 0.085),
+    "met3": ("via3", 0.2, 0.2, 0.09),
+}
+
+MIM_SIZE = 30.0
+MIM_GAP = 2.0         # bottom plate to bottom plate, above capm.2b
+MIM_VIA_INSET = 0.3
+MIM_TOP_INSET = 0.2
+MIM_CLEARANCE = 1.5   # Z pad to bottom plate, above capm.2b and capm.11
+MIM_SPINE = 1.0
+
+RES_HEAD = 2.08       # contact head beyond the body marker, licon.1c plus li.5
+RES_SLOT = (0.19, 2.0)
+RES_RPM = (0.29, 0.2)
+RES_NPC = 0.095
+
+
+def via_stack(sheet, box, lower, upper):
+    """Every metal from lower to upper over box, with its cuts."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    for metal in METALS[first:last + 1]:
+        sheet.box(metal, *box)
+    for metal in METALS[first:last]:
+        cut, size, space, margin = CUTS[metal]
+        sheet.cuts(cut, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin,
+                   size, size + space)
+
+
+def mim_unit(sheet, x, y):
+    """One cap_mim_m3_1 of 30 x 30 um with (x, y) the lower left of capm; returns its cross.
+
+    Magic counts every metal 4 over the bottom plate as wiring capacitance, about 80 fF for a
+    full 30 um sheet, so the top plate is contacted through a 1 um cross of metal 4 instead.
+    """
+    size, margin = MIM_SIZE, MIM_GAP / 2
+    sheet.box("capm", x, y, x + size, y + size)
+    sheet.box("met3", x - margin, y - margin, x + size + margin, y + size + margin)
+
+    # Contact the top plate along both arms
+    middle_x, middle_y = x + size / 2, y + size / 2
+    across = (x + MIM_TOP_INSET, middle_y - MIM_SPINE / 2, x + size - MIM_TOP_INSET, middle_y + MIM_SPINE / 2)
+    up = (middle_x - MIM_SPINE / 2, y + MIM_TOP_INSET, middle_x + MIM_SPINE / 2, y + size - MIM_TOP_INSET)
+    sheet.box("met4", *across)
+    sheet.box("met4", *up)
+    pitch = 0.4
+    sheet.cuts("via3", x + MIM_VIA_INSET + 0.1, across[1] + 0.1, x + size - MIM_VIA_INSET - 0.1,
+               across[3] - 0.1, 0.2, pitch)
+    for low, high in ((y + MIM_VIA_INSET, across[1] - 0.1), (across[3] + 0.1, y + size - MIM_VIA_INSET)):
+        sheet.cuts("via3", up[0] + 0.1, low + 0.1, up[2] - 0.1, high - 0.1, 0.2, pitch)
+    return across, up
+
+
+def mim_array(sheet, x0, y0, columns=4, rows=3, vacant=(0, 0)):
+    """Eleven units on one metal 3 bottom plate, their crosses joined on metal 4.
+
+    (x0, y0) is the lower left of the plate. Returns the Z pad, left of the second row.
+    """
+    pitch = MIM_SIZE + MIM_GAP
+    margin = MIM_GAP / 2
+    units = {}
+    for row in range(rows):
+        for column in range(columns):
+            if (column, row) != vacant:
+                units[column, row] = mim_unit(sheet, x0 + margin + column * pitch,
+                                              y0 + margin + row * pitch)
+
+    # Join the crosses across every gap
+    for (column, row), (across, up) in units.items():
+        if (column + 1, row) in units:
+            sheet.box("met4", across[2], across[1], units[column + 1, row][0][0], across[3])
+        if (column, row + 1) in units:
+            sheet.box("met4", up[0], up[3], up[2], units[column, row + 1][1][1])
+
+    # Bring Z out at the left edge of the second row
+    across = units[0, 1][0]
+    middle = (across[1] + across[3]) / 2
+    pad = (x0 - MIM_CLEARANCE - 4.0, middle - 2.0, x0 - MIM_CLEARANCE, middle + 2.0)
+    sheet.box("met4", pad[2], across[1], across[0], across[3])
+    via_stack(sheet, pad, "met3", "met4")
+    return pad
+
+
+def poly_resistor(sheet, x, y, width=0.69, length=20.0):
+    """Vertical res_high_po with (x, y) the lower left of its poly; returns its two ends on metal 1.
+
+    The body marker is exactly length long, which Magic reads back as l.
+    """
+    total = length + 2 * RES_HEAD
+    sheet.box("poly", x, y, x + width, y + total)
+    sheet.box("polyres", x, y + RES_HEAD, x + width, y + RES_HEAD + length)
+    rpm = (x - RES_RPM[0], y - RES_RPM[1], x + width + RES_RPM[0], y + total + RES_RPM[1])
+    sheet.box("rpm", *rpm)
+    sheet.box("psdm", *rpm)
+    sheet.box("npc", x - RES_NPC, y - RES_NPC, x + width + RES_NPC, y + total + RES_NPC)
+
+    # Contact each head through one slot
+    ends = []
+    slot_x = x + (width - RES_SLOT[0]) / 2
+    heads = [(y, y + RES_HEAD + 0.08), (y + RES_HEAD + length - 0.08, y + total)]
+    slots = [y + 0.08, y + RES_HEAD + length]
+    for (low, high), slot_y in zip(heads, slots):
+        sheet.box("licon", slot_x, slot_y, slot_x + RES_SLOT[0], slot_y + RES_SLOT[1])
+        sheet.box("li", x, low, x + width, high)
+        sheet.cuts("mcon", x + 0.08, low + 0.08, x + width - 0.08, high - 0.08, 0.17, 0.36)
+        metal = (x + 0.05, low + 0.03, x + width - 0.05, high - 0.03)
+        sheet.box("met1", *metal)
+        ends.append(metal)
+    return ends
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cell", default="core")
     parser.add_argument("--out", default="build/layout/core.gds")
     args = parser.parse_args()
 
     layout = db.Layout()
     layout.dbu = 0.001
-    sheet, block, east, trunks = draw_mosfets(layout, args.cell)
+    sheet, block, east, trunks = draw_mosfets(layout, "core")
     ports = {"VDD", "VSS", "VSET", "VRST", "RST_B", "Z", "X", "XS", "PBIAS", "PCAS", "NCAS", "NBIAS"}
 
     # Join the rows and label the ports
-    block.finish(-0.3, east + 0.3, -0.5, {"Z", "X", "VRST", "RST_B"}, ports,
-                 south_nets=("X",), trunk_at=trunks)
+    trunk_x = block.finish(-0.3, east + 0.3, -0.5, {"Z", "X", "VRST", "RST_B"}, ports,
+                           south_nets=("X",), trunk_at=trunks)
+
+    # Place the capacitor east of the Z trunk, its pad level with the trunk
+    z_x = trunk_x["Z"]
+    plate_x = z_x + 0.2 + 1.5 + 4.0 + MIM_CLEARANCE
+    pad = mim_array(sheet, plate_x, 0.0)
+    sheet.box("met3", z_x - 0.2, pad[1], pad[0], pad[3])
+
+    # Tie the bottom plate to the VSS trunk under the block
+    vss_x = trunk_x["VSS"]
+    sheet.box("met3", vss_x - 0.2, -3.5, vss_x + 0.2, 1.0)
+    tab_x = plate_x + MIM_SIZE + MIM_GAP + 8.0
+    sheet.box("met3", tab_x, -3.5, tab_x + 4.0, 0.5)
+    sheet.box("met2", vss_x - 0.2, -3.5, tab_x + 4.0, -2.0)
+    sheet.cuts("via2", vss_x - 0.1, -3.4, vss_x + 0.1, -2.1, 0.2, 0.4)
+    sheet.cuts("via2", tab_x + 0.1, -3.4, tab_x + 3.9, -2.1, 0.2, 0.4)
+
+    # Put RD in the pocket south of the pass device, X end up to the X trunk
+    x_x = trunk_x["X"]
+    we_end, x_end = poly_resistor(sheet, x_x - 4.5, 3.0)
+    middle = (x_end[1] + x_end[3]) / 2
+    sheet.box("met1", x_end[0], middle - 0.3, x_x + 0.3, middle + 0.3)
+    sheet.box("met2", x_x - 0.3, middle - 0.3, x_x + 0.3, middle + 0.3)
+    sheet.via1(x_x, middle)
+    sheet.via2(x_x, middle)
+    sheet.label("met1", (we_end[0] + we_end[2]) / 2, (we_end[1] + we_end[3]) / 2, "WE")
 
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     layout.write(args.out)
 
     # Report the cell outline
     box = sheet.cell.dbbox()
-    print(f"wrote {args.out}: {args.cell} {box.left:.2f} {box.bottom:.2f} {box.right:.2f} {box.top:.2f}"
-          f" ({box.width() * box.height():.0f} um2)")
-
+    print(f"core: wrote {args.out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
 
 if __name__ == "__main__":
     main()
