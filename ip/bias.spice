@@ -2,37 +2,53 @@
 
 .subckt bias VDD VSS IBIAS PBIAS PCAS NCAS NBIAS
 
-* Reference stack, two diodes in series
-* The IBIAS pin sits near 0.17 V at the slow corner, which is all the headroom the bench source gets.
-* The lower diode sets the cascode gate (the IBIAS pin) so that every PMOS copy below sees the reference's own drain voltage.
-XMR1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMR2 IBIAS IBIAS PBIAS VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Reference unit, low-voltage cascode
+* The pin is the reference gate, one source-gate voltage below VDD, so a cascoded sink can draw
+* it. Two cascode units carry the 100 nA at the current density of the core's PMOS cascodes.
+XMR reference_drain IBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRCA IBIAS PCAS reference_drain VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRCB IBIAS PCAS reference_drain VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* NBIAS branch, 100 nA into a cascoded NMOS diode stack
-* The diode stack is two thirds of a core sink, and its cascode has the core cascode's current density.
-XMB1 PB1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1C NBIAS IBIAS PB1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN1C NBIAS NCAS NB1 VSS sky130_fd_pr__nfet_01v8 w=2.67 l=1 ad=0.77 as=0.77 pd=5.92 ps=5.92
-XMN1A NB1 NBIAS NB2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1B NB2 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Join PBIAS to the pin
+* No current flows in it. It only keeps PBIAS a port of its own.
+XRPBIAS IBIAS PBIAS VSS sky130_fd_pr__res_high_po w=0.69 l=5
 
-* NCAS branch, 50 nA into a long NMOS diode
-* Four 20 um devices in series lift NCAS so that the core sinks keep 0.3 V across them. The kit rejects nfet_01v8 at w=0.42 l=20 at the slow corner (negative pclm), so w=0.5.
-XMB2 PB2 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMB2C NCAS IBIAS PB2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN2A NCAS NCAS NC1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2B NC1 NCAS NC2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2C NC2 NCAS NC3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN2D NC3 NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* NBIAS branch, 100 nA
+* The copy is cascoded as the reference, so it sees the reference's drain voltage.
+XMB nbias_drain PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBCA NBIAS PCAS nbias_drain VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBCB NBIAS PCAS nbias_drain VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PCAS branch, 50 nA out of a long PMOS diode
+* NBIAS diode, one sink unit under two cascode units
+XMNCA NBIAS NCAS nbias_source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNCB NBIAS NCAS nbias_source VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNA nbias_source NBIAS nbias_middle VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNB nbias_middle NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* NCAS branch, 50 nA from two units in series
+* This copy has no cascode on purpose. It takes its current from PBIAS alone, so PCAS and NCAS
+* come up from the pin current and no loop through a cascode can rest at zero current.
+XMCA ncas_middle PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCB NCAS PBIAS ncas_middle VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* NCAS diode stack
+* Four 20 um devices in series lift NCAS so that the core sinks keep 0.3 V across them. The kit
+* rejects nfet_01v8 at w=0.42 l=20 at the slow corner (negative pclm), so w=0.5.
+XMDA NCAS NCAS ncas_first VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDB ncas_first NCAS ncas_second VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDC ncas_second NCAS ncas_third VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMDD ncas_third NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* PCAS branch, 50 nA through a copy of the NCAS stack
 * The diode runs in strong inversion so that PCAS leaves about 0.3 V across the core mirror.
-XMP3 PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMN3C PCAS NCAS NB3 VSS sky130_fd_pr__nfet_01v8 w=1.33 l=1 ad=0.39 as=0.39 pd=3.24 ps=3.24
-XMN3A NB3 NBIAS NB4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMN3B NB4 NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMP PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSA PCAS NCAS pcas_first VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSB pcas_first NCAS pcas_second VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSC pcas_second NCAS pcas_third VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSD pcas_third NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Wire loads, estimated at 0.2 fF/um of route
+CWIB IBIAS VSS 10f
 CWPB PBIAS VSS 10f
 CWPC PCAS VSS 10f
 CWNC NCAS VSS 10f
