@@ -28,12 +28,12 @@ vcmp cmp_source 0 0.8
 rcmp cmp_source vcmp 1k
 
 * stand in for the core
-* Eleven 30 x 30 um MIM units make 20 pF. pfet_01v8_lvt has a minimum length of 0.35 um.
+* Eleven 30 x 30 um MIM units make 20 pF, and the switch is the core's own size.
 xcz z 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 iz z 0 100n
 vrst rst_source 0 1.3
 rrst rst_source vrst 10
-xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * connect the blocks under test
 xcomparator vdd_comparator 0 clk z vcmp fire comparator

@@ -2,31 +2,19 @@ Conveyor loop gain by Tian's method
 .option num_threads=1
 .include $ROOT/bench/fixture.spice
 
-* Supply and levels
-VVDD vdd_source 0 {vdd}
-RVDD vdd_source vdd 10
-VVSET vset_source 0 {vset}
-RVSET vset_source vset 1k
-VVRST vrst_source 0 1.3
-RVRST vrst_source vrst 10
-VRSTB rst_b_source 0 {vdd}
-RRSTB rst_b_source rst_b 50
+* Supply, levels, bias and comparator load
+XSURROUNDINGS vdd vset vrst rst_b z pbias pcas ncas nbias ibias core_surroundings vset_level={vset}
 
 * Hold Z mid-ramp
 VZ z_source 0 1.05
 RZ z_source z 10
 
-* Bias and core, loop broken between X and XS
-XBIAS vdd 0 ibias pbias pcas ncas nbias bias
-XSOURCE ibias bias_source
+* Core, loop broken between X and XS
 XCORE vdd 0 vset we vrst rst_b z x xs pbias pcas ncas nbias core
 
 * Tian probe: series voltage and shunt current injection at X
 VINJ xs x dc 0 ac 1
 IINJ 0 x dc 0 ac 0
-
-* Comparator input, modelled as one nfet_01v8 gate
-XCMP 0 z 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Randles cell with its AC coupling, generator at rest
 XCELL we 0 randles iana={iin}

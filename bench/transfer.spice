@@ -3,27 +3,15 @@ Conveyor current transfer with Z held
 .include $ROOT/bench/fixture.spice
 .param analyte=1n
 
-* Supply and levels
-VVDD vdd_source 0 {vdd}
-RVDD vdd_source vdd 10
-VVSET vset_source 0 0.5
-RVSET vset_source vset 1k
-VVRST vrst_source 0 1.3
-RVRST vrst_source vrst 10
-VRSTB rst_b_source 0 {vdd}
-RRSTB rst_b_source rst_b 50
+* Supply, levels, bias and comparator load
+XSURROUNDINGS vdd vset vrst rst_b z pbias pcas ncas nbias ibias core_surroundings
 
 * Hold Z, and measure the current into it
 VZ z_source 0 {vz}
 RZ z_source z 10
 
-* Bias and core, X joined to XS
-XBIAS vdd 0 ibias pbias pcas ncas nbias bias
-XSOURCE ibias bias_source
+* Core, X joined to XS
 XCORE vdd 0 vset we vrst rst_b z x x pbias pcas ncas nbias core
-
-* Comparator input, modelled as one nfet_01v8 gate
-XCMP 0 z 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Randles cell behind an ammeter at WE
 VWE we we_cell 0
