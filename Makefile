@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
 
-.PHONY: setup test channel slice signoff check clean
+.PHONY: setup test channel slice signoff check crossings clean
 
 setup: $(VENV)/.installed
 
@@ -28,6 +28,10 @@ signoff:
 	@cat signoff/pending
 
 check: test signoff
+
+# Run each block's shortest bench once at the crossings of the ranges, outside CI
+crossings:
+	signoff sim -j 2 --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
 
 clean:
 	rm -rf build

@@ -22,12 +22,27 @@ Operating point failed at slow
    operating point failed. Those devices use w=0.5.
 
 Headroom at the IBIAS pin
-   The reference is two PMOS diodes in series, and the pin is the lower diode's drain, so it
-   sits at VDD less two source-gate voltages: 0.63 V at typical, 1.16 V at fast and 0.17 V at
-   slow (``offset`` bench, ``ibias_pin_v``). The bench's current source is ideal and does not
-   mind. A real sink must stay saturated at 0.17 V, which an NMOS mirror in weak inversion at
-   100 nA does, but one in strong inversion does not. This is stated in the README and is open
-   for the shared-bias array.
+   The first reference was two PMOS diodes in series with the pin at the lower drain, so the
+   pin sat two source-gate voltages below VDD, 0.17 V at slow (``offset`` bench,
+   ``ibias_pin_v``). A cascoded NMOS sink needs about 0.3 V. The pin is now the gate of the
+   reference unit (pfet_01v8_lvt w=2 l=5 at 100 nA), whose drain reaches the pin through a
+   cascode on PCAS, so the pin sits one source-gate voltage below VDD: 1.27 V at typical,
+   0.96 V at slow and 1.61 V at fast. The ``ibias_pin`` row holds it above 0.5 V.
+
+Mirror ratios by width
+   The 50 nA branches were w=1 copies of the w=2 reference, and the kit's width bins move such
+   ratios across corners. Every ratio is now made of repeated units. The 50 nA that feeds the
+   NCAS diode comes from two reference units in series, the PCAS branch sinks through a copy
+   of the NCAS diode stack, and the reference and NBIAS copy have two w=2 l=1 cascode units
+   each, so that they run at the density of the core's cascodes. The OTA tail now carries
+   312 nA at typical (three reference units) and each core cascode 46.5 nA.
+
+Zero-current state of a cascoded reference
+   The reference cascode takes its gate from PCAS. If PCAS were made from a branch that is
+   itself cascoded on PCAS, the bias could rest with no current. The NCAS branch is therefore
+   an uncascoded copy of PBIAS, and PCAS is drawn through a copy of the NCAS stack, so every
+   branch follows the pin current. The ``startup`` bench ramps VDD from 0 V in 20 us with
+   every bias node starting at 0 V and reaches the operating point at all three corners.
 
 Conveyor core
 -------------
@@ -98,8 +113,75 @@ Second reset missing at slow
 Crossings run outside CI
 ------------------------
 
-The reset switch's reverse gate drive is smallest at fast process, 70 C and 1.62 V. The
-``leakage`` bench at that crossing (``signoff sim signoff/oripstat.toml leakage --corner fast
---at vdd=1.62``) reads 1.08 pA at Z = 0.8 V and 0.78 pA at Z = 1.3 V on the schematic, so the
-0.5 um switch needs no stacking. The other crossings of the ranges (slow and cold for every
-block, passives against transistors) have not been run yet.
+You run the crossings of the specification's ranges with ``make crossings``. It runs
+``loop``, ``transfer``, ``leakage``, ``offset`` (no mismatch), ``decision`` and ``channel``
+once at each crossing of ``bench/crossings.toml``, and holds them to the rows of the signed-off
+configuration. CI does not run it.
+
+The short benches were run with ``signoff sim -j 2 --out build/crossings_short
+bench/crossings.toml loop transfer leakage offset`` on the schematic. Every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase margin (deg)
+     - OTA bandwidth (MHz)
+     - OTA gain (dB)
+     - Transfer (%)
+     - Leakage (pA)
+     - Offset (mV)
+     - IBIAS pin (V)
+   * - ff, 70 C, 1.62 V
+     - 58.5
+     - 12.5
+     - 79.0
+     - 0.0004
+     - 1.08
+     - -1.07
+     - 1.25
+   * - ss, 0 C, 1.98 V
+     - 57.1
+     - 10.9
+     - 82.8
+     - 0.0001
+     - 0.00
+     - -0.99
+     - 1.32
+   * - tt, 0 C, 1.8 V
+     - 57.1
+     - 11.1
+     - 82.0
+     - 0.0003
+     - 0.00
+     - -1.01
+     - 1.23
+   * - tt, 70 C, 1.8 V
+     - 58.6
+     - 12.1
+     - 80.6
+     - 0.0002
+     - 0.78
+     - -1.04
+     - 1.35
+   * - ss, 0 C, 1.62 V, low R and C
+     - 61.3
+     - 10.9
+     - 80.3
+     - 0.0005
+     - 0.00
+     - -0.88
+     - 0.96
+   * - ff, 70 C, 1.98 V, high R and C
+     - 54.5
+     - 12.6
+     - 79.2
+     - 0.0001
+     - 0.78
+     - -1.18
+     - 1.61
+
+Each cell is the worst of the bench's points (1 and 100 nA and VSET 0.4 and 0.6 V for the
+loop, Z at 0.8 and 1.3 V for transfer and leakage, VSET 0.4 and 0.6 V for the offset).
+
+The ``decision`` and ``channel`` benches have not been run at the crossings yet.

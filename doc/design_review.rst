@@ -3,7 +3,8 @@ Design review
 
 The channel plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan. They worked concrete cases through it by hand and ran no
-simulation. A second reading of the plan added the cases C1 and C2. The table keeps each case
+simulation. A second reading of the plan added the cases C1 and C2. The first whole channel
+was then reviewed with its netlists, benches and sign-off run, which added D1 to D5. The table keeps each case
 that held, with the fix that the design carries and the test or run that covers it. No limit of
 the specification was changed.
 
@@ -128,3 +129,33 @@ the specification was changed.
      - Every conversion that overlaps the interval from the step to Ci dVSET / I plus 1 ms is
        invalid. The datasheet and the downward-step case of the logic bench use that rule.
      - Not built yet: the logic bench's VSET-step case and the datasheet.
+   * - D1
+     - Slow corner (ss, 1.62 V, 0 C). The IBIAS pin is the lower drain of two PMOS diodes and
+       sits at 0.17 V, below the 0.3 V that a cascoded NMOS sink needs.
+     - serious
+     - The pin is the gate of the reference unit, with a low-voltage cascode on PCAS from a
+       branch of its own. It sits one source-gate voltage below VDD (0.96 V at slow).
+     - Project row ``ibias_pin`` on the ``offset`` bench, every corner; ``make crossings``.
+   * - D2
+     - The OTA tail copies a w=2 reference with one w=6 device, and the kit's width bins give
+       2.4 times instead of 3 times.
+     - serious
+     - Every ratio in ``bias`` and ``core`` is built from repeated units of one size.
+     - ``loop`` bench (OTA gain and bandwidth at every corner); the layout's matching.
+   * - D3
+     - The ``decision`` bench closes Z with a w=20 l=0.35 switch, not the core's w=10 l=0.5.
+     - minor
+     - The bench uses the core's switch size.
+     - ``decision`` bench.
+   * - D4
+     - The locked offset row samples mismatch at typical alone, while the worst case of R3 is
+       the slow corner with RD high.
+     - minor
+     - A project row with the same figure and limit at the slow and fast corners.
+     - Project row ``offset_corners``, 30 samples.
+   * - D5
+     - A 1 um2 comparator input pair gives 8.3 mV of trip offset (1 sigma). At slow the count
+       of 229 then reaches 241 at 3 sigma, past the conversion row's 240.
+     - serious
+     - A 5 um2 input pair and 0.5 um2 latch devices, within the comparator's 0.2 uA.
+     - Project row ``comparator_offset`` on the ``decision`` bench, 30 samples at typical.

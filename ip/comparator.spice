@@ -8,16 +8,18 @@ XTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * compare VIN with VREF
 * Two instances, so that each draws its own mismatch. lvt keeps the overdrive at 0.8 V on
-* the ss corner, and 1 um2 of gate holds the input offset to about 8 mV (1 sigma).
-XINPUT drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XREFERENCE drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the ss corner. The input pair's area sets the supply current (the tail node's charge) and
+* the kickback, so 5 um2 is the most the 0.2 uA budget allows.
+XINPUT drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XREFERENCE drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * regenerate
-* Minimum devices, because the charge switched on these nodes sets the supply current.
-XNLATCHIN latch_in latch_ref drain_in VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNLATCHREF latch_ref latch_in drain_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPLATCHIN latch_in latch_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPLATCHREF latch_ref latch_in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Each latch device has 0.5 um2 of gate, because at minimum size their mismatch alone gave
+* about 4 mV of trip offset (1 sigma) whatever the input pair's area.
+XNLATCHIN latch_in latch_ref drain_in VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLATCHREF latch_ref latch_in drain_ref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPLATCHIN latch_in latch_ref VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPLATCHREF latch_ref latch_in VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * precharge while CLK is low
 * The 1 um length limits the current through the tail while the 5 ns CLK edge passes both

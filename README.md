@@ -96,7 +96,7 @@ the same two commands.
 | VSET | analog in | 0.4 to 0.6 V | Set potential, conveyor Y input. No DC current. |
 | VRST | analog in | 1.3 V | Reset level. It supplies the charge of each reset, up to 0.2 mA peak. |
 | VCMP | analog in | 0.8 V | Comparator threshold. It sees the comparator's kickback, so feed it from 1 kOhm or less. |
-| IBIAS | analog in | 100 nA | Drawn out of the pin. The pin sits at VDD less two PMOS diodes, about 0.17 V at slow, so the sink that draws it must stay saturated there. |
+| IBIAS | analog in | 100 nA | Drawn out of the pin. The pin is the reference gate, one source-gate voltage below VDD (0.96 V at slow), so a cascoded NMOS sink can draw it. |
 | CLK | digital in | 2 MHz, 50% | |
 | RESET_N | digital in | active low | Holds the reset switch closed. Its release is synchronised to CLK falling. |
 | FIRE | digital out | | Comparator decision, held through the low phase of CLK. |
@@ -109,7 +109,7 @@ which the `channel` bench measures.
 
 | Block | Contents | Supply current, typical |
 |---|---|---|
-| `bias` | PMOS reference diodes fed by IBIAS (100 nA out of the pin) and copies that set PBIAS, PCAS, NCAS and NBIAS | 0.64 uA with `core` and IBIAS |
+| `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm | (with `bias`) |
 | `comparator` | StrongARM latch, matched inverters and a NOR SR latch, no static current | 0.077 uA |
 | `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | 0.081 uA |
