@@ -6,7 +6,7 @@ CONFIG := signoff/oripstat.toml
 CONFIGS := signoff/oripstat.toml signoff/core.toml
 LAYOUT := build/layout/core.gds
 
-.PHONY: setup test layout picture channel slice signoff check clean
+.PHONY: setup test layout picture channel slice signoff check crossings clean
 
 setup: $(VENV)/.installed
 
@@ -40,6 +40,10 @@ signoff: $(LAYOUT)
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: test signoff
+
+# Run each block's shortest bench once at the crossings of the ranges, outside CI
+crossings: $(LAYOUT)
+	signoff sim -j 2 --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
 
 clean:
 	rm -rf build
