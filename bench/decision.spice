@@ -85,11 +85,13 @@ xprobe vdd 0 clk probe_in probe_ref probe_fire comparator
 .meas tran z_reset_v find v(z) when v(rst_b)={vdd/2} rise=2
 
 * measure the trip levels and delays of the second comparator
+* The trips are read on the ramp source, because the input node carries the kickback at the
+* instant FIRE switches.
 .meas tran probe_up when v(probe_fire)={vdd/2} fall=1 td={ramp_start}
 .meas tran probe_down when v(probe_fire)={vdd/2} rise=1 td={ramp_peak}
-.meas tran trip_up find v(probe_in) when v(probe_fire)={vdd/2} fall=1 td={ramp_start}
-.meas tran trip_down find v(probe_in) when v(probe_fire)={vdd/2} rise=1 td={ramp_peak}
-.meas tran reference find v(probe_ref) at={ramp_peak}
+.meas tran trip_up find v(probe_source) when v(probe_fire)={vdd/2} fall=1 td={ramp_start}
+.meas tran trip_down find v(probe_source) when v(probe_fire)={vdd/2} rise=1 td={ramp_peak}
+.meas tran reference find v(cmp_source) at={ramp_peak}
 .meas tran offset_mv param='((trip_up+trip_down)/2-reference)*1e3'
 .meas tran hysteresis_mv param='(trip_up-trip_down)*1e3'
 .meas tran delay_fall_ns param='(probe_up-floor((probe_up-252.5n)/period)*period-252.5n)*1e9'

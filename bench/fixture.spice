@@ -31,5 +31,5 @@ VRSTB rst_b_source 0 {vdd}
 RRSTB rst_b_source RST_B 50
 XBIAS VDD 0 IBIAS PBIAS PCAS NCAS NBIAS bias
 XSOURCE IBIAS bias_source
-XCMP 0 Z 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCMP 0 Z 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends core_surroundings

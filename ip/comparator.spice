@@ -3,15 +3,17 @@
 .subckt comparator VDD VSS CLK VIN VREF FIRE
 
 * switch the tail with CLK
-* Small, because evaluation has the whole 250 ns high phase and width only adds CLK load.
-XTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long and narrow, so the tail node falls over tens of ns. Its fall drives the kickback through
+* the input gates, and a sharp one put 32 mV on a 1 kOhm reference. Evaluation still has the
+* whole 250 ns high phase.
+XTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * compare VIN with VREF
 * Two instances, so that each draws its own mismatch. lvt keeps the overdrive at 0.8 V on
-* the ss corner. The input pair's area sets the supply current (the tail node's charge) and
-* the kickback, so 5 um2 is the most the 0.2 uA budget allows.
-XINPUT drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XREFERENCE drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* the ss corner. 10 um2 of gate gives a trip offset of 2.6 mV (1 sigma), and more area buys
+* little because the latch devices then set the rest.
+XINPUT drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XREFERENCE drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * regenerate
 * Each latch device has 0.5 um2 of gate, because at minimum size their mismatch alone gave
