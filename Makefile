@@ -5,6 +5,7 @@ VENV := build/venv
 CONFIG := signoff/oripstat.toml
 CONFIGS := signoff/oripstat.toml signoff/core.toml
 LAYOUT := build/layout/core.gds
+JOBS ?= 2
 
 .PHONY: setup test layout picture channel slice signoff check crossings clean
 
@@ -43,7 +44,7 @@ check: test signoff
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUT)
-	signoff sim -j 2 --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
+	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
 
 clean:
 	rm -rf build

@@ -59,8 +59,9 @@ OTA gain of 65 dB
    every corner).
 
 Tail current below plan
-   The tail mirror gives 2.4 times the reference instead of 3 times, because the kit bins
-   widths. Each input device carries about 120 nA, which still meets the bandwidth.
+   The first tail was one w=6 copy of the w=2 reference and gave 2.4 times its current instead
+   of 3 times, because the kit bins widths. The tail is now three reference units (see Mirror
+   ratios by width).
 
 Leakage read high by gmin
    With the default gmin of 1 pS on every junction the ``leakage`` bench read 1.9 pA at fast.
@@ -89,21 +90,31 @@ Supply current at fast
 
 Trip offset of the StrongARM
    Thirty mismatch samples at typical gave 8.3 mV of trip offset (1 sigma) with a 1 um2 input
-   pair. A 9 um2 pair alone still left 4.9 mV, because the minimum latch devices added their
-   own mismatch. With 0.5 um2 on each latch device the same pair gave 2.4 mV, but it drew
-   0.23 uA with 29 mV of kickback on VCMP, because the tail node's charge and the kickback
-   grow with the input pair's area. The pair is now w=5 l=1 (5 um2) with latch devices of
-   w=1 l=0.5. These sizes were chosen from a trial testbench that read the trip level on the
-   ramp source, where the pair gave 2.3 mV (1 sigma) in its first samples.
+   pair. A 5 um2 pair with 0.5 um2 latch devices still read 4.9 mV over the first 12 samples
+   of the ``decision`` bench, but part of that was the bench. It read the trip on the probe's
+   input node at the instant FIRE switched, where the kickback peaks. It now reads the ramp
+   source, as the 1 kOhm and the input gate settle in well under a nanosecond.
 
-   The ``decision`` bench's mismatch run (``signoff sim -j 2 --out build/decision_mc
-   signoff/oripstat.toml decision --corner typical``) was stopped after 12 of its 30 samples.
-   Those samples gave a trip offset of 4.9 mV (1 sigma, -6.6 to +11.6 mV), so the 10 mV limit
-   at 3 sigma is not met yet. The worst hysteresis was 2.3 mV, every sample gave exactly one
-   reset clock, the kickback on VCMP was 22.9 mV and the comparator drew 0.189 uA. Note that
-   the bench reads the trip level on the probe input at the instant FIRE switches, which is
-   where the kickback peaks, so the trip readings of the larger pair may include the kick.
-   Whatever trip offset remains is a gain error of each channel, which its calibration absorbs.
+   Trial runs of one comparator on such a ramp (30 samples at typical each) gave these sigmas
+   of the trip offset. Input pair of w=5 l=1, 3.85 mV. w=10 l=1, 2.81 mV. w=5 l=3 or w=4 l=4,
+   2.7 mV with 41 mV of kickback. Larger latch or precharge devices, 2.7 to 2.8 mV. Beyond
+   about 10 um2 of pair the remaining offset comes from the latch and more area buys little.
+   The pair is w=10 l=1.
+
+Kickback on VCMP
+   The 10 um2 pair put 32 mV on a reference fed through 1 kOhm. The kick comes mostly through
+   the input gates' Cgs while the tail node falls, and a 1 pF MIM on the reference input only
+   cut it to 21 mV, because the 1 kOhm source restores the node faster than the tail falls.
+   A slower tail does the job: w=0.5 l=3 in place of w=1 l=0.15 gave 14 mV at typical with the
+   same offset. The ``decision`` bench reads 14.2 mV at typical, 9.5 mV at slow and 23.9 mV at
+   fast (single runs, ``signoff sim signoff/oripstat.toml decision --corner C --samples 0``).
+   The comparator draws about 0.28 uA at typical, against 0.2 uA in the plan's budget.
+
+   The ``decision`` bench's mismatch run with this comparator (``signoff run
+   signoff/oripstat.toml``, 30 samples at typical) gave a trip offset of 7.65 mV at 3 sigma
+   about its mean, within the 10 mV of the ``comparator_offset`` row. RESULTS_DECISION
+   Whatever trip offset remains is a gain error of each channel, which its calibration
+   absorbs.
 
 Reset control
 -------------
@@ -120,6 +131,38 @@ Clock current of the flops at fast
    fast to 0.21 uA but raised typical to 0.092 uA, and the supply row is judged at typical, so
    the buffer was left out.
 
+Layout of the core
+------------------
+
+Latch-up reach of the taps
+   Magic's full rules want every diffusion within 15 um of a tap of the other kind (LU.2 and
+   LU.3), which the kit's KLayout deck does not check. The input pair's first 15 um fingers
+   and the tail beside it had their far diffusion out of reach of the tap above the row. The
+   pair is now two rows of 7.5 um fingers (ABBA over BAAB), and each folding sink strip has
+   its own substrate tap.
+
+Metal 4 over the capacitor
+   Magic counts all metal 4 over a MIM's bottom plate as wiring capacitance. A full metal 4
+   sheet on each top plate extracted 79.5 fF a unit, 0.91 pF on Z (4.4% of C), which would
+   have pushed the slow count towards its 240 limit. Each top plate is now contacted through
+   a 1 um cross of metal 4 (12.8 fF a unit), and the extracted core has 173 fF of wiring on Z
+   (``signoff run signoff/core.toml``, capacitance-only extraction).
+
+RD as a fixed-width resistor
+   Magic extracts RD as sky130_fd_pr__res_high_po_0p69 l=20, the kit's fixed-width wrapper
+   of res_high_po w=0.69. LVS matches it to the schematic's device, and an operating point
+   of both at tt gave 9.95 kOhm, so the extracted core keeps the schematic's RD.
+
+OTA bandwidth of the extracted core
+   The plan asks for an OTA unity-gain bandwidth of at least 8 MHz, estimated for 60 fF of pass
+   gate. The extracted core reads 6.5 to 7.3 MHz at every corner (``loop`` bench, ``signoff run
+   signoff/oripstat.toml``), against 11 to 14 MHz on the schematic. The pass gate in weak
+   inversion loads G with far less than 60 fF, so the 16 fF of extracted wiring on G sets the
+   bandwidth. A trial of the schematic at slow with 16 fF added on G alone moved it from
+   18.4 MHz to 7.0 MHz. The 8 MHz stood for the loop's margin at 1 nA, which is 88 degrees or
+   more on the extracted core. Without any load on G the margin at 100 nA fell to 49 degrees
+   at slow, so the wiring on G was kept, and no row holds the bandwidth itself.
+
 Whole channel
 -------------
 
@@ -131,13 +174,13 @@ Second reset missing at slow
 Crossings run outside CI
 ------------------------
 
-You run the crossings of the specification's ranges with ``make crossings``. It runs
-``loop``, ``transfer``, ``leakage``, ``offset`` (no mismatch), ``decision`` and ``channel``
-once at each crossing of ``bench/crossings.toml``, and holds them to the rows of the signed-off
-configuration. CI does not run it.
-
-The short benches were run with ``signoff sim -j 2 --out build/crossings_short
-bench/crossings.toml loop transfer leakage offset`` on the schematic. Every row was met.
+You run the crossings of the specification's ranges with ``make crossings`` (``JOBS=8`` on
+eight cores). It runs ``loop``, ``transfer``, ``leakage``, ``offset`` (no mismatch),
+``decision`` and ``channel`` once at each crossing of ``bench/crossings.toml``, on the
+extracted core with the schematics of ``bias``, ``comparator`` and ``control``, and holds them
+to the rows of the signed-off configuration. CI does not run it. The tables below come from
+``make crossings JOBS=8`` on the committed design. Every row was
+met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -151,55 +194,103 @@ bench/crossings.toml loop transfer leakage offset`` on the schematic. Every row 
      - Offset (mV)
      - IBIAS pin (V)
    * - ff, 70 C, 1.62 V
-     - 58.5
-     - 12.5
-     - 79.0
-     - 0.0004
-     - 1.08
+     - 69.6
+     - 6.8
+     - 78.1
+     - 0.0003
+     - 1.93
      - -1.07
      - 1.25
    * - ss, 0 C, 1.98 V
-     - 57.1
-     - 10.9
-     - 82.8
-     - 0.0001
+     - 67.4
+     - 6.4
+     - 80.5
+     - 0.0003
      - 0.00
      - -0.99
      - 1.32
    * - tt, 0 C, 1.8 V
-     - 57.1
-     - 11.1
-     - 82.0
-     - 0.0003
+     - 67.8
+     - 6.5
+     - 80.1
+     - 0.0004
      - 0.00
-     - -1.01
+     - -1.02
      - 1.23
    * - tt, 70 C, 1.8 V
-     - 58.6
-     - 12.1
-     - 80.6
-     - 0.0002
-     - 0.78
+     - 69.5
+     - 6.6
+     - 79.5
+     - 0.0005
+     - 0.87
      - -1.04
      - 1.35
    * - ss, 0 C, 1.62 V, low R and C
-     - 61.3
-     - 10.9
-     - 80.3
-     - 0.0005
+     - 70.8
+     - 6.4
+     - 78.5
+     - 0.0003
      - 0.00
-     - -0.88
+     - -0.89
      - 0.96
    * - ff, 70 C, 1.98 V, high R and C
-     - 54.5
-     - 12.6
-     - 79.2
+     - 66.7
+     - 6.8
+     - 78.3
      - 0.0001
-     - 0.78
+     - 0.87
      - -1.18
      - 1.61
 
-Each cell is the worst of the bench's points (1 and 100 nA and VSET 0.4 and 0.6 V for the
-loop, Z at 0.8 and 1.3 V for transfer and leakage, VSET 0.4 and 0.6 V for the offset).
+.. list-table::
+   :header-rows: 1
 
-The ``decision`` and ``channel`` benches have not been run at the crossings yet.
+   * - Crossing
+     - Comparator delay (ns)
+     - Kickback (mV)
+     - Reset clocks
+     - Decision count
+     - Channel count
+   * - ff, 70 C, 1.62 V
+     - 8.9
+     - 12.8
+     - 1.0003
+     - 204
+     - 207
+   * - ss, 0 C, 1.98 V
+     - 8.2
+     - 15.6
+     - 1
+     - 204
+     - 206
+   * - tt, 0 C, 1.8 V
+     - 7.7
+     - 14.2
+     - 1.0002
+     - 204
+     - 207
+   * - tt, 70 C, 1.8 V
+     - 8.8
+     - 14.5
+     - 1.0002
+     - 204
+     - 207
+   * - ss, 0 C, 1.62 V, low R and C
+     - 9.8
+     - 9.5
+     - 1.0002
+     - 181
+     - 183
+   * - ff, 70 C, 1.98 V, high R and C
+     - 6.9
+     - 21.9
+     - 1.0002
+     - 229
+     - 231
+
+Each cell of the first table is the worst of the bench's points (1 and 100 nA and VSET 0.4 and
+0.6 V for the loop, Z at 0.8 and 1.3 V for transfer and leakage, VSET 0.4 and 0.6 V for the
+offset). The second table is one run of each transient at 100 nA. The counts follow the kit's
+MIM corner, which the crossings take from the res and cap setting, not from the process. The
+highest leakage, 1.93 pA at Z = 0.8 V, is at fast process, 70 C and 1.62 V, where the reset
+switch has the least reverse gate drive, so the 0.5 um switch needs no stacking.

@@ -141,7 +141,8 @@ the specification was changed.
        2.4 times instead of 3 times.
      - serious
      - Every ratio in ``bias`` and ``core`` is built from repeated units of one size.
-     - ``loop`` bench (OTA gain and bandwidth at every corner); the layout's matching.
+     - Project row ``ota_gain`` on the ``loop`` bench, every corner; LVS of the drawn core in
+       ``signoff run signoff/core.toml``, which holds each unit's size.
    * - D3
      - The ``decision`` bench closes Z with a w=20 l=0.35 switch, not the core's w=10 l=0.5.
      - minor
@@ -157,5 +158,7 @@ the specification was changed.
      - A 1 um2 comparator input pair gives 8.3 mV of trip offset (1 sigma). At slow the count
        of 229 then reaches 241 at 3 sigma, past the conversion row's 240.
      - serious
-     - A 5 um2 input pair and 0.5 um2 latch devices, within the comparator's 0.2 uA.
+     - A 10 um2 input pair, 0.5 um2 latch devices and a slow tail that keeps the kickback on
+       a 1 kOhm reference near 14 mV. The comparator draws 0.28 uA instead of 0.2 uA.
      - Project row ``comparator_offset`` on the ``decision`` bench, 30 samples at typical.
+       The channel's count at slow is held by the ``conversion`` row.
