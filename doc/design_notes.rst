@@ -108,11 +108,15 @@ Kickback on VCMP
    A slower tail does the job: w=0.5 l=3 in place of w=1 l=0.15 gave 14 mV at typical with the
    same offset. The ``decision`` bench reads 14.2 mV at typical, 9.5 mV at slow and 23.9 mV at
    fast (single runs, ``signoff sim signoff/oripstat.toml decision --corner C --samples 0``).
-   The comparator draws about 0.28 uA at typical, against 0.2 uA in the plan's budget.
+   The comparator draws 0.32 uA at typical in the ``decision`` bench, against 0.2 uA in the
+   plan's budget, which the 4 uA supply row still leaves room for.
 
-   The ``decision`` bench's mismatch run with this comparator (``signoff run
-   signoff/oripstat.toml``, 30 samples at typical) gave a trip offset of 7.65 mV at 3 sigma
-   about its mean, within the 10 mV of the ``comparator_offset`` row. RESULTS_DECISION
+   The ``decision`` bench's mismatch run with this comparator (``signoff sim
+   signoff/oripstat.toml decision --corner typical``, 30 samples) gave a trip offset of
+   2.53 mV (1 sigma, from -4.5 to +8.1 mV), 7.65 mV at 3 sigma about its mean, within the
+   10 mV of the ``comparator_offset`` row. The worst hysteresis was 0.31 mV, every sample gave
+   exactly one reset clock (1.0001 to 1.0003 clocks from RST_B falling to rising), and the
+   count at 100 nA ran from 202 to 206.
    Whatever trip offset remains is a gain error of each channel, which its calibration
    absorbs.
 
@@ -159,8 +163,8 @@ OTA bandwidth of the extracted core
    signoff/oripstat.toml``), against 11 to 14 MHz on the schematic. The pass gate in weak
    inversion loads G with far less than 60 fF, so the 16 fF of extracted wiring on G sets the
    bandwidth. A trial of the schematic at slow with 16 fF added on G alone moved it from
-   18.4 MHz to 7.0 MHz. The 8 MHz stood for the loop's margin at 1 nA, which is 88 degrees or
-   more on the extracted core. Without any load on G the margin at 100 nA fell to 49 degrees
+   18.4 MHz to 7.0 MHz. The 8 MHz stood for the loop's margin at 1 nA, which is 83.8 degrees
+   or more on the extracted core. Without any load on G the margin at 100 nA fell to 49 degrees
    at slow, so the wiring on G was kept, and no row holds the bandwidth itself.
 
 Whole channel

@@ -159,6 +159,6 @@ the specification was changed.
        of 229 then reaches 241 at 3 sigma, past the conversion row's 240.
      - serious
      - A 10 um2 input pair, 0.5 um2 latch devices and a slow tail that keeps the kickback on
-       a 1 kOhm reference near 14 mV. The comparator draws 0.28 uA instead of 0.2 uA.
+       a 1 kOhm reference near 14 mV. The comparator draws 0.32 uA instead of 0.2 uA.
      - Project row ``comparator_offset`` on the ``decision`` bench, 30 samples at typical.
        The channel's count at slow is held by the ``conversion`` row.

@@ -36,30 +36,69 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures on the schematic from `signoff run signoff/oripstat.toml` on this commit (SIGNOFF OPEN,
-with the open rows below). The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C,
-high R and C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the
-row is not judged.
+Figures from `signoff run signoff/oripstat.toml` and `signoff run signoff/core.toml` on this
+commit. The first ends in SIGNOFF OPEN, with the open rows in `signoff/pending`; the second
+ends in SIGNOFF PASS. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+and C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the row is
+not judged. In the Netlist column, "extracted core" means that the drawn core was simulated
+from its capacitance-only extraction, with `bias`, `comparator` and `control` as schematics.
+signoff's own table labels these rows "schematic", because those three blocks are. Each run's
+`cells.spice` holds the extracted core.
 
-| Row | Limit | typical | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Counts per conversion at 100 nA | 190 to 220 (typical), 160 to 240 | 204 | 229 | 181 | `channel` |
-| Conveyor transfer, worst deviation | at most 1% | 0.0003% | 0.0005% | 0.0001% | `transfer` |
-| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.37 mV | | | `offset` |
-| Capacitor-node leakage | at most 10 pA | | | 0.78 pA | `leakage` |
-| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 63.1 deg | 60.8 deg | 65.7 deg | `loop` |
-| Supply current at 10 nA | at most 4 uA | 0.80 uA | | | `supply` |
+| Row | Limit | typical | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Counts per conversion at 100 nA | 190 to 220 (typical), 160 to 240 | 207 | 231 | 184 | `channel` | extracted core |
+| Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core |
+| Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core |
+| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.19 mV | -4.32 mV | -4.06 mV | `offset` | extracted core |
+| Capacitor-node leakage | at most 10 pA | | | 0.87 pA | `leakage` | extracted core |
+| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 68.5 deg | 65.9 deg | 71.7 deg | `loop` | extracted core |
+| Supply current at 10 nA | at most 4 uA | 1.15 uA | | | `supply` | extracted core |
+| IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | schematic of `bias` |
+| OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core |
+| Comparator trip offset, 3 sigma of 30 samples | within 10 mV | 7.65 mV | | | `decision` | schematic |
 
-The count moves with the kit's MIM capacitance corners (about 11% each way). The calibration
-line absorbs it, so it is no error of the reading.
+The offset at slow and fast is the project's row `offset_corners`. `ibias_pin`, `ota_gain` and
+`comparator_offset` are project rows too. The count moves with the kit's MIM capacitance
+corners (about 11% each way). The calibration line absorbs it, so it is no error of the
+reading. The comparator's remaining trip offset (2.5 mV, 1 sigma) is a gain error of each
+channel of about 0.5%, which its calibration absorbs as well.
+
+The OTA's unity-gain bandwidth on the extracted core is 6.5 to 7.3 MHz at the three corners,
+below the 8 MHz that the plan estimated for a 60 fF pass gate. The loop's margin at 1 nA, which
+that figure stood for, is 84 degrees or more. The design notes give the cause.
 
 Rows that are not built yet (the real-number model, its agreement with the transistors, the
-SystemVerilog logic and its flow, the drawn core and the planted faults) stand in
+SystemVerilog logic and its flow, the datasheet and two of the planted faults) stand in
 `signoff/pending` with their reasons. CI prints that list after every run.
 
-A whole-channel transient costs about 0.3 s of CPU per clock with the hand-written control
-(a 20 us slice at typical, `make slice`, which includes the operating point). No CI transient of the
-whole channel runs past 500 clocks.
+The crossings of the ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, typical at 0 C
+and 70 C, and the passives against the transistors) are run by `make crossings` outside CI.
+Every row was met there. The table is in `doc/design_notes.rst`.
+
+A whole-channel transient costs about 0.24 s of CPU per clock with the hand-written control
+and the extracted core (a 20 us slice at typical, `make slice`, which includes the operating
+point). No CI transient of the whole channel runs past 500 clocks. `.ci/run` took CITIME
+minutes on a clean clone with 8 cores.
+
+## Layout of the core
+
+![Drawn core](doc/core_layout.png)
+
+`layout/core.py` draws the core with klayout.db and writes `build/layout/core.gds` (`make
+layout`). The MOSFETs are on the left. From the bottom they are the folding sinks as series
+stacks between dummy strips (FL FR FR FL), the NMOS cascodes with the pass device, the tail
+units beside the input pair, the input pair as two rows of fingers (ABBA over BAAB) in an
+n-well of its own on TAIL, and the mirror load, PMOS cascodes and reset switch. RD sits south of
+the pass device. The eleven MIM units share one bottom plate on the right, and their top plates
+are joined by a metal 4 cross. The cell is 230.5 um by 102.2 um, 23,574 um2 (`core.area_um2`
+of `signoff run signoff/core.toml`). It passes the kit's KLayout DRC deck and Magic's full
+rules, and matches `ip/core.spice` in LVS. `make picture` renders `doc/core_layout.png` from
+the built GDS.
+
+Two faults are planted as patches in `tests/cases/`. `fault_rd_via_missing.patch` leaves out
+the via from RD to the X trunk, which LVS of `core.toml` catches. `fault_reference_diode.patch`
+wires the bias reference as a diode at its own drain, which the `offset_corners` row catches.
 
 ## Getting started
 
@@ -72,20 +111,23 @@ Set up the Python tools, then run the tests and the whole sign-off:
     make setup
     make check
 
-`make channel` runs the main job alone: the whole channel converting 100 nA at the typical
-corner. `make test` runs the measurement tests only. `.ci/run` installs what it needs and calls
-the same two commands.
+`make check` draws the core first, because every bench of `signoff/oripstat.toml` simulates its
+extraction. `make channel` runs the main job alone: the whole channel converting 100 nA at the
+typical corner. `make test` runs the measurement tests only. `.ci/run` installs what it needs
+and calls the same two commands. KLayout's Python module comes from PyPI through
+`requirements.txt`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, `control`, and `channel`, which wires them |
-| `bench/` | ngspice testbenches, one per figure group, and the bench fixture (Randles cell, bias source) |
+| `layout/` | `core.py`, which draws the core, and `render.py`, which renders a GDS to PNG |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings) and `crossings.toml` for `make crossings` |
 | `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`) and the `measure` package |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them |
-| `doc/` | Design review and design notes |
+| `signoff/` | The sign-off configurations (`oripstat.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
+| `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them and the planted faults |
+| `doc/` | Design review, design notes and the picture of the core |
 
 ## Ports of `channel`
 
@@ -110,11 +152,12 @@ which the `channel` bench measures.
 | Block | Contents | Supply current, typical |
 |---|---|---|
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS | 0.71 uA with `core` and IBIAS |
-| `core` | Folded-cascode OTA, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm | (with `bias`) |
-| `comparator` | StrongARM latch, matched inverters and a NOR SR latch, no static current | 0.077 uA |
-| `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | 0.081 uA |
+| `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm. Drawn and extracted | (with `bias`) |
+| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current | 0.32 uA |
+| `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | 0.08 uA |
 
-The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V. The
-comparator and control figures are the mean over the `decision` bench at typical, which drives
-both blocks from a bench ramp on a 20 pF capacitor (`signoff sim signoff/oripstat.toml decision
---corner typical`; no row judges that bench).
+The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
+the extracted core. The comparator and control figures are the mean over the `decision` bench
+at typical, which drives both blocks from a bench ramp on a 20 pF capacitor (`signoff sim
+signoff/oripstat.toml decision --corner typical`, 30 mismatch samples, 0.32 to 0.33 uA and
+0.07 to 0.09 uA).
