@@ -296,38 +296,18 @@ def draw_mosfets(layout, name):
 
 # Passives
 
-METALS = ["li", "met1", "met2", "met3", "met4"]
-
-# Cut to the next metal up: cut, size, space, enclosure
-CUTS = {
-    "li": ("mcon", 0.17, 0.19, 0.06),
-    "met1": ("via1", 0.15, 0.17, 0.085),
-    "met2": ("via2", 0.2, 0.2, 0.085),
-    "met3": ("via3", 0.2, 0.2, 0.09),
-}
-
 MIM_SIZE = 30.0
 MIM_GAP = 2.0         # bottom plate to bottom plate, above capm.2b
 MIM_VIA_INSET = 0.3
 MIM_TOP_INSET = 0.2
 MIM_CLEARANCE = 1.5   # Z pad to bottom plate, above capm.2b and capm.11
 MIM_SPINE = 1.0
+MIM_PAD = 4.0         # Z pad, metal 3 to metal 4
 
 RES_HEAD = 2.08       # contact head beyond the body marker, licon.1c plus li.5
 RES_SLOT = (0.19, 2.0)
 RES_RPM = (0.29, 0.2)
 RES_NPC = 0.095
-
-
-def via_stack(sheet, box, lower, upper):
-    """Every metal from lower to upper over box, with its cuts."""
-    first, last = METALS.index(lower), METALS.index(upper)
-    for metal in METALS[first:last + 1]:
-        sheet.box(metal, *box)
-    for metal in METALS[first:last]:
-        cut, size, space, margin = CUTS[metal]
-        sheet.cuts(cut, box[0] + margin, box[1] + margin, box[2] - margin, box[3] - margin,
-                   size, size + space)
 
 
 def mim_unit(sheet, x, y):
@@ -378,9 +358,11 @@ def mim_array(sheet, x0, y0, columns=4, rows=3, vacant=(0, 0)):
     # Bring Z out at the left edge of the second row
     across = units[0, 1][0]
     middle = (across[1] + across[3]) / 2
-    pad = (x0 - MIM_CLEARANCE - 4.0, middle - 2.0, x0 - MIM_CLEARANCE, middle + 2.0)
+    pad = (x0 - MIM_CLEARANCE - MIM_PAD, middle - MIM_PAD / 2, x0 - MIM_CLEARANCE, middle + MIM_PAD / 2)
     sheet.box("met4", pad[2], across[1], across[0], across[3])
-    via_stack(sheet, pad, "met3", "met4")
+    sheet.box("met3", *pad)
+    sheet.box("met4", *pad)
+    sheet.cuts("via3", pad[0] + 0.09, pad[1] + 0.09, pad[2] - 0.09, pad[3] - 0.09, 0.2, 0.4)
     return pad
 
 
@@ -428,7 +410,7 @@ def main():
 
     # Place the capacitor east of the Z trunk, its pad level with the trunk
     z_x = trunk_x["Z"]
-    plate_x = z_x + 0.2 + 1.5 + 4.0 + MIM_CLEARANCE
+    plate_x = z_x + 0.2 + 1.5 + MIM_PAD + MIM_CLEARANCE
     pad = mim_array(sheet, plate_x, 0.0)
     sheet.box("met3", z_x - 0.2, pad[1], pad[0], pad[3])
 
@@ -457,6 +439,7 @@ def main():
     # Report the cell outline
     box = sheet.cell.dbbox()
     print(f"core: wrote {args.out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
+
 
 if __name__ == "__main__":
     main()
