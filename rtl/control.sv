@@ -1,0 +1,99 @@
+// Conversion control
+
+module control (
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        fire,
+    output logic        rst_b,
+    output logic [14:0] count,
+    output logic        ovf,
+    output logic        ovr,
+    output logic        valid
+);
+
+    localparam logic [14:0] FULL_COUNT = 15'd32767;
+    localparam logic [14:0] LEAST_COUNT = 15'd4;
+
+    logic        sync_first;
+    logic        run;
+    logic        switch_open;
+    logic [14:0] interval;
+    logic [14:0] interval_next;
+    logic        full;
+    logic        transfer;
+    logic        clock_inverted;
+    logic        clock_gated;
+
+    // synchronise the release of RESET_N
+    // Both stages clear at once, so the assertion stays asynchronous.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            sync_first <= 1'b0;
+            run <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            run <= sync_first;
+        end
+    end
+
+    // count periods since the last reset assertion
+    // The reset clock counts as the first period, so the count restarts at 1 on release.
+    assign interval_next = switch_open ? interval + 15'd1 : 15'd1;
+    assign full = interval_next == FULL_COUNT;
+    assign transfer = switch_open && (fire || full);
+
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            interval <= 15'd0;
+        else
+            interval <= interval_next;
+    end
+
+    // close the reset switch for one clock
+    // A low RST_B forces the release on the next edge even while FIRE is still high.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            switch_open <= 1'b0;
+        else
+            switch_open <= run && !transfer;
+    end
+
+    // gate the output register's clock
+    // The gate latch is open while CLK is high, after the comparator has decided.
+    assign clock_inverted = ~clk;
+
+    sky130_fd_sc_hd__dlclkp_1 output_gate (
+        .CLK(clock_inverted),
+        .GATE(transfer),
+        .GCLK(clock_gated)
+    );
+
+    // hold the result until the next transfer
+    always_ff @(posedge clock_gated or negedge reset_n) begin
+        if (!reset_n) begin
+            count <= 15'd0;
+            ovf <= 1'b0;
+            ovr <= 1'b0;
+        end else begin
+            count <= interval_next;
+            ovf <= full;
+            ovr <= interval_next < LEAST_COUNT;
+        end
+    end
+
+    // strobe one clock after every transfer
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            valid <= 1'b0;
+        else
+            valid <= transfer;
+    end
+
+    // drive the reset switch gate
+    // buf_2 charges the switch gate and its route in under 1 ns at the slow corner.
+    sky130_fd_sc_hd__buf_2 switch_driver (
+        .A(switch_open),
+        .X(rst_b)
+    );
+
+endmodule
