@@ -7,7 +7,7 @@ CONFIGS := signoff/oripstat.toml signoff/core.toml
 LAYOUT := build/layout/core.gds
 JOBS ?= 2
 
-.PHONY: setup test layout picture channel slice signoff check crossings clean
+.PHONY: setup test layout picture channel slice flow flow-picture signoff check crossings clean
 
 setup: $(VENV)/.installed
 
@@ -34,6 +34,16 @@ channel: $(LAYOUT)
 
 slice: channel
 	$(PYTHON) scripts/time_slice.py
+
+# Place and route the control with the stock OpenROAD flow
+flow:
+	bash flow/run.sh
+
+# Render the committed picture of the routed control
+flow-picture: $(VENV)/.installed
+	test -f build/flow/results/sky130hd/control/base/6_final.gds || bash flow/run.sh
+	$(VENV)/bin/python layout/render.py build/flow/results/sky130hd/control/base/6_final.gds \
+		doc/control_layout.png --width 600 --height 600
 
 # Run every configuration, then print the open rows
 signoff: $(LAYOUT)

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Figures of the OpenROAD flow"""
+
+import os
+import sys
+
+from measure import MeasurementError
+from measure.flow import check_against_metrics, read_corner_slacks, route_violations, worst_slacks
+
+CORNERS = ("slow", "fast")
+
+
+def measure(reports, logs):
+    # Read each corner's slack and take the worst
+    slacks = read_corner_slacks(os.path.join(reports, "6_corners.rpt"), CORNERS)
+    for (corner, check), slack in sorted(slacks.items()):
+        print(f"flow: {corner} {check} slack {slack:.4f} ns")
+    worst = worst_slacks(slacks)
+    check_against_metrics(worst, os.path.join(logs, "6_report.json"))
+
+    # Count what the detailed router left
+    violations = route_violations(os.path.join(logs, "5_2_route.json"))
+    return [
+        ("route_violations", violations),
+        ("setup_slack_ns", worst["setup"][0]),
+        ("hold_slack_ns", worst["hold"][0]),
+    ]
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: flow_figures.py REPORTS_DIR LOGS_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(*arguments)
+    except MeasurementError as error:
+        print(f"flow_figures.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,96 @@
+"""Figures of the OpenROAD flow"""
+
+import json
+import math
+
+from . import MeasurementError
+
+CHECKS = ("setup", "hold")
+
+
+def read_corner_slacks(path, corners):
+    """Worst slack in ns of each corner and check, from the flow's corner report.
+
+    Each line of the report reads "CORNER CHECK SLACK ENDPOINT". Every corner named must
+    have exactly one setup and one hold line, and no other line may appear.
+    """
+    try:
+        with open(path) as report:
+            lines = report.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the corner report {path}: {error}") from error
+    slacks = {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 4 or fields[1] not in CHECKS:
+            raise MeasurementError(f"{path}:{number}: unreadable line {line!r}")
+        corner, check, text, _ = fields
+        try:
+            slack = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: slack {text!r} is not a number") from None
+        if not math.isfinite(slack):
+            raise MeasurementError(f"{path}:{number}: slack {text!r} is not finite")
+        if (corner, check) in slacks:
+            raise MeasurementError(f"{path}:{number}: second {check} line for the {corner} corner")
+        slacks[(corner, check)] = slack
+    for corner in corners:
+        for check in CHECKS:
+            if (corner, check) not in slacks:
+                raise MeasurementError(f"{path}: no {check} slack for the {corner} corner")
+    unknown = sorted({corner for corner, _ in slacks} - set(corners))
+    if unknown:
+        raise MeasurementError(f"{path}: unexpected corner {', '.join(unknown)}")
+    return slacks
+
+
+def worst_slacks(slacks):
+    """Worst setup and hold slack over all corners, with the corner of each."""
+    worst = {}
+    for check in CHECKS:
+        found = [(slack, corner) for (corner, kind), slack in slacks.items() if kind == check]
+        if not found:
+            raise MeasurementError(f"no {check} slack")
+        worst[check] = min(found)
+    return worst
+
+
+def read_metrics(path):
+    """The metrics that one stage of the flow wrote as JSON."""
+    try:
+        with open(path) as metrics:
+            found = json.load(metrics)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read the metrics {path}: {error}") from error
+    if not isinstance(found, dict):
+        raise MeasurementError(f"{path}: the metrics are not a table")
+    return found
+
+
+def metric(metrics, name, path):
+    value = metrics.get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasurementError(f"{path}: no number for {name}")
+    return value
+
+
+def route_violations(path):
+    """Violations left by the detailed router."""
+    count = metric(read_metrics(path), "detailedroute__route__drc_errors", path)
+    if count < 0 or count != int(count):
+        raise MeasurementError(f"{path}: {count} is not a count of violations")
+    return int(count)
+
+
+def check_against_metrics(worst, path, tolerance_ns=1e-3):
+    """Refuse a corner report whose worst slacks differ from the final stage's own metrics."""
+    metrics = read_metrics(path)
+    for check in CHECKS:
+        name = f"finish__timing__{check}__ws"
+        expected = metric(metrics, name, path)
+        slack, corner = worst[check]
+        if abs(slack - expected) > tolerance_ns:
+            raise MeasurementError(
+                f"worst {check} slack {slack:.4f} ns ({corner}) differs from {name} = {expected:.4f} ns")
