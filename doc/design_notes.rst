@@ -175,6 +175,21 @@ Second reset missing at slow
    puts 11.5% more on Z, the count rises to 228 and the second reset fell past the end of the
    run. The bench now releases RESET_N at 1 us and runs 248 us (496 clocks).
 
+Real-number model
+-----------------
+
+Operating point lost after the AC run
+   The first extraction deck read the leakage of Z from the operating point and then ran
+   ``ac`` in the same loop. ``ac`` makes a new current plot, so the leakage vector was gone
+   and ngspice reported "no such variable", which failed the bench. Each figure is now
+   copied into a shell variable before the next analysis runs.
+
+Sweep voltage read as a complex column
+   ``wrdata`` writes the scale in front of every vector, and a scale written again under its
+   own name looked like the real and imaginary halves of one complex vector to the project's
+   reader. The decks now compose the sweep variable first, so that it is the scale and is
+   written once.
+
 Crossings run outside CI
 ------------------------
 

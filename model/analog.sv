@@ -30,6 +30,9 @@ module analog (
 
     real capacitor_v;
     real last_ns;
+
+    // electrode charge since time zero, read by the benches
+    real charge_c = 0.0;
     logic switch_open;
 
     initial begin
@@ -77,6 +80,7 @@ module analog (
             capacitor_v = capacitor_v - (analyte_a + capacitor_v / rct_ohm) * step_s / ci_f;
         end
         we_v = sol_v + capacitor_v;
+        charge_c = charge_c + electrode_a * step_s;
 
         if (switch_open)
             z_v = z_v - (gain * electrode_a + offset_a + leakage_a) * step_s / capacitance_f;

@@ -1,0 +1,1 @@
+"""Block simulations for the real-number model."""

@@ -1,0 +1,59 @@
+"""ngspice runs of the block decks"""
+
+import os
+import pathlib
+import subprocess
+
+from measure import MeasurementError
+from measure.spice import figures
+
+from . import decks
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+
+
+def corner_paths():
+    """Return (header, netlist, run folder) from the sign-off environment."""
+    values = []
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        value = os.environ.get(name)
+        if not value:
+            raise MeasurementError(f"{name} is not set; run this through signoff")
+        values.append(pathlib.Path(value).resolve())
+    header, netlist, folder = values
+    for path in (header, netlist):
+        if not path.is_file():
+            raise MeasurementError(f"{path} does not exist")
+    return header, netlist, folder
+
+
+def run_deck(name, text, folder, names):
+    """Write a deck into folder/name, run ngspice on it and return the named figures.
+
+    A non-zero exit, a failure in the log or a missing figure raises MeasurementError.
+    """
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / f"{name}.spice"
+    deck.write_text(text)
+    print(f"extraction: running {name} in {work}", flush=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True,
+                                text=True, check=False)
+    except FileNotFoundError as error:
+        raise MeasurementError(f"cannot start ngspice: {error}") from error
+    log = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exited with status {result.returncode}, see {work}")
+    try:
+        return figures(log, names)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: {error}, see {work}") from error
+
+
+def fixture_path():
+    path = ROOT / "bench" / "fixture.spice"
+    if not path.is_file():
+        raise MeasurementError(f"{path} does not exist; run from the project root")
+    return path
