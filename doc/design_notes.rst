@@ -190,6 +190,21 @@ Sweep voltage read as a complex column
    reader. The decks now compose the sweep variable first, so that it is the scale and is
    written once.
 
+Model one or two counts short at 100 nA
+   The first extraction took the capacitance of Z from an AC run with the fixture's one-gate
+   comparator load, the reset level from a switch that had been closed since the operating
+   point, and the trip level from a ramp fed through 1 kOhm. The model then gave 205, 229 and
+   182 counts against 206, 231 and 184 on the transistor channel (typical, slow, fast). Three
+   things were missing. The clocked comparator and the channel's 16 fF of wire load Z by more
+   than the stand-in gate. The closing edge of the one-clock reset jumps Z by 0.5 V, which
+   disturbs the loop through the pass device, so less current is drawn early in the ramp and
+   the ramp starts 1 mV higher. With the ramp on 1 kOhm, the kickback moved both comparator
+   inputs, and the trip read 1.2 mV high. The ``reset`` deck now pulls Z down to VCMP, closes
+   the switch for one clock and times the ramp with the clocked comparator and the wire load
+   on Z. The capacitance is the operating point's electrode current over that slope, and the
+   comparator deck holds its input on 20 pF of MIM. The model now gives 207, 231 and 184 counts
+   at 100 nA, the steady counts of the ``channel`` bench.
+
 Crossings run outside CI
 ------------------------
 

@@ -7,7 +7,8 @@ import pytest
 from measure import MeasurementError
 from measure.conversion import (average_reading, calibration, channel_count, read_model_output,
                                 relative_error_pct)
-from measure.model import capacitance, conveyor_line, decision_delay, ramp_average, reset_level
+from measure.model import (capacitance, conveyor_line, decision_delay, ramp_average, ramp_capacitance,
+                           reset_level)
 from measure.spice import figures
 
 CLOCK_HZ = 2e6
@@ -64,6 +65,15 @@ def test_capacitance_refuses_a_wrong_sign():
     assert capacitance([0.8, 1.3], [20e-12, 20.2e-12]) == pytest.approx(20.1e-12)
     with pytest.raises(MeasurementError):
         capacitance([0.8, 1.3], [-20e-12, -20.2e-12])
+
+
+def test_ramp_capacitance_from_current_and_slope():
+    # 100 nA falls 49.17 mV in 10 us on 20.34 pF
+    assert ramp_capacitance(100e-9, 1.29654, 1.24737, 10e-6) == pytest.approx(20.338e-12, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        ramp_capacitance(100e-9, 1.24737, 1.29654, 10e-6)
+    with pytest.raises(MeasurementError):
+        ramp_capacitance(-100e-9, 1.29654, 1.24737, 10e-6)
 
 
 def test_conveyor_line_takes_leakage_out_of_the_offset():

@@ -8,9 +8,14 @@ PROBE_HZ = 100e3
 TRANSFER_Z_V = 1.05
 TRANSFER_POINTS = 11
 RESET_CURRENT_A = 100e-9
-RESET_OPEN_S = 1e-6
-RESET_EARLY_S = 0.5e-6
-RESET_LATE_S = 1.5e-6
+RESET_FIRST_OPEN_S = 1.005e-6
+RESET_PULL_S = 1.1e-6
+RESET_PULL_LENGTH_S = 1e-6
+RESET_CLOSE_S = 3.005e-6
+RESET_OPEN_S = 3.505e-6
+RESET_EARLY_S = 1e-6
+RESET_LATE_S = 11e-6
+Z_WIRE_F = 16e-15
 
 Z_NODE = """Capacitance and leakage of Z
 .include {header}
@@ -126,7 +131,11 @@ echo "transfer_done = 1"
 """
 
 # The switch gate is driven by the control's own buffer cell, so that the feedthrough
-# on Z sees the channel's RST_B edge.
+# on Z sees the channel's RST_B edge. A bench current pulls Z down to about VCMP before the
+# one-clock reset, because the jump of Z at the closing edge disturbs the loop through the
+# pass device, and that charge belongs to the conversion that follows. The clocked
+# comparator and the channel's wire estimate load Z, because the comparator's input
+# capacitance changes with its phase and an AC run cannot see that.
 RESET = """Reset level after the switch opens
 .include {header}
 .include {netlist}
@@ -141,33 +150,49 @@ RVSET vset_source vset 1k
 VVRST vrst_source 0 1.3
 RVRST vrst_source vrst 10
 
-* Bias and comparator load
+* Bias
 XBIAS vdd 0 ibias pbias pcas ncas nbias bias
 XSOURCE ibias bias_source
-XCMP 0 z 0 0 sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Open the switch through the channel's gate driver
-VOPEN open_source 0 pwl(0 0 {open_s} 0 {open_edge_s} {{vdd}})
+* Clocked comparator and wire on Z, falling clock edges on whole microseconds
+VCLOCK clock_source 0 pulse(0 {{vdd}} 250n 5n 5n 245n 500n)
+RCLOCK clock_source clk 50
+VCMP cmp_source 0 0.8
+RCMP cmp_source vcmp 1k
+XCOMPARATOR vdd 0 clk z vcmp fire comparator
+CWZ z 0 {wire_f}
+
+* Open the switch, close it for one clock, open it again
+VOPEN open_source 0 pwl(0 0 {first_open_s} 0 {first_open_edge_s} {{vdd}} {close_s} {{vdd}} {close_edge_s} 0 {open_s} 0 {open_edge_s} {{vdd}})
 ROPEN open_source open 50
 XDRIVE open 0 0 vdd vdd rst_b sky130_fd_sc_hd__buf_2
+
+* Pull Z down to the end of a ramp in place of a whole conversion
+IPULL z 0 pulse(0 {pull_a} {pull_s} 10n 10n {pull_length_s} 1)
 
 * Core, X joined to XS
 XCORE vdd 0 vset we vrst rst_b z x x pbias pcas ncas nbias core
 
-* Randles cell
-XCELL we 0 randles iana={current_a}
+* Randles cell behind an ammeter at WE
+VWE we we_cell 0
+XCELL we_cell 0 randles iana={current_a}
 
 .control
 set num_threads=1
-save v(z) v(rst_b) v(vdd_source)
+save v(z) v(rst_b) v(vdd_source) i(vwe)
+op
+let electrode = i(vwe)
+echo "electrode_a = $&electrode"
 tran 5n {stop_s}
 meas tran supply_level avg v(vdd_source)
 let half = supply_level / 2
-meas tran open_time when v(rst_b)=$&half rise=1
+meas tran z_pulled find v(z) at={close_s}
+meas tran open_time when v(rst_b)=$&half rise=2
 let early_time = open_time + {early_s}
 let late_time = open_time + {late_s}
 meas tran z_early find v(z) at=$&early_time
 meas tran z_late find v(z) at=$&late_time
+echo "z_pulled_v = $&z_pulled"
 echo "open_s = $&open_time"
 echo "z_early_v = $&z_early"
 echo "z_late_v = $&z_late"
@@ -189,9 +214,13 @@ RCLOCK clock_source clk 50
 VCMP cmp_source 0 0.8
 RCMP cmp_source vcmp 1k
 
-* Falling input ramp
+* Falling input ramp on 20 pF of MIM, as Z
+* Kickback then moves VCMP through its 1 kOhm and leaves the input nearly still, as in the
+* channel. With the ramp through 1 kOhm alone both inputs moved, and the trip read 1.2 mV
+* high.
 VRAMP ramp_source 0 pwl(0 {ramp_high} {ramp_start_s} {ramp_high} {ramp_end_s} {ramp_low})
 RRAMP ramp_source vin 1k
+XHOLD vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
 * Comparator, FIRE loaded by one gate input
 XCOMPARATOR vdd 0 clk vin vcmp fire comparator

@@ -22,6 +22,15 @@ def capacitance(levels, values):
     return ramp_average(levels, values)
 
 
+def ramp_capacitance(current_a, early_v, late_v, interval_s):
+    """Capacitance that a current out of Z discharges at the ramp's slope."""
+    if current_a <= 0:
+        raise MeasurementError("the current out of Z is not positive")
+    if interval_s <= 0 or late_v >= early_v:
+        raise MeasurementError("Z does not fall over the ramp")
+    return current_a * interval_s / (early_v - late_v)
+
+
 def conveyor_line(ix, iz, leakage):
     """Return (gain, offset) of Iz against Ix, with Z's own leakage taken out of the offset.
 

@@ -68,9 +68,9 @@ The OTA's unity-gain bandwidth on the extracted core is 6.5 to 7.3 MHz at the th
 below the 8 MHz that the plan estimated for a 60 fF pass gate. The loop's margin at 1 nA, which
 that figure stood for, is 84 degrees or more. The design notes give the cause.
 
-Rows that are not built yet (the real-number model, its agreement with the transistors, the
-SystemVerilog logic and its flow, the datasheet and two of the planted faults) stand in
-`signoff/pending` with their reasons. CI prints that list after every run.
+Rows that are not built yet (the SystemVerilog logic and its flow, the datasheet and the logic's
+planted fault) stand in `signoff/pending` with their reasons. CI prints that list after every
+run.
 
 The crossings of the ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, typical at 0 C
 and 70 C, and the passives against the transistors) are run by `make crossings` outside CI.
@@ -101,6 +101,41 @@ Two faults are planted as patches in `tests/cases/`. `fault_rd_via_missing.patch
 the via from RD to the X trunk, which LVS of `core.toml` catches. `fault_reference_diode.patch`
 wires the bias reference as a diode at its own drain, which the `offset_corners` row catches.
 
+## Real-number model
+
+`model/analog.sv` models the analog part for Icarus: Z falls from the reset level by
+(gain I + offset + leakage) dt / C, and the comparator decides on CLK rising at its trip level.
+Its figures come from block simulations that the `model` and `agreement` command benches run
+in ngspice at the corner of the run, on the extracted core and the schematics of the other
+blocks (`scripts/extraction`).
+
+| Figure | Block deck |
+|---|---|
+| C | Ramp after a one-clock reset from VCMP, clocked comparator and wire load on Z, 100 nA |
+| Reset level | The same ramp, extrapolated back to the opening of the switch |
+| Leakage | Operating points with Z held from 0.8 to 1.3 V, no cell current, Rct taken out |
+| Gain, offset | Relative line of Iz against Ix, Z held at 1.05 V, 1 to 100 nA |
+| Trip level, delay | Comparator alone, input falling 0.6 mV per clock on 20 pF |
+
+The `model` bench then runs `model/conversion_bench.sv` with `rtl/control.sv` at 21 currents
+from 1 to 100 nA and prints `linearity_pct` from the calibration line. It writes the points
+to `linearity.csv` in its run folder. It also prints `ac_error_pct`, the average reading at
+20 nA with 10 mV at 10 Hz on SOL over two probe periods. The `agreement` bench compares the
+model's count at 100 nA with the first conversion of the transistor channel after RESET_N.
+Both benches fail when any simulation fails.
+
+| Bench | Figure | typical | slow | fast |
+|---|---|---|---|---|
+| `model` | `linearity_pct` | 0.140% | 0.114% | 0.138% |
+| `model` | `ac_error_pct` | 0.136% | 0.083% | 0.001% |
+| `model` | count at 100 nA | 207 | 231 | 184 |
+| `agreement` | transistor count, first conversion | 206 | 231 | 184 |
+| `agreement` | `error_pct` | 0.485% | 0% | 0% |
+
+The planted fault `fault_pass_dummies.patch` gives the pass device an end dummy on each side
+of its own diffusion. The off nfet_01v8_lvt dummies draw about 50 pA out of Z at the fast
+corner, and the `linearity` row reads 3.5% there.
+
 ## Getting started
 
 You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Python 3.11 and `signoff`,
@@ -125,7 +160,9 @@ and calls the same two commands. KLayout's Python module comes from PyPI through
 | `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, `control`, and `channel`, which wires them |
 | `layout/` | `core.py`, which draws the core, and `render.py`, which renders a GDS to PNG |
 | `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings) and `crossings.toml` for `make crossings` |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`) and the `measure` package |
+| `model/` | Real-number model of the analog part (`analog.sv`) and the conversion bench that runs it with the control |
+| `rtl/` | SystemVerilog conversion control |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`) and the `measure` package |
 | `signoff/` | The sign-off configurations (`oripstat.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them and the planted faults |
 | `doc/` | Design review, design notes and the picture of the core |
