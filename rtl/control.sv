@@ -19,9 +19,8 @@ module control (
     logic        switch_open;
     logic [14:0] interval;
     logic [14:0] interval_next;
-    logic        full;
     logic        transfer;
-    logic        clock_inverted;
+    logic        done;
     logic        clock_gated;
 
     // synchronise the release of RESET_N
@@ -39,8 +38,7 @@ module control (
     // count periods since the last reset assertion
     // The reset clock counts as the first period, so the count restarts at 1 on release.
     assign interval_next = switch_open ? interval + 15'd1 : 15'd1;
-    assign full = interval_next == FULL_COUNT;
-    assign transfer = switch_open && (fire || full);
+    assign transfer = switch_open && (fire || interval_next == FULL_COUNT);
 
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n)
@@ -52,19 +50,22 @@ module control (
     // close the reset switch for one clock
     // A low RST_B forces the release on the next edge even while FIRE is still high.
     always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n)
+        if (!reset_n) begin
             switch_open <= 1'b0;
-        else
+            done <= 1'b0;
+        end else begin
             switch_open <= run && !transfer;
+            done <= transfer;
+        end
     end
 
     // gate the output register's clock
-    // The gate latch is open while CLK is high, after the comparator has decided.
-    assign clock_inverted = ~clk;
-
+    // The register loads on the rising edge in the middle of the reset clock. The counter
+    // then holds the finished interval for half a clock on either side, which avoids the
+    // hold race of loading on the same falling edge that moves the counter.
     sky130_fd_sc_hd__dlclkp_1 output_gate (
-        .CLK(clock_inverted),
-        .GATE(transfer),
+        .CLK(clk),
+        .GATE(done),
         .GCLK(clock_gated)
     );
 
@@ -75,18 +76,18 @@ module control (
             ovf <= 1'b0;
             ovr <= 1'b0;
         end else begin
-            count <= interval_next;
-            ovf <= full;
-            ovr <= interval_next < LEAST_COUNT;
+            count <= interval;
+            ovf <= interval == FULL_COUNT;
+            ovr <= interval < LEAST_COUNT;
         end
     end
 
-    // strobe one clock after every transfer
-    always_ff @(negedge clk or negedge reset_n) begin
+    // strobe one clock from the same edge
+    always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             valid <= 1'b0;
         else
-            valid <= transfer;
+            valid <= done;
     end
 
     // drive the reset switch gate
