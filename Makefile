@@ -7,7 +7,7 @@ CONFIGS := signoff/oripstat.toml signoff/core.toml
 LAYOUT := build/layout/core.gds
 JOBS ?= 2
 
-.PHONY: setup test layout picture channel slice signoff check crossings clean
+.PHONY: setup test layout picture control channel slice signoff check crossings clean
 
 setup: $(VENV)/.installed
 
@@ -29,21 +29,36 @@ $(LAYOUT): layout/core.py $(VENV)/.installed
 picture: $(LAYOUT)
 	$(VENV)/bin/python layout/render.py $(LAYOUT) doc/core_layout.png --width 920 --height 420
 
-channel: $(LAYOUT)
+# Synthesise the control and convert it to SPICE
+CONTROL := build/control
+CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CONTROL_PORTS := VDD VSS CLK RESET_N FIRE RST_B $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
+
+control: $(CONTROL)/control.spice
+
+$(CONTROL)/control.v: rtl/control.sv scripts/synth_control.tcl
+	mkdir -p $(CONTROL)
+	CONTROL_OUT=$(CONTROL) yosys -q -l $(CONTROL)/yosys.log -c scripts/synth_control.tcl
+
+$(CONTROL)/control.spice: $(CONTROL)/control.v scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $@ --cells $(CELLS)/spice/sky130_fd_sc_hd.spice \
+		--liberty $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --ports "$(CONTROL_PORTS)"
+
+channel: $(LAYOUT) control
 	signoff sim $(CONFIG) channel --corner typical
 
 slice: channel
 	$(PYTHON) scripts/time_slice.py
 
 # Run every configuration, then print the open rows
-signoff: $(LAYOUT)
+signoff: $(LAYOUT) control
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-check: test signoff
+check: control test signoff
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
-crossings: $(LAYOUT)
+crossings: $(LAYOUT) control
 	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
 
 clean:

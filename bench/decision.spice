@@ -37,7 +37,8 @@ xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 
 * connect the blocks under test
 xcomparator vdd_comparator 0 clk z vcmp fire comparator
-xcontrol vdd_control 0 clk reset_n fire rst_b control
+xcontrol vdd_control 0 clk reset_n fire rst_b
++ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid control
 
 * sweep a second comparator slowly
 * The triangle moves 0.3 mV per clock, so each trip is resolved to 0.3 mV and the decision at

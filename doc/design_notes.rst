@@ -120,8 +120,8 @@ Kickback on VCMP
    Whatever trip offset remains is a gain error of each channel, which its calibration
    absorbs.
 
-Reset control
--------------
+Conversion control
+------------------
 
 RST_B released one clock early
    The synchronised run signal first drove the pulse flop's reset pin, and its release fell
@@ -134,6 +134,25 @@ Clock current of the flops at fast
    flop's clock inverter while the 5 ns bench edge passes. A clkbuf_1 in front of the flops cut
    fast to 0.21 uA but raised typical to 0.092 uA, and the supply row is judged at typical, so
    the buffer was left out.
+
+Output register loaded on the counter's edge
+   The first SystemVerilog control loaded COUNT, OVF and OVR from the counter's next value
+   through a clock gate on inverted CLK, on the same falling edge that moves the counter, and
+   the gate's latch closed on that edge while its enable was changing. With no clock tree in
+   the transistor channel only an inverter and the gate cell stood between the two, so both
+   the register and the gate latch raced the counter's own flops. The transfer is now
+   registered on the falling edge, and the gate opens the register's clock on the next rising
+   edge, when the counter has held the finished interval for half a clock and will hold it
+   for another half. VALID is clocked on the same rising edge from the free-running clock, so
+   COUNT is settled for the whole VALID pulse. This costs one flop more on every clock.
+
+Whole-channel runs with the synthesised control
+   With the synthesised control (100 cells) the ``channel`` bench did not finish within
+   signoff's 30 minutes at typical, and the ``supply`` bench took 1,655 s of CPU for its
+   160 clocks. A 20 us slice (``scripts/time_slice.py``) took 176 s with Sparse 1.3 and 161 s
+   with KLU, about 4 s per clock against 0.24 s with the hand-written control. Three quarters
+   of it is device evaluation at about 270 time points per clock. The ``channel`` deck uses
+   KLU, and the ``channel`` and ``supply`` benches may run for 60 minutes.
 
 Layout of the core
 ------------------

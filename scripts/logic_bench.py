@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Icarus benches of the conversion control"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from measure import MeasurementError  # noqa: E402
+from measure.simlog import read_figure  # noqa: E402
+
+CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+LIBRARY = [str(CELLS / "primitives.v"), str(CELLS / "sky130_fd_sc_hd.v")]
+TIMEOUT_S = 600
+
+
+class BenchError(Exception):
+    """Raised when a compile, synthesis or simulation step fails."""
+
+
+def run(command, log, **options):
+    print(f"logic_bench: {' '.join(command)}", flush=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT_S,
+                                check=False, **options)
+    except FileNotFoundError as error:
+        raise BenchError(f"{command[0]} is missing") from error
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{command[0]} timed out after {TIMEOUT_S} s") from error
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
+def simulate(work, label, sources):
+    """Compile the sources with the kit's cell models, run them and return the log."""
+    for path in LIBRARY:
+        if not pathlib.Path(path).exists():
+            raise BenchError(f"{path} is missing")
+    binary = work / f"{label}.vvp"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-I{CELLS}", "-o", str(binary),
+         *sources, *LIBRARY], work / f"{label}.compile.log")
+    return run(["vvp", "-n", str(binary)], work / f"{label}.log")
+
+
+def logic(work):
+    output = simulate(work, "logic", ["bench/logic_tb.sv", "rtl/control.sv", "model/analog.sv"])
+    for line in output.splitlines():
+        if not line.startswith("failures ="):
+            print(f"  {line}")
+    failures = read_figure(output, "failures")
+    print(f"failures = {failures}")
+
+
+def reset(work):
+    # synthesise the control into the run folder
+    environment = dict(os.environ, CONTROL_OUT=str(work))
+    run(["yosys", "-q", "-c", "scripts/synth_control.tcl"], work / "yosys.log", env=environment)
+    netlist = work / "control.v"
+    if not netlist.exists():
+        raise BenchError(f"yosys wrote no {netlist}")
+
+    # run the test on the RTL and on the mapped netlist
+    total = 0
+    for label, source in (("rtl", "rtl/control.sv"), ("netlist", str(netlist))):
+        output = simulate(work, f"reset_{label}", ["bench/reset_tb.sv", source])
+        unknown = read_figure(output, "unknown_outputs")
+        for line in output.splitlines():
+            if not line.startswith("unknown_outputs ="):
+                print(f"  {label}: {line}")
+        print(f"  {label}: {unknown} unknown output bits")
+        total += unknown
+    print(f"unknown_outputs = {total}")
+
+
+def main(argv):
+    benches = {"logic": logic, "reset": reset}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: logic_bench.py {{{'|'.join(benches)}}}", file=sys.stderr)
+        return 2
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", f"build/{argv[0]}")).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        benches[argv[0]](work)
+    except (BenchError, MeasurementError) as error:
+        print(f"logic_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

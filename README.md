@@ -76,11 +76,12 @@ The crossings of the ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, ty
 and 70 C, and the passives against the transistors) are run by `make crossings` outside CI.
 Every row was met there. The table is in `doc/design_notes.rst`.
 
-A whole-channel transient costs about 0.24 s of CPU per clock with the hand-written control
+A whole-channel transient costs about 4.4 s of CPU per clock with the synthesised control
 and the extracted core (a 20 us slice at typical, `make slice`, which includes the operating
-point). No CI transient of the whole channel runs past 500 clocks. `.ci/run` took 532 s
-(about 9 minutes) on a clean clone with 8 cores, 520 s of it in the spec rows of
-`signoff/oripstat.toml`.
+point). It was 0.24 s with the hand-written control of the first channel. No CI transient of
+the whole channel runs past 500 clocks. `.ci/run` took 532 s (about 9 minutes) on a clean
+clone with 8 cores with the hand-written control, 520 s of it in the spec rows of
+`signoff/oripstat.toml`. It has not been timed with the synthesised control.
 
 ## Layout of the core
 
@@ -122,10 +123,12 @@ and calls the same two commands. KLayout's Python module comes from PyPI through
 
 | Path | Contents |
 |---|---|
-| `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, `control`, and `channel`, which wires them |
+| `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, and `channel`, which wires them with the synthesised `control` |
+| `rtl/` | The conversion control in SystemVerilog |
+| `model/` | The real-number model of the analog channel |
 | `layout/` | `core.py`, which draws the core, and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings) and `crossings.toml` for `make crossings` |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`) and the `measure` package |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `crossings.toml` for `make crossings`, and the Icarus benches of the control |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the `measure` package, the control's synthesis script, its SPICE converter and its Icarus bench runner (`logic_bench.py`) |
 | `signoff/` | The sign-off configurations (`oripstat.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them and the planted faults |
 | `doc/` | Design review, design notes and the picture of the core |
@@ -141,12 +144,41 @@ and calls the same two commands. KLayout's Python module comes from PyPI through
 | VCMP | analog in | 0.8 V | Comparator threshold. It sees the comparator's kickback, so feed it from 1 kOhm or less. |
 | IBIAS | analog in | 100 nA | Drawn out of the pin. The pin is the reference gate, one source-gate voltage below VDD (0.96 V at slow), so a cascoded NMOS sink can draw it. |
 | CLK | digital in | 2 MHz, 50% | |
-| RESET_N | digital in | active low | Holds the reset switch closed. Its release is synchronised to CLK falling. |
+| RESET_N | digital in | active low | Holds the reset switch closed and clears the control. Its release is synchronised to CLK falling. |
 | FIRE | digital out | | Comparator decision, held through the low phase of CLK. |
 
-COUNT[14:0], VALID, OVF and OVR come with the SystemVerilog counter and output register. Until
-then the count is the number of clock periods between successive falls of the internal RST_B,
-which the `channel` bench measures.
+| COUNT_0 to COUNT_14 | digital out | | Clock periods between the last two reset assertions, least significant bit first. They change only at a transfer and hold until the next. |
+| OVF | digital out | | The counter reached 32,767 and ended the conversion itself (current stopped, reversed or below about 0.6 nA). |
+| OVR | digital out | | The count is below 4 (current above about 10 uA), where the reading is meaningless. |
+| VALID | digital out | | High for exactly one clock after every transfer, OVF conversions included. |
+
+## Conversion control
+
+The control in `rtl/control.sv` is SystemVerilog. Yosys maps it to sky130_fd_sc_hd with the
+typical Liberty (`make control`), and `scripts/netlist_to_spice.py` turns the mapped netlist
+into `build/control/control.spice`, which is the `control` cell of every transistor bench. The
+netlist has 100 cells, 37 of them flip-flops, and 1,295 um2 of cell area.
+
+| Event | Edge of CLK | Effect |
+|---|---|---|
+| RESET_N asserted | none | Every flop clears at once, RST_B goes low and the outputs read 0 |
+| RESET_N released | third falling edge after | RST_B rises and the counter starts at 1 |
+| FIRE high, or the counter at 32,767 | falling | RST_B goes low for exactly one clock (a transfer) |
+| Transfer | next rising | COUNT, OVF and OVR load and VALID rises |
+| Transfer | second rising | VALID falls |
+
+The counter advances on every falling edge and restarts at 1 when RST_B is released, so the
+reset clock is counted and the first conversion after RESET_N reads like every other. The
+output register loads on the rising edge in the middle of the reset clock, half a clock away
+from any edge that moves the counter, through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1).
+Its 17 flops therefore see the clock only at a transfer, and 20 flops run on every clock.
+
+You run the two Icarus benches with `signoff sim signoff/oripstat.toml logic --corner typical`
+and `... reset ...`. `bench/logic_tb.sv` runs the control around the real-number model and
+checks every count against the model's own equation and parameters. `bench/reset_tb.sv`
+counts the unknown output bits after RESET_N is asserted from power-up, on the RTL and on the
+mapped netlist. `tests/cases/fault_counter_restart.patch` restarts the counter at 0, which the
+`logic_bench` row catches.
 
 ## Blocks
 
@@ -155,10 +187,13 @@ which the `channel` bench measures.
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm. Drawn and extracted | (with `bias`) |
 | `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current | 0.32 uA |
-| `control` | Kit standard cells: RESET_N synchroniser and a one-clock reset pulse | 0.08 uA |
+| `control` | Synthesised from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output register and VALID strobe | about 0.82 uA |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
 the extracted core. The comparator and control figures are the mean over the `decision` bench
 at typical, which drives both blocks from a bench ramp on a 20 pF capacitor (`signoff sim
-signoff/oripstat.toml decision --corner typical`, 30 mismatch samples, 0.32 to 0.33 uA and
-0.07 to 0.09 uA).
+signoff/oripstat.toml decision --corner typical`, 30 mismatch samples, 0.32 to 0.33 uA), run
+with the hand-written control of the first channel. The synthesised control's figure is the rise
+of the `supply` bench at typical over that channel, from 1.15 uA to 1.89 uA, added to the
+0.08 uA of the hand-written control. The `decision` bench has not been run with the
+synthesised control yet.
