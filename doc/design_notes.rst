@@ -152,7 +152,12 @@ Whole-channel runs with the synthesised control
    160 clocks. A 20 us slice (``scripts/time_slice.py``) took 176 s with Sparse 1.3 and 161 s
    with KLU, about 4 s per clock against 0.24 s with the hand-written control. Three quarters
    of it is device evaluation at about 270 time points per clock. The ``channel`` deck uses
-   KLU, and the ``channel`` and ``supply`` benches may run for 60 minutes.
+   KLU, and the ``channel`` and ``supply`` benches may run for 60 minutes. The ``channel``
+   bench then took 2,402 s at typical and read 207 counts (206 for the first conversion after
+   RESET_N). One sample of the ``decision`` bench, which drives the comparator and the control
+   alone, did not finish within 30 minutes, so its 30-sample row cannot run in CI with the
+   synthesised control as it stands. The same slice with ngspice's default tolerances in place
+   of reltol=1e-4 and chgtol=1e-15 took 73 s.
 
 Layout of the core
 ------------------
