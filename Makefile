@@ -7,7 +7,7 @@ CONFIGS := signoff/oripstat.toml signoff/core.toml
 LAYOUT := build/layout/core.gds
 JOBS ?= 2
 
-.PHONY: setup test layout picture control channel slice flow flow-picture signoff check crossings clean
+.PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings clean
 
 setup: $(VENV)/.installed
 
@@ -43,6 +43,13 @@ $(CONTROL)/control.v: rtl/control.sv scripts/synth_control.tcl
 $(CONTROL)/control.spice: $(CONTROL)/control.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $@ --cells $(CELLS)/spice/sky130_fd_sc_hd.spice \
 		--liberty $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --ports "$(CONTROL_PORTS)"
+
+# Run the loop and model benches at every corner and draw the datasheet's curves
+plots: $(LAYOUT) control
+	signoff sim $(CONFIG) loop
+	signoff sim $(CONFIG) model
+	cd scripts && ../$(VENV)/bin/python datasheet_plots.py --loop ../build/signoff/oripstat.sim.loop/spec/loop \
+		--model ../build/signoff/oripstat.sim.model/spec/model --out ../doc
 
 channel: $(LAYOUT) control
 	signoff sim $(CONFIG) channel --corner typical

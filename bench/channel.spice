@@ -32,9 +32,12 @@ xcell we 0 randles iana=100n
 set num_threads=1
 save v(xchannel.rst_b) v(xchannel.z) v(fire) v(vdd_source) v(valid)
 + v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5) v(count_6) v(count_7) v(count_8) v(count_9) v(count_10) v(count_11) v(count_12) v(count_13) v(count_14)
-tran 20n 248u
+tran 20n 125u
 
-* Read COUNT in the middle of the first two VALID pulses
+* Read COUNT in the middle of the first VALID pulse
+* One conversion keeps the run within 250 clocks, because the synthesised control costs about
+* 4 s of CPU per clock. The first conversion after RESET_N counts
+* like every other in the logic, and reads one count low on transistors.
 meas tran supply_level avg v(vdd_source)
 let half = supply_level / 2
 let word_low = 1*(v(count_0) gt half) + 2*(v(count_1) gt half) + 4*(v(count_2) gt half) + 8*(v(count_3) gt half) + 16*(v(count_4) gt half)
@@ -42,18 +45,14 @@ let word_middle = 32*(v(count_5) gt half) + 64*(v(count_6) gt half) + 128*(v(cou
 let word_high = 1024*(v(count_10) gt half) + 2048*(v(count_11) gt half) + 4096*(v(count_12) gt half) + 8192*(v(count_13) gt half) + 16384*(v(count_14) gt half)
 let word = word_low + word_middle + word_high
 meas tran first_valid when v(valid)=$&half rise=1
-meas tran second_valid when v(valid)=$&half rise=2
 let first_sample = first_valid + 250n
-let second_sample = second_valid + 250n
-meas tran first_count find word at=$&first_sample
-meas tran count find word at=$&second_sample
+meas tran count find word at=$&first_sample
 
-* Swing of Z over the second conversion
+* Swing of Z over the conversion
+meas tran release when v(xchannel.rst_b)=$&half rise=1
 meas tran first_reset when v(xchannel.rst_b)=$&half fall=1
-meas tran second_reset when v(xchannel.rst_b)=$&half fall=2
-meas tran z_low min v(xchannel.z) from=first_reset to=second_reset
-meas tran z_high max v(xchannel.z) from=first_reset to=second_reset
-echo "first_count = $&first_count"
+meas tran z_low min v(xchannel.z) from=release to=first_reset
+meas tran z_high max v(xchannel.z) from=release to=first_reset
 echo "count = $&count"
 echo "z_low_v = $&z_low"
 echo "z_high_v = $&z_high"

@@ -1,5 +1,8 @@
 * oripstat supply current at 10 nA
 
+* use KLU
+.option klu
+
 .include $ROOT/bench/fixture.spice
 .include $ROOT/ip/channel.spice
 
@@ -12,9 +15,9 @@ vvset vset_source 0 0.5
 rvset vset_source vset 1k
 xibias ibias bias_source
 
-* Lift VCMP above VRST for one decision to place a reset event at 76.25 us.
+* Lift VCMP above VRST for one decision to place a reset event at 40.25 us.
 * A 10 nA conversion lasts 1 ms, far past what a transient of the whole channel may take.
-vvcmp vcmp_source 0 pwl(0 0.8 75.9u 0.8 75.95u 1.35 76.4u 1.35 76.45u 0.8)
+vvcmp vcmp_source 0 pwl(0 0.8 39.9u 0.8 39.95u 1.35 40.4u 1.35 40.45u 0.8)
 rvcmp vcmp_source vcmp 1k
 
 * 2 MHz clock and reset release, 5 ns edges through 50 Ohm
@@ -30,26 +33,28 @@ xcell we 0 randles iana=10n
 .control
 set num_threads=1
 save i(vvdd) v(xchannel.z) v(xchannel.rst_b)
-tran 20n 80u
+tran 20n 44u
 
-* Mean current over 128 clocks of the ramp
-meas tran ramp_current avg i(vvdd) from=10u to=74u
-meas tran z_start find v(xchannel.z) at=10u
-meas tran z_end find v(xchannel.z) at=74u
+* Mean current over 64 clocks of the ramp
+* 64 clocks take every counter bit up to the sixth through whole cycles. The bits above
+* toggle at most once, and the synthesised control costs about 4 s of CPU per clock.
+meas tran ramp_current avg i(vvdd) from=6u to=38u
+meas tran z_start find v(xchannel.z) at=6u
+meas tran z_end find v(xchannel.z) at=38u
 
 * Charge of one reset event above the ramp current
-meas tran event_charge integ i(vvdd) from=75.5u to=79.5u
-meas tran reset_low when v(xchannel.rst_b)=0.5 fall=1 from=75u
+meas tran event_charge integ i(vvdd) from=39.5u to=43.5u
+meas tran reset_low when v(xchannel.rst_b)=0.5 fall=1 from=39u
 let excess = event_charge - ramp_current * 4u
 
 * Spread the event over a conversion of VRST - VCMP
-let slope = (z_start - z_end) / 64u
+let slope = (z_start - z_end) / 32u
 let conversion_time = (1.3 - 0.8) / slope
 let idd_ua = abs(ramp_current + excess / conversion_time) * 1e6
 let ramp_ua = abs(ramp_current) * 1e6
 let event_pc = abs(excess) * 1e12
 let conversion_ms = conversion_time * 1e3
-let reset_delay_ns = (reset_low - 76.25u) * 1e9
+let reset_delay_ns = (reset_low - 40.25u) * 1e9
 echo "ramp_ua = $&ramp_ua"
 echo "event_pc = $&event_pc"
 echo "conversion_ms = $&conversion_ms"

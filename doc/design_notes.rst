@@ -159,6 +159,19 @@ Whole-channel runs with the synthesised control
    synthesised control as it stands. The same slice with ngspice's default tolerances in place
    of reltol=1e-4 and chgtol=1e-15 took 73 s.
 
+   Slices at typical with one option changed at a time gave 101 s for trtol=30, 101 s for
+   chgtol=1e-14, 67 s for reltol=1e-3 and 45 s for reltol=1e-3 with trtol=30. None of them
+   serves. At reltol=1e-3 the integrating node Z wandered by 3 mV over a few clocks at 10 nA,
+   because it has no restoring force. At trtol=30 the control itself failed: at 500 nA RST_B
+   was released one clock after RESET_N instead of two, and COUNT read 138 where the same deck
+   at the default trtol read 43. chgtol=1e-14 is the tolerance that moved the comparator's
+   decisions by several mV. The whole-channel decks therefore keep the sign-off's tolerances
+   and are made shorter instead. The ``channel`` bench reads the first conversion after
+   RESET_N (250 clocks) in place of the second, and the ``supply`` bench averages 64 clocks of
+   the ramp in place of 128. The ``decision`` bench closes its switch with the control's reset
+   path alone (the synchroniser, the pulse register and the buf_2 driver as kit cells), and
+   the comparator meets the whole control in the ``channel`` and ``agreement`` benches.
+
 Layout of the core
 ------------------
 

@@ -25,7 +25,8 @@ the specification was changed.
      - The calibration and every linearity figure minimise relative error (weights 1/N^2),
        against the electrode current at WE. The conveyor transfer fit uses the same weights.
      - ``tests/test_fit.py`` (10 pA offset: 0.65% with the relative fit, 5.8% with an
-       ordinary one); ``transfer`` bench; the linearity row arrives with the model.
+       ordinary one); ``transfer`` bench; the ``linearity`` row on the ``model`` bench, every
+       corner, which fits the same line to 21 currents from 1 to 100 nA.
    * - R2
      - 1 nA, a folded cascode of 85 dB and 1 MHz. The OTA integrates at the crossover, which
        falls below the RD zero, so the margin is about 29 degrees.
@@ -47,15 +48,19 @@ the specification was changed.
      - serious
      - The output register, VALID and OVF are clocked through the kit's clock gate, the logic
        is budgeted at 1.4 uA, and the bias source has 1 GOhm in parallel.
-     - ``supply`` bench with the hand-written control now, and again once the synthesised
-       logic is in the channel.
+     - ``supply`` bench with the synthesised control in the channel, typical. The control's
+       output register, OVF and OVR load through sky130_fd_sc_hd__dlclkp_1, so 20 of its 37
+       flip-flops see every clock.
    * - R5
      - The synthesised channel has about 1,500 transistors. A 1 ms supply record at one to two
        seconds of CPU per clock takes up to an hour.
      - serious
      - No CI transient of the whole channel runs past 500 clocks. The supply bench takes 128
        clocks of the ramp and one reset event, spread over the conversion time.
-     - ``supply`` and ``channel`` benches; the cost per clock is recorded in the README.
+     - ``supply`` and ``channel`` benches; the cost per clock is recorded in the README. With
+       the synthesised control a clock costs about 4 s of CPU, so the ``channel`` bench reads
+       one conversion, the ``supply`` bench averages 64 clocks of the ramp, and the
+       ``decision`` bench closes its switch with the control's reset path alone.
    * - R6
      - A: the current stops mid-ramp and nothing is ever transferred, so COUNT keeps showing
        100 nA. B: a 10 mV downward step of VSET at 100 nA cuts the pass device off for 1 ms and
@@ -63,13 +68,17 @@ the specification was changed.
      - serious
      - At 32,767 the counter ends the conversion with a reset and a transfer with OVF set.
        Conversions after a downward VSET step are invalid for a stated time (see C2).
-     - Logic bench cases for a stalled current and a VSET step, which arrive with the
-       SystemVerilog control.
+     - Logic bench (``logic_bench`` row): the ``stall`` case expects an OVF transfer within
+       16.4 ms, and the ``step`` case a reading within 1% from the first conversion that starts
+       after the discard interval.
    * - M1
      - The first count after RESET_N left out the reset clock (201 instead of 202).
      - minor
      - The counter restarts at 1 when RST_B is released.
-     - Logic bench; ``channel`` bench measures between reset assertions.
+     - Logic bench, ``steady`` and ``reset`` cases (every conversion after RESET_N, the first
+       included, against the model's own count). On transistors the first conversion reads
+       one count low (206 against 207 at typical, ``channel`` and ``agreement`` benches), which
+       the datasheet states.
    * - M2
      - 10 mV at the AC generator puts 31 uV on SOL, and a mean of per-conversion readings
        reads 4.9% high.
@@ -93,7 +102,7 @@ the specification was changed.
      - Above about 40 uA the count equals d and the reading divides by zero.
      - minor
      - OVR is set for a count below 4.
-     - Logic bench, with the SystemVerilog control.
+     - Logic bench, ``overrange`` case (15 uA and 6 uA).
    * - M6
      - A series voltage source at the pass gate sits between two capacitive impedances and
        reads no crossover.
@@ -110,7 +119,8 @@ the specification was changed.
      - minor
      - None needed, because it scales with the current in weak inversion, so the count stays
        linear in 1/I.
-     - Linearity and agreement rows, with the model.
+     - ``linearity`` and ``agreement`` rows. The model's reset level is extracted from a
+       deck with the closing edge, so the kick is part of d.
    * - C1
      - Steady 100 nA. VALID shares the clock gate that opens only for a transfer, so it is set
        by the first transfer and never cleared. A reader waiting for an edge gets one result,
@@ -118,8 +128,8 @@ the specification was changed.
      - serious
      - VALID is high for exactly one clock after every transfer (overflow included) and is
        clocked from the free-running clock. COUNT, OVF and OVR hold until the next transfer.
-     - Not built yet: the logic bench, with the SystemVerilog control, checks one VALID pulse
-       per transfer.
+     - Logic bench: every case checks one VALID pulse of one clock for each transfer, and
+       COUNT, OVF and OVR held between transfers.
    * - C2
      - Steady 100 nA, VSET steps down 10 mV mid-ramp. The interrupted conversion ends just
        after the 1 ms cut-off with about 2,100 counts and no flag, so a rule that discards
@@ -128,7 +138,7 @@ the specification was changed.
      - serious
      - Every conversion that overlaps the interval from the step to Ci dVSET / I plus 1 ms is
        invalid. The datasheet and the downward-step case of the logic bench use that rule.
-     - Not built yet: the logic bench's VSET-step case and the datasheet.
+     - Logic bench, ``step`` case; the datasheet's operating limits state the rule.
    * - D1
      - Slow corner (ss, 1.62 V, 0 C). The IBIAS pin is the lower drain of two PMOS diodes and
        sits at 0.17 V, below the 0.3 V that a cascoded NMOS sink needs.

@@ -66,7 +66,7 @@ def read_points(path):
     if not rows:
         raise MeasurementError(f"{path} holds no points")
     try:
-        return [(float(row["current_a"]), float(row["count"]), float(row["residual_pct"])) for row in rows]
+        return [(float(row["electrode_a"]), float(row["count"]), float(row["residual_pct"])) for row in rows]
     except (KeyError, ValueError, TypeError) as error:
         raise MeasurementError(f"{path}: unreadable point ({error})") from error
 
@@ -75,7 +75,7 @@ def plot_count(runs, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.8), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
     for corner in CORNERS:
-        points = read_points(runs / corner / "points.csv")
+        points = read_points(runs / corner / "linearity.csv")
         current = [point[0] * 1e9 for point in points]
         top.loglog(current, [point[1] for point in points], "o-", markersize=3,
                    color=COLOURS[corner], label=corner)

@@ -250,6 +250,9 @@ CHANNEL = """oripstat channel, one conversion after RESET_N
 .include {channel}
 .option num_threads=1
 
+* use KLU, as the channel bench does
+.option klu
+
 * bench levels through their source resistances
 vvdd vdd_source 0 {{vdd}}
 rvdd vdd_source vdd 10
@@ -267,7 +270,8 @@ rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 1u 0 1.005u {{vdd}})
 rreset reset_source reset_n 50
 
-xchannel vdd 0 we vset vrst vcmp ibias clk reset_n fire channel
+xchannel vdd 0 we vset vrst vcmp ibias clk reset_n fire
++ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid channel
 xcell we 0 randles iana={current_a}
 
 .control
