@@ -1,0 +1,330 @@
+oripstat potentiostat channel
+=============================
+
+oripstat holds a working electrode at a set potential and turns its anodic current of 1 to
+100 nA into a count of 2 MHz clock periods. It is built on SKY130 for an implantable
+electrochemical sensor chip and draws about 1.9 uA from 1.8 V.
+
+A current conveyor (CCII) holds the electrode WE at VSET and passes the electrode current,
+through a common-gate NMOS pass device, out of a 20 pF MIM capacitor that starts each
+conversion at VRST = 1.3 V. A clocked StrongARM comparator fires when the capacitor reaches
+VCMP = 0.8 V, and the control closes a PMOS reset switch for one clock and hands the count to
+the output register. Each conversion therefore moves the charge Q = C (VRST - VCMP), about
+10 pC, and the count is
+
+.. math::
+
+   N = \frac{f_\mathrm{clk}\, Q}{I} + d
+
+where d is about two clocks of detection and reset. No ADC and no resistor sets the gain. You
+read the current as I = fclk Q / (N - d), with Q and d from a calibration line.
+
+Figures in this document name the run that made them. "Model" is the real-number model with
+parameters extracted at that corner, "extracted" is the whole channel in ngspice with the
+drawn core taken from its capacitance-only extraction and the other blocks as schematics, and
+"schematic" is a run without the drawn core. The corners are typical (tt, 1.8 V, 27 C), slow
+(ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+
+Operation
+---------
+
+You hold RESET_N low while the supply and the bench levels settle. The reset switch is then
+closed and the capacitor node Z sits at VRST. The control releases the switch within three falling
+CLK edges after RESET_N rises, and the first conversion starts.
+
+The comparator samples Z against VCMP on every rising CLK edge and holds its decision on FIRE
+through the low phase. The control samples FIRE on the falling edge, pulls RST_B low for exactly
+one clock and transfers the count. On the next rising edge COUNT, OVF and OVR load and VALID
+rises for one clock. They hold until the next transfer, so you can read them at any time
+between two VALID pulses.
+
+The counter restarts at 1 when RST_B is released, so the reset clock is counted and N is the
+number of clock periods between successive reset assertions. The first conversion after
+RESET_N counts like every other in the logic. On transistors it reads one count lower at
+100 nA (206 against 207 at typical), because no earlier reset edge has disturbed the loop.
+Discard it if you need the last count.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 18 48
+
+   * - Port
+     - Direction
+     - Level
+     - Use
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - WE
+     - analog inout
+     - VSET - I RD
+     - Working electrode. Anodic current leaves the chip here.
+   * - VSET
+     - analog in
+     - 0.4 to 0.6 V
+     - Set potential. No DC current.
+   * - VRST
+     - analog in
+     - 1.3 V
+     - Reset level. Supplies up to 0.2 mA peak during a reset.
+   * - VCMP
+     - analog in
+     - 0.8 V
+     - Comparator threshold.
+   * - IBIAS
+     - analog in
+     - 100 nA
+     - Drawn out of the pin. The pin sits 0.96 V or more above VSS.
+   * - CLK
+     - digital in
+     - 2 MHz, 50%
+     -
+   * - RESET_N
+     - digital in
+     - active low
+     - Closes the reset switch and clears the counter and outputs at once.
+   * - FIRE
+     - digital out
+     -
+     - Comparator decision, for test.
+   * - COUNT[14:0], OVF, OVR
+     - digital out
+     -
+     - Result of the last conversion. OVF flags a conversion ended by the counter at 32,767,
+       OVR a count below 4.
+   * - VALID
+     - digital out
+     -
+     - High for exactly one clock after every transfer, overflow included.
+
+Electrical characteristics
+--------------------------
+
+Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
+a clean clone in CI (commit 5ac2cde), from the bench named in the last column. Blank cells are
+corners at which the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 14 16
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+     - Source
+     - Run
+   * - Count at 100 nA
+     - 206
+     - 231
+     - 184
+     - extracted
+     - ``channel``
+   * - Count at 100 nA, steady conversion
+     - 207
+     - 231
+     - 184
+     - model
+     - ``model``
+   * - Count at 1 nA
+     - 20,327
+     - 22,724
+     - 18,072
+     - model
+     - ``model``
+   * - Linearity, worst reading error from the calibration line (limit 1%)
+     - 0.14%
+     - 0.11%
+     - 0.14%
+     - model
+     - ``model``
+   * - Model against transistors at 100 nA (limit 2%)
+     - 0.49%
+     - 0%
+     - 0%
+     - model, extracted
+     - ``agreement``
+   * - Average reading, 20 nA with 10 mV at 10 Hz on SOL (limit 5%)
+     - 0.14%
+     - 0.08%
+     - 0.001%
+     - model
+     - ``model``
+   * - Conveyor transfer, worst deviation from a best-fit line (limit 1%)
+     - 0.0004%
+     - 0.0003%
+     - 0.0001%
+     - extracted
+     - ``transfer``
+   * - Electrode offset, 3 sigma of 30 samples (limit 8 mV)
+     - -4.19 mV
+     - -4.32 mV
+     - -4.06 mV
+     - extracted
+     - ``offset``
+   * - Capacitor-node leakage at 70 C (limit 10 pA)
+     -
+     -
+     - 0.87 pA
+     - extracted
+     - ``leakage``
+   * - Loop phase margin, worst of 1 and 100 nA (limit 45 deg)
+     - 68.5 deg
+     - 65.9 deg
+     - 71.7 deg
+     - extracted
+     - ``loop``
+   * - OTA DC gain, worst of 1 and 100 nA
+     - 80.3 dB
+     - 78.5 dB
+     - 78.3 dB
+     - extracted
+     - ``loop``
+   * - Comparator trip offset, 3 sigma of 30 samples
+     - 7.65 mV
+     -
+     -
+     - schematic
+     - ``decision``
+   * - Supply current at 10 nA (limit 4 uA)
+     - 1.89 uA
+     -
+     -
+     - extracted
+     - ``supply``
+
+The count moves with the kit's MIM capacitance corners by about 11% each way. Your
+calibration line absorbs it, as it does the comparator's remaining trip offset (2.5 mV sigma,
+a gain error of about 0.5% for each channel).
+
+Calibration
+-----------
+
+Calibrate each channel with a line of N against 1/I, where I is the electrode current at WE.
+The line must minimise the relative error of the reading, with weights 1/N^2 on the residuals
+of N. An ordinary least-squares line is pulled by the 20,000-count points, and with 10 pA of
+offset current present it misreads 100 nA by several percent. The slope of the line is
+fclk Q and its intercept is d.
+
+.. image:: count_vs_current.png
+   :alt: Count against electrode current at the three corners, with the reading error from the calibration line
+
+The plot shows the model's count at 21 currents from 1 to 100 nA at each corner, and the error
+of the reading from each corner's own line (``model`` bench, drawn by ``make plots``). Below
+2 nA the error is set by the capacitor-node leakage and the conveyor's offset current, which read as a few pA of
+extra electrode current. Near 100 nA it is set by the quantisation of N to whole clocks.
+
+Operating limits
+----------------
+
+The channel sources anodic current only. A cathodic cell current, or a downward step of VSET,
+cuts the pass device off and leaves the electrode above VSET until the cell current has
+discharged the double-layer capacitance Ci by the step. A 10 mV step at 100 nA into 10 nF
+lasts 1 ms, and the conversion that it interrupts reads far low with no flag. After a
+downward step of VSET, discard every conversion that overlaps the interval from the step to
+Ci dVSET / I plus 1 ms. The first conversion that starts after that interval reads within 1%
+(logic testbench, downward-step case). Run potential sweeps upward, or slowly enough for the
+cell current to follow.
+
+A conversion that reaches 32,767 counts ends with a reset and a transfer with OVF set. This
+happens within 16.4 ms when the current stops, reverses or falls below about 0.6 nA, so
+COUNT never keeps showing a stale result. A count below 4 sets OVR, because above about 10 uA
+the reading I = fclk Q / (N - d) has no meaning.
+
+Supply current
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Block
+     - typical
+     - Run
+   * - Bias and conveyor, with the 100 nA bias current
+     - 0.71 uA
+     - ``offset``, operating point
+   * - Comparator at 2 MHz
+     - 0.33 uA
+     - ``decision``
+   * - Control at 2 MHz
+     - 0.86 uA
+     - ``supply`` less the two rows above
+   * - Channel at 10 nA
+     - 1.89 uA
+     - ``supply``
+
+The control's output register and OVF and OVR are clocked through the kit's clock gate, so 20
+of its 37 flip-flops see every clock.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+figures below are an estimate from ``.noise`` (``signoff sim signoff/oripstat.toml noise``
+at each corner; no row judges them). The main term is the
+conveyor's input noise at WE. The double-layer capacitance turns a noise voltage v at the
+start and end of a conversion into a charge error of Ci v, and 10 uV is 1% of Q. The bench
+integrates the noise at WE from the conversion rate of each current (10 kHz at 100 nA, 100 Hz
+at 1 nA) up to 10 MHz, because slower noise moves both ends of a conversion alike, and takes
+sqrt(2) Ci v over Q as the count noise of one conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Estimate
+     - typical
+     - slow
+     - fast
+   * - WE noise at 100 nA
+     - 3.6 uV
+     - 3.3 uV
+     - 4.1 uV
+   * - Count noise of one conversion at 100 nA
+     - 0.51%
+     - 0.46%
+     - 0.58%
+   * - WE noise at 1 nA
+     - 8.1 uV
+     - 7.6 uV
+     - 8.8 uV
+   * - Count noise of one conversion at 1 nA
+     - 1.1%
+     - 1.1%
+     - 1.2%
+
+The noise of successive conversions is largely independent, so averaging n readings divides
+it by about sqrt(n).
+
+Loop stability
+--------------
+
+The electrode is the loop's dominant pole, and RD (10 kOhm of high-resistance poly between
+the pass device and WE) adds a zero at 1/(RD Ci), so the conveyor is stable at 1 nA as well as
+at 100 nA. The loop gain is taken by Tian's method with the AC coupling of the bench in place
+(``loop`` bench, extracted core, drawn by ``make plots``).
+
+.. image:: loop_gain.png
+   :alt: Loop gain and phase at 1 nA and 100 nA, VSET 0.6 V, three corners
+
+Layout
+------
+
+The core (OTA, pass device, RD, the 20 pF MIM array and the reset switch) is drawn by
+``layout/core.py``. It is 230.5 um by 102.2 um (23,574 um2) and passes the kit's DRC decks
+and LVS.
+
+.. image:: core_layout.png
+   :alt: Drawn core
+
+The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) in 71 um by
+71 um, with 145 cells and 52 tap cells, no routing violation, 8.82 ns of setup slack and 0.143 ns of hold slack at
+worst over the slow and fast corners with a 5% derate.
+
+.. image:: control_layout.png
+   :alt: Routed control

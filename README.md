@@ -36,52 +36,64 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `signoff run signoff/oripstat.toml` and `signoff run signoff/core.toml` on this
-commit. The first ends in SIGNOFF OPEN, with the open rows in `signoff/pending`; the second
-ends in SIGNOFF PASS. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
-and C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the row is
-not judged. In the Netlist column, "extracted core" means that the drawn core was simulated
-from its capacitance-only extraction, with `bias`, `comparator` and `control` as schematics.
-signoff's own table labels these rows "schematic", because those three blocks are. Each run's
-`cells.spice` holds the extracted core.
+Figures from `.ci/run` on a clean clone of commit 5ac2cde: `signoff run
+signoff/oripstat.toml` ended in "SIGNOFF PASS oripstat: 3 passed; not applicable: logic,
+liberty, arcs, reference, rebuilt, goals" and `signoff run signoff/core.toml` in "SIGNOFF PASS
+core: 6 passed; not applicable: lef, rebuilt, goals". The three planted faults of the first and
+the one of the second were caught. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V,
+0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which
+the row is not judged. In the Netlist column, "extracted core" means that the drawn core was
+simulated from its capacitance-only extraction, with `bias`, `comparator` and the synthesised
+`control` as schematics. signoff's own table labels these rows "schematic", because those
+blocks are. Each run's `cells.spice` holds the extracted core.
 
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Counts per conversion at 100 nA | 190 to 220 (typical), 160 to 240 | 207 | 231 | 184 | `channel` | extracted core |
+| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 206 | 231 | 184 | `channel` | extracted core |
 | Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core |
 | Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core |
 | Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.19 mV | -4.32 mV | -4.06 mV | `offset` | extracted core |
 | Capacitor-node leakage | at most 10 pA | | | 0.87 pA | `leakage` | extracted core |
 | Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 68.5 deg | 65.9 deg | 71.7 deg | `loop` | extracted core |
-| Supply current at 10 nA | at most 4 uA | 1.15 uA | | | `supply` | extracted core |
+| Supply current at 10 nA | at most 4 uA | 1.89 uA | | | `supply` | extracted core |
+| Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.140% | 0.114% | 0.138% | `model` | model |
+| Model against transistors at 100 nA | at most 2% | 0.49% | 0% | 0% | `agreement` | model, extracted core |
+| Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.136% | 0.083% | 0.001% | `model` | model |
+| Logic testbench failures | 0 | 0 | | | `logic` | RTL with the model |
+| Unknown outputs after RESET_N | 0 | 0 | | | `reset` | RTL and mapped netlist |
+| Routing violations of the control | 0 | 0 | | | `flow` | routed control |
+| Setup and hold slack, slow and fast with 5% derate | at least 0 ns | 8.82 ns, 0.143 ns | | | `flow` | routed control |
 | IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | schematic of `bias` |
 | OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core |
 | Comparator trip offset, 3 sigma of 30 samples | within 10 mV | 7.65 mV | | | `decision` | schematic |
 
 The offset at slow and fast is the project's row `offset_corners`. `ibias_pin`, `ota_gain` and
-`comparator_offset` are project rows too. The count moves with the kit's MIM capacitance
-corners (about 11% each way). The calibration line absorbs it, so it is no error of the
-reading. The comparator's remaining trip offset (2.5 mV, 1 sigma) is a gain error of each
-channel of about 0.5%, which its calibration absorbs as well.
+`comparator_offset` are project rows too. The flow's slack is the worst over its own slow and
+fast corners. The count moves with the kit's MIM capacitance corners (about 11% each way). The
+calibration line absorbs it, so it is no error of the reading. The comparator's remaining trip
+offset (2.5 mV, 1 sigma) is a gain error of each channel of about 0.5%, which its calibration
+absorbs as well. `doc/datasheet.rst` gives these figures as a user guide, with the noise
+estimate and the supply current by block.
+
+`signoff run --release` on the same tree, with the documents of the next commit, ended in
+"SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for `core.toml` and in
+"SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
+goals" for `oripstat.toml`. `signoff/pending` is empty.
 
 The OTA's unity-gain bandwidth on the extracted core is 6.5 to 7.3 MHz at the three corners,
 below the 8 MHz that the plan estimated for a 60 fF pass gate. The loop's margin at 1 nA, which
 that figure stood for, is 84 degrees or more. The design notes give the cause.
 
-Rows that are not built yet (the SystemVerilog logic and its flow, the datasheet and the logic's
-planted fault) stand in `signoff/pending` with their reasons. CI prints that list after every
-run.
-
 The crossings of the ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, typical at 0 C
 and 70 C, and the passives against the transistors) are run by `make crossings` outside CI.
-Every row was met there. The table is in `doc/design_notes.rst`.
+They were run with the hand-written control of the first channel, and every row was met. The
+table is in `doc/design_notes.rst`.
 
-A whole-channel transient costs about 4.4 s of CPU per clock with the synthesised control
-and the extracted core (a 20 us slice at typical, `make slice`, which includes the operating
-point). It was 0.24 s with the hand-written control of the first channel. No CI transient of
-the whole channel runs past 500 clocks. `.ci/run` took 532 s (about 9 minutes) on a clean
-clone with 8 cores with the hand-written control, 520 s of it in the spec rows of
-`signoff/oripstat.toml`. It has not been timed with the synthesised control.
+A whole-channel transient costs about 4 s of CPU per clock with the synthesised control and
+the extracted core (a 20 us slice at typical took 157 to 176 s, `make slice`), against 0.24 s
+with the hand-written control of the first channel. The `channel` bench therefore reads the
+first conversion after RESET_N (250 clocks), and no CI transient of the whole channel runs
+past 500 clocks. `.ci/run` took 1,198 s (20 minutes) on a clean clone with 8 cores.
 
 ## Layout of the core
 
@@ -125,6 +137,8 @@ to `linearity.csv` in its run folder. It also prints `ac_error_pct`, the average
 model's count at 100 nA with the first conversion of the transistor channel after RESET_N.
 Both benches fail when any simulation fails.
 
+The figures below are from the CI run of the Results section.
+
 | Bench | Figure | typical | slow | fast |
 |---|---|---|---|---|
 | `model` | `linearity_pct` | 0.140% | 0.114% | 0.138% |
@@ -139,8 +153,9 @@ corner, and the `linearity` row reads 3.5% there.
 
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Python 3.11 and `signoff`,
-the sign-off command of this project. Only a run whose last line is SIGNOFF PASS is signed
+You need the SKY130 kit under `$PDK_ROOT` (sky130A), ngspice 45, Icarus Verilog 13, Yosys with
+read_slang, OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout, Python 3.11 and
+`signoff`, the sign-off command of this project. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Set up the Python tools, then run the tests and the whole sign-off:
@@ -148,10 +163,12 @@ Set up the Python tools, then run the tests and the whole sign-off:
     make setup
     make check
 
-`make check` draws the core first, because every bench of `signoff/oripstat.toml` simulates its
-extraction. `make channel` runs the main job alone: the whole channel converting 100 nA at the
-typical corner. `make test` runs the measurement tests only. `.ci/run` installs what it needs
-and calls the same two commands. KLayout's Python module comes from PyPI through
+`make check` draws the core and synthesises the control first, because every bench of
+`signoff/oripstat.toml` simulates the core's extraction and the control's mapped netlist. `make channel` runs the main job alone: the whole channel converting 100 nA at the
+typical corner. `make test` runs the measurement tests only, `make flow` places and routes the
+control, and `make plots` runs the loop and model benches at every corner and redraws the
+datasheet's curves. `.ci/run` installs what it needs
+and calls the same two commands. KLayout's Python module and matplotlib come from PyPI through
 `requirements.txt`.
 
 ## Layout of the repository
@@ -166,7 +183,8 @@ and calls the same two commands. KLayout's Python module comes from PyPI through
 | `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the control's synthesis script, its SPICE converter and its Icarus bench runner (`logic_bench.py`) |
 | `signoff/` | The sign-off configurations (`oripstat.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them and the planted faults |
-| `doc/` | Design review, design notes and the picture of the core |
+| `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints |
+| `doc/` | The datasheet with its curves, the design review, the design notes and the pictures of the core and the routed control |
 
 ## Ports of `channel`
 
@@ -221,14 +239,11 @@ mapped netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 |---|---|---|
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm. Drawn and extracted | (with `bias`) |
-| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current | 0.32 uA |
-| `control` | Synthesised from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output register and VALID strobe | about 0.82 uA |
+| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current | 0.33 uA |
+| `control` | Synthesised from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output register and VALID strobe | 0.86 uA |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
-the extracted core. The comparator and control figures are the mean over the `decision` bench
-at typical, which drives both blocks from a bench ramp on a 20 pF capacitor (`signoff sim
-signoff/oripstat.toml decision --corner typical`, 30 mismatch samples, 0.32 to 0.33 uA), run
-with the hand-written control of the first channel. The synthesised control's figure is the rise
-of the `supply` bench at typical over that channel, from 1.15 uA to 1.89 uA, added to the
-0.08 uA of the hand-written control. The `decision` bench has not been run with the
-synthesised control yet.
+the extracted core. The comparator figure is the mean over the `decision` bench at typical,
+which drives the comparator from a bench ramp on a 20 pF capacitor and closes the switch with
+the control's reset path alone. The control's figure is what remains of the `supply` bench at
+typical (1.89 uA for the whole channel at 10 nA) after the other two rows.
