@@ -29,8 +29,8 @@ Operation
 ---------
 
 You hold RESET_N low while the supply and the bench levels settle. The reset switch is then
-closed and the capacitor node Z sits at VRST. The control releases the switch within three falling
-CLK edges after RESET_N rises, and the first conversion starts.
+closed and the capacitor node Z sits at VRST. The control releases the switch within three
+falling CLK edges after RESET_N rises, and the first conversion starts.
 
 The comparator samples Z against VCMP on every rising CLK edge and holds its decision on FIRE
 through the low phase. The control samples FIRE on the falling edge, pulls RST_B low for exactly
@@ -41,8 +41,9 @@ between two VALID pulses.
 The counter restarts at 1 when RST_B is released, so the reset clock is counted and N is the
 number of clock periods between successive reset assertions. The first conversion after
 RESET_N counts like every other in the logic. On transistors it reads one count lower at
-100 nA (206 against 207 at typical), because no earlier reset edge has disturbed the loop.
-Discard it if you need the last count.
+100 nA (206 against 207 at typical). The likely cause is that no earlier reset edge has
+kicked the loop (the kick adds to d in every later conversion). Discard the first conversion
+when every reading must lie on the calibration line.
 
 Ports
 -----
@@ -224,7 +225,7 @@ Operating limits
 The channel sources anodic current only. A cathodic cell current, or a downward step of VSET,
 cuts the pass device off and leaves the electrode above VSET until the cell current has
 discharged the double-layer capacitance Ci by the step. A 10 mV step at 100 nA into 10 nF
-lasts 1 ms, and the conversion that it interrupts reads far low with no flag. After a
+lasts 1 ms, and the conversion that it interrupts reads far too low a current, with no flag. After a
 downward step of VSET, discard every conversion that overlaps the interval from the step to
 Ci dVSET / I plus 1 ms. The first conversion that starts after that interval reads within 1%
 (logic testbench, downward-step case). Run potential sweeps upward, or slowly enough for the
