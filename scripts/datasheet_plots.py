@@ -20,6 +20,17 @@ CORNERS = ("typical", "slow", "fast")
 COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
 
 
+def save(figure, axes, out):
+    """Grid every panel, then write the figure as a small PNG."""
+    for axis in axes:
+        axis.grid(True, which="both", linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    print(f"plots: wrote {out}")
+
+
 def loop_curve(path):
     """Return frequency, |T| in dB and phase margin curve (180 + phase) of one loop run."""
     columns = read_columns(path)
@@ -46,14 +57,7 @@ def plot_loop(runs, vset, out):
     axes[0][0].set_ylabel("Loop gain (dB)")
     axes[1][0].set_ylabel("Phase (deg)")
     axes[0][0].legend(fontsize=7)
-    for row in axes:
-        for axis in row:
-            axis.grid(True, which="both", linewidth=0.3)
-            axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
-    print(f"plots: wrote {out}")
+    save(figure, [axis for row in axes for axis in row], out)
 
 
 def read_points(path):
@@ -87,13 +91,7 @@ def plot_count(runs, out):
     for limit in (-1.0, 1.0):
         bottom.axhline(limit, color="grey", linewidth=0.6, linestyle="--")
     top.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(True, which="both", linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(out, dpi=90)
-    plt.close(figure)
-    print(f"plots: wrote {out}")
+    save(figure, (top, bottom), out)
 
 
 def main(arguments):
