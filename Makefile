@@ -4,7 +4,8 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
 CONFIGS := signoff/oripstat.toml signoff/core.toml
-LAYOUT := build/layout/core.gds
+BLOCKS := core
+LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 
 .PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings clean
@@ -19,15 +20,18 @@ $(VENV)/.installed: requirements.txt
 test: setup
 	$(VENV)/bin/python -m pytest tests
 
-# Draw the core
-layout: $(LAYOUT)
+# Draw the analog blocks
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/core.py $(VENV)/.installed
-	$(VENV)/bin/python layout/core.py --out $@
+build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/.installed
+	$(VENV)/bin/python layout/$*.py --out $@
 
-# Render the committed picture of the core
-picture: $(LAYOUT)
-	$(VENV)/bin/python layout/render.py $(LAYOUT) doc/core_layout.png --width 920 --height 420
+# Render the committed pictures of the blocks
+PICTURE_core := --width 920 --height 420
+
+picture: $(LAYOUTS)
+	$(foreach block,$(BLOCKS),$(VENV)/bin/python layout/render.py build/layout/$(block).gds \
+		doc/$(block)_layout.png $(PICTURE_$(block)) &&) true
 
 # Synthesise the control and convert it to SPICE
 CONTROL := build/control
@@ -45,13 +49,13 @@ $(CONTROL)/control.spice: $(CONTROL)/control.v scripts/netlist_to_spice.py
 		--liberty $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --ports "$(CONTROL_PORTS)"
 
 # Run the loop and model benches at every corner and draw the datasheet's curves
-plots: $(LAYOUT) control
+plots: $(LAYOUTS) control
 	signoff sim $(CONFIG) loop
 	signoff sim $(CONFIG) model
 	cd scripts && ../$(VENV)/bin/python datasheet_plots.py --loop ../build/signoff/oripstat.sim.loop/spec/loop \
 		--model ../build/signoff/oripstat.sim.model/spec/model --out ../doc
 
-channel: $(LAYOUT) control
+channel: $(LAYOUTS) control
 	signoff sim $(CONFIG) channel --corner typical
 
 slice: channel
@@ -68,14 +72,14 @@ flow-picture: $(VENV)/.installed
 		doc/control_layout.png --width 600 --height 600
 
 # Run every configuration, then print the open rows
-signoff: $(LAYOUT) control
+signoff: $(LAYOUTS) control
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: control test signoff
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
-crossings: $(LAYOUT) control
+crossings: $(LAYOUTS) control
 	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
 
 clean:
