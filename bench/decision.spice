@@ -3,7 +3,7 @@
 .option num_threads=1
 
 .param period=500n
-.param release=2.1u
+.param release=2.125u
 .param ramp_start=10u
 .param ramp_peak=110u
 .param ramp_end=210u

@@ -50,7 +50,7 @@ module logic_tb;
     // expected count from the model's equation and parameters
     // Z leaves VRST when RST_B rises and is compared on each rising edge, half a clock after
     // every falling edge. The decision is taken on the next falling edge, and the reset clock
-    // is the first period, so N = round(C (VRST - VCMP) / (I T)) + 2.
+    // is the first period, so N = round((C (VRST - VCMP) + g Ie trec) / (I T)) + 2.
     function automatic int expected_count(input real analyte, input real vset);
         real electrode;
         real current;
@@ -59,7 +59,8 @@ module logic_tb;
         current = model.gain * electrode + model.offset_a + model.leakage_a;
         if (current <= 0.0)
             return FULL_COUNT;
-        periods = model.capacitance_f * (model.reset_v - model.trip_v) / (current * PERIOD_NS * 1e-9);
+        periods = (model.capacitance_f * (model.reset_v - model.trip_v)
+                   + model.gain * electrode * model.recovery_s) / (current * PERIOD_NS * 1e-9);
         if (periods + 2.0 >= FULL_COUNT)
             return FULL_COUNT;
         return $rtoi($floor(periods + 0.5)) + 2;

@@ -23,7 +23,8 @@ rvcmp vcmp_source vcmp 1k
 * 2 MHz clock and reset release, 5 ns edges through 50 Ohm
 vclk clk_source 0 pulse(0 {vdd} 250n 5n 5n 245n 500n)
 rclk clk_source clk 50
-vreset reset_source 0 pwl(0 0 2u 0 2.005u {vdd})
+* RESET_N rises in the middle of a low phase of CLK, away from both edges.
+vreset reset_source 0 pwl(0 0 2.125u 0 2.13u {vdd})
 rreset reset_source reset_n 50
 
 xchannel vdd 0 we vset vrst vcmp ibias clk reset_n fire
@@ -32,7 +33,7 @@ xcell we 0 randles iana=10n
 
 .control
 set num_threads=1
-save i(vvdd) v(xchannel.z) v(xchannel.rst_b)
+save i(vvdd) i(vclk) v(xchannel.z) v(xchannel.rst_b)
 tran 20n 44u
 
 * Mean current over 64 clocks of the ramp
@@ -41,6 +42,11 @@ tran 20n 44u
 meas tran ramp_current avg i(vvdd) from=6u to=38u
 meas tran z_start find v(xchannel.z) at=6u
 meas tran z_end find v(xchannel.z) at=38u
+
+* Charge that the clock input draws from the bench clock's high level
+* The bench clock charges the CLK pins on each rising edge, which the supply row does not see.
+let clock_out = (abs(i(vclk)) - i(vclk)) / 2
+meas tran clock_current avg clock_out from=6u to=38u
 
 * Charge of one reset event above the ramp current
 meas tran event_charge integ i(vvdd) from=39.5u to=43.5u
@@ -55,6 +61,8 @@ let ramp_ua = abs(ramp_current) * 1e6
 let event_pc = abs(excess) * 1e12
 let conversion_ms = conversion_time * 1e3
 let reset_delay_ns = (reset_low - 40.25u) * 1e9
+let clock_ua = clock_current * 1e6
+echo "clock_ua = $&clock_ua"
 echo "ramp_ua = $&ramp_ua"
 echo "event_pc = $&event_pc"
 echo "conversion_ms = $&conversion_ms"

@@ -35,6 +35,7 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports reset_n]
 set_false_path -hold -from [get_ports reset_n]
 
 # outputs
-# They change on CLK falling with VALID, and the chip reads them on the next CLK rise.
+# COUNT, OVF, OVR and VALID load on CLK rising, in the middle of the reset clock, and RST_B
+# changes on CLK falling. The chip reads each of them half a clock or more after it changes.
 set_output_delay -clock clk -max 50 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]

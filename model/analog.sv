@@ -20,6 +20,7 @@ module analog (
     real offset_a = 0.0;
     real leakage_a = 0.0;
     real reset_v = 1.3;
+    real recovery_s = 0.0;
     real trip_v = 0.8;
     real delay_ns = 5.0;
     real electrode_offset_v = 0.0;
@@ -41,6 +42,7 @@ module analog (
         void'($value$plusargs("offset_a=%g", offset_a));
         void'($value$plusargs("leakage_a=%g", leakage_a));
         void'($value$plusargs("reset_v=%g", reset_v));
+        void'($value$plusargs("recovery_s=%g", recovery_s));
         void'($value$plusargs("trip_v=%g", trip_v));
         void'($value$plusargs("delay_ns=%g", delay_ns));
         void'($value$plusargs("electrode_offset_v=%g", electrode_offset_v));
@@ -92,9 +94,13 @@ module analog (
     always @(negedge clk)
         advance();
 
+    // The loop's recovery from the closing edge's kick draws the current of recovery_s less
+    // out of Z, so the ramp starts above the reset level.
     always @(rst_b) begin
         advance();
         switch_open = rst_b;
+        if (rst_b)
+            z_v = reset_v + gain * electrode_a * recovery_s / capacitance_f;
     end
 
     // decide on the rising clock edge

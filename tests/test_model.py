@@ -7,8 +7,7 @@ import pytest
 from measure import MeasurementError
 from measure.conversion import (average_reading, calibration, channel_count, read_model_output,
                                 relative_error_pct)
-from measure.model import (capacitance, conveyor_line, decision_delay, ramp_average, ramp_capacitance,
-                           reset_level)
+from measure.model import capacitance, conveyor_line, decision_delay, ramp_average, reset_kick, reset_level
 from measure.spice import figures
 
 CLOCK_HZ = 2e6
@@ -67,13 +66,30 @@ def test_capacitance_refuses_a_wrong_sign():
         capacitance([0.8, 1.3], [-20e-12, -20.2e-12])
 
 
-def test_ramp_capacitance_from_current_and_slope():
-    # 100 nA falls 49.17 mV in 10 us on 20.34 pF
-    assert ramp_capacitance(100e-9, 1.29654, 1.24737, 10e-6) == pytest.approx(20.338e-12, rel=1e-3)
+def test_reset_kick_splits_level_and_recovery():
+    # 1.3 V reset level, and a recovery worth 150 ns of the current on 20 pF: the start sits
+    # 0.75 mV higher at 100 nA and 0.075 mV at 10 nA
+    level, recovery = reset_kick([100e-9, 10e-9], [1.30075, 1.300075], 20e-12)
+    assert level == pytest.approx(1.3, abs=1e-7)
+    assert recovery == pytest.approx(150e-9, rel=1e-3)
+
+    # The same runs in the other order, and a recovery that draws more than the current
+    level, recovery = reset_kick([10e-9, 100e-9], [1.299925, 1.29925], 20e-12)
+    assert level == pytest.approx(1.3, abs=1e-7)
+    assert recovery == pytest.approx(-150e-9, rel=1e-3)
+
+
+def test_reset_kick_refuses_bad_runs():
     with pytest.raises(MeasurementError):
-        ramp_capacitance(100e-9, 1.24737, 1.29654, 10e-6)
+        reset_kick([100e-9, 100e-9], [1.3, 1.3001], 20e-12)
     with pytest.raises(MeasurementError):
-        ramp_capacitance(-100e-9, 1.29654, 1.24737, 10e-6)
+        reset_kick([100e-9], [1.3], 20e-12)
+    with pytest.raises(MeasurementError):
+        reset_kick([100e-9, 10e-9], [1.3], 20e-12)
+    with pytest.raises(MeasurementError):
+        reset_kick([100e-9, -10e-9], [1.3, 1.3], 20e-12)
+    with pytest.raises(MeasurementError):
+        reset_kick([100e-9, 10e-9], [1.3, 1.3], 0.0)
 
 
 def test_conveyor_line_takes_leakage_out_of_the_offset():

@@ -27,7 +27,7 @@ def test_bench_fails_outside_signoff(tmp_path, script):
 def test_decks_take_every_field():
     paths = {"header": "/h.spice", "netlist": "/n.spice", "fixture": "/f.spice"}
     texts = [
-        decks.Z_NODE.format(levels="0.8 1.3", probe_hz="100000", data="/z.dat", **paths),
+        decks.Z_NODE.format(levels="0.8 1.3", probe_hz="100000", wire_f="1.6e-14", data="/z.dat", **paths),
         decks.TRANSFER.format(z_v=1.05, points=11, data="/t.dat", **paths),
         decks.RESET.format(current_a="1e-07", pull_a="1e-05", pull_s="1.1e-06", pull_length_s="1e-06",
                            first_open_s="1e-06", first_open_edge_s="1.001e-06", close_s="3e-06",
@@ -59,3 +59,10 @@ def test_model_counts_its_known_answer(tmp_path, monkeypatch):
                        tmp_path)
     points, _ = read_model_output(icarus.finish(run, tmp_path / "double.log"))
     assert points[0][1] == 402
+
+    # A recovery of one clock adds one count, and one that draws more takes one away
+    for recovery_s, expected in (("500e-9", 203), ("-500e-9", 201)):
+        run = icarus.start(image, ["+points=1", "+first_a=100e-9", "+conversions=2", f"+recovery_s={recovery_s}"],
+                           tmp_path)
+        points, _ = read_model_output(icarus.finish(run, tmp_path / "recovery.log"))
+        assert points[0][1] == expected

@@ -17,7 +17,7 @@ RAMP_END_S = 52e-6
 # The pull leaves Z about VRST - VCMP below the reset level.
 PULL_V = 0.5
 
-ORDER = ("capacitance_f", "gain", "offset_a", "leakage_a", "reset_v", "trip_v", "delay_ns")
+ORDER = ("capacitance_f", "gain", "offset_a", "leakage_a", "reset_v", "recovery_s", "trip_v", "delay_ns")
 
 
 def extract():
@@ -26,15 +26,16 @@ def extract():
     paths = {"header": header, "netlist": netlist, "fixture": fixture_path()}
     parameters = {}
 
-    # Capacitance and leakage of Z over the ramp
+    # Capacitance and leakage of Z over the ramp, with its wire and comparator load
     data = folder / "z_node" / "z_node.dat"
     levels = " ".join(f"{level:g}" for level in decks.Z_NODE_VOLTAGES)
-    text = decks.Z_NODE.format(levels=levels, probe_hz=f"{decks.PROBE_HZ:g}", data=data, **paths)
+    text = decks.Z_NODE.format(levels=levels, probe_hz=f"{decks.PROBE_HZ:g}", wire_f=f"{decks.Z_WIRE_F:g}",
+                               data=data, **paths)
     run_deck("z_node", text, folder, ["z_node_done"])
     columns = read_columns(data)
     vz = column(columns, "vz", data)
     leak = column(columns, "leak", data)
-    small_signal_f = model.capacitance(vz, column(columns, "cap", data))
+    parameters["capacitance_f"] = model.capacitance(vz, column(columns, "cap", data))
     parameters["leakage_a"] = model.ramp_average(vz, leak)
     middle_leak = leak[min(range(len(vz)), key=lambda k: abs(vz[k] - decks.TRANSFER_Z_V))]
 
@@ -47,31 +48,31 @@ def extract():
     parameters["gain"] = gain
     parameters["offset_a"] = offset
 
-    # Reset level after a one-clock reset from the end of a ramp
-    pull_a = small_signal_f * PULL_V / decks.RESET_PULL_LENGTH_S
-    text = decks.RESET.format(
-        current_a=f"{decks.RESET_CURRENT_A:g}", pull_a=f"{pull_a:.4g}", pull_s=f"{decks.RESET_PULL_S:g}",
-        pull_length_s=f"{decks.RESET_PULL_LENGTH_S:g}",
-        first_open_s=f"{decks.RESET_FIRST_OPEN_S:g}", first_open_edge_s=f"{decks.RESET_FIRST_OPEN_S + 1e-9:g}",
-        close_s=f"{decks.RESET_CLOSE_S:g}", close_edge_s=f"{decks.RESET_CLOSE_S + 1e-9:g}",
-        open_s=f"{decks.RESET_OPEN_S:g}", open_edge_s=f"{decks.RESET_OPEN_S + 1e-9:g}",
-        early_s=f"{decks.RESET_EARLY_S:g}", late_s=f"{decks.RESET_LATE_S:g}",
-        wire_f=f"{decks.Z_WIRE_F:g}", stop_s=f"{decks.RESET_OPEN_S + decks.RESET_LATE_S + 0.2e-6:g}",
-        **paths)
-    found = run_deck("reset", text, folder, ["electrode_a", "z_pulled_v", "open_s", "z_early_v", "z_late_v"])
-    print(f"extraction: Z pulled to {found['z_pulled_v']:.3f} V before the reset")
-
-    # Capacitance of Z from the ramp that the conveyor draws
-    # The electrode current of the operating point is the model's own. The
-    # loop's recovery from the reset draws less during the ramp, and the capacitance takes
-    # that in, as it scales with the current.
-    drawn_a = parameters["gain"] * found["electrode_a"] + parameters["offset_a"] + parameters["leakage_a"]
-    parameters["capacitance_f"] = model.ramp_capacitance(drawn_a, found["z_early_v"], found["z_late_v"],
-                                                         decks.RESET_LATE_S - decks.RESET_EARLY_S)
-    print(f"extraction: Z is {parameters['capacitance_f'] * 1e12:.4f} pF on the ramp, "
-          f"{small_signal_f * 1e12:.4f} pF in the AC run")
-    parameters["reset_v"] = model.reset_level(found["z_early_v"], found["z_late_v"],
-                                              decks.RESET_EARLY_S, decks.RESET_LATE_S)
+    # Reset level and kick from one-clock resets at two currents
+    # The closing edge kicks G through the pass device, and the loop's recovery draws a charge
+    # in proportion to the current, so the ramp's start moves with the current.
+    capacitance_f = parameters["capacitance_f"]
+    pull_a = capacitance_f * PULL_V / decks.RESET_PULL_LENGTH_S
+    currents, starts = [], []
+    for current_a in decks.RESET_CURRENTS_A:
+        name = f"reset_{current_a * 1e9:g}na"
+        text = decks.RESET.format(
+            current_a=f"{current_a:g}", pull_a=f"{pull_a:.4g}", pull_s=f"{decks.RESET_PULL_S:g}",
+            pull_length_s=f"{decks.RESET_PULL_LENGTH_S:g}",
+            first_open_s=f"{decks.RESET_FIRST_OPEN_S:g}", first_open_edge_s=f"{decks.RESET_FIRST_OPEN_S + 1e-9:g}",
+            close_s=f"{decks.RESET_CLOSE_S:g}", close_edge_s=f"{decks.RESET_CLOSE_S + 1e-9:g}",
+            open_s=f"{decks.RESET_OPEN_S:g}", open_edge_s=f"{decks.RESET_OPEN_S + 1e-9:g}",
+            early_s=f"{decks.RESET_EARLY_S:g}", late_s=f"{decks.RESET_LATE_S:g}",
+            wire_f=f"{decks.Z_WIRE_F:g}", stop_s=f"{decks.RESET_OPEN_S + decks.RESET_LATE_S + 0.2e-6:g}",
+            **paths)
+        found = run_deck(name, text, folder, ["electrode_a", "z_pulled_v", "open_s", "z_early_v", "z_late_v"])
+        print(f"extraction: Z pulled to {found['z_pulled_v']:.3f} V before the reset at {current_a * 1e9:g} nA")
+        currents.append(parameters["gain"] * found["electrode_a"])
+        starts.append(model.reset_level(found["z_early_v"], found["z_late_v"],
+                                        decks.RESET_EARLY_S, decks.RESET_LATE_S))
+    parameters["reset_v"], parameters["recovery_s"] = model.reset_kick(currents, starts, capacitance_f)
+    print(f"extraction: Z is {capacitance_f * 1e12:.4f} pF, reset level {parameters['reset_v']:.5f} V, "
+          f"kick worth {parameters['recovery_s'] * 1e9:.1f} ns of the current")
 
     # Comparator trip level and delay
     text = decks.COMPARATOR.format(

@@ -7,7 +7,7 @@ Z_NODE_VOLTAGES = (0.8, 0.925, 1.05, 1.175, 1.3)
 PROBE_HZ = 100e3
 TRANSFER_Z_V = 1.05
 TRANSFER_POINTS = 11
-RESET_CURRENT_A = 100e-9
+RESET_CURRENTS_A = (100e-9, 10e-9)
 RESET_FIRST_OPEN_S = 1.005e-6
 RESET_PULL_S = 1.1e-6
 RESET_PULL_LENGTH_S = 1e-6
@@ -27,8 +27,9 @@ Z_NODE = """Capacitance and leakage of Z
 .option gmin=1e-15
 .param vz=1.05
 
-* Supply, levels, bias and comparator load
+* Supply, levels, bias and comparator load, and the channel's wire on Z
 XSURROUNDINGS vdd vset vrst rst_b z pbias pcas ncas nbias ibias core_surroundings
+CWZ z 0 {wire_f}
 
 * Hold Z with a small AC drive
 VZ z_source 0 dc {{vz}} ac 1
@@ -267,7 +268,8 @@ xibias ibias bias_source
 * 2 MHz clock and reset release, 5 ns edges through 50 Ohm
 vclk clk_source 0 pulse(0 {{vdd}} 250n 5n 5n 245n 500n)
 rclk clk_source clk 50
-vreset reset_source 0 pwl(0 0 1u 0 1.005u {{vdd}})
+* RESET_N rises in the middle of a low phase of CLK, away from both edges.
+vreset reset_source 0 pwl(0 0 1.125u 0 1.13u {{vdd}})
 rreset reset_source reset_n 50
 
 xchannel vdd 0 we vset vrst vcmp ibias clk reset_n fire

@@ -22,15 +22,6 @@ def capacitance(levels, values):
     return ramp_average(levels, values)
 
 
-def ramp_capacitance(current_a, early_v, late_v, interval_s):
-    """Capacitance that a current out of Z discharges at the ramp's slope."""
-    if current_a <= 0:
-        raise MeasurementError("the current out of Z is not positive")
-    if interval_s <= 0 or late_v >= early_v:
-        raise MeasurementError("Z does not fall over the ramp")
-    return current_a * interval_s / (early_v - late_v)
-
-
 def conveyor_line(ix, iz, leakage):
     """Return (gain, offset) of Iz against Ix, with Z's own leakage taken out of the offset.
 
@@ -55,6 +46,29 @@ def reset_level(early_v, late_v, early_s, late_s):
         raise MeasurementError("Z does not fall after the switch opens")
     slope = (late_v - early_v) / (late_s - early_s)
     return early_v - slope * early_s
+
+
+def reset_kick(currents_a, starts_v, capacitance_f):
+    """Return (reset level, recovery time) from the ramp's start at two or more currents.
+
+    Each start is Z extrapolated back to the opening at a current drawn out of Z. The
+    current-free part of the start is the reset level. The part that grows with the current
+    is the charge of the loop's recovery from the closing edge, given as the time of the
+    current that it stands for, positive when the recovery draws less than the current.
+    """
+    if len(currents_a) != len(starts_v) or len(currents_a) < 2:
+        raise MeasurementError("a reset kick needs two or more currents, each with a start")
+    if capacitance_f <= 0:
+        raise MeasurementError("the capacitance of Z is not positive")
+    if any(current <= 0 for current in currents_a):
+        raise MeasurementError("a current out of Z is not positive")
+    mean_i = sum(currents_a) / len(currents_a)
+    mean_v = sum(starts_v) / len(starts_v)
+    spread = sum((current - mean_i) ** 2 for current in currents_a)
+    if spread < (1e-3 * mean_i) ** 2:
+        raise MeasurementError("the reset runs need two different currents")
+    slope = sum((i - mean_i) * (v - mean_v) for i, v in zip(currents_a, starts_v)) / spread
+    return mean_v - slope * mean_i, slope * capacitance_f
 
 
 def decision_delay(fire_s, edge_s, period_s):
