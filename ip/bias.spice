@@ -47,11 +47,4 @@ XMSB pcas_first NCAS pcas_second VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145
 XMSC pcas_second NCAS pcas_third VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSD pcas_third NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Wire loads, estimated at 0.2 fF/um of route
-CWIB IBIAS VSS 10f
-CWPB PBIAS VSS 10f
-CWPC PCAS VSS 10f
-CWNC NCAS VSS 10f
-CWNB NBIAS VSS 10f
-
 .ends bias
