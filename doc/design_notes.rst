@@ -172,6 +172,44 @@ Whole-channel runs with the synthesised control
    path alone (the synchroniser, the pulse register and the buf_2 driver as kit cells), and
    the comparator meets the whole control in the ``channel`` and ``agreement`` benches.
 
+Loop above the range
+--------------------
+
+Margin above 100 nA
+   The ``loop`` bench was run above 100 nA on the extracted core with the specification's cell
+   (``signoff sim signoff/oripstat.toml loop --at iin=3e-7,1e-6,1e-5``, commit a08f8af). The
+   pass device's transconductance grows with its current and carries the crossover up towards
+   the OTA's mirror pole near 1 MHz, so the margin falls fast above the range. No circuit
+   change has been made for it, and the datasheet's operating limits state the range in which
+   the loop was shown stable.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Current
+        - typical (deg)
+        - slow (deg)
+        - fast (deg)
+        - Crossover (MHz)
+      * - 0.3 uA
+        - 47.6
+        - 45.7
+        - 50.7
+        - 0.71 to 0.99
+      * - 1 uA
+        - 23.4
+        - 23.6
+        - 23.9
+        - 1.5 to 2.0
+      * - 10 uA
+        - -15.1
+        - -11.1
+        - -20.1
+        - 3.8 to 4.6
+
+   Each cell is the worse of VSET 0.4 and 0.6 V. At 10 uA and slow with VSET 0.6 V the OTA's
+   gain falls to 57 dB, because the pass gate rises near the top of the OTA's output range.
+
 Layout of the core
 ------------------
 
