@@ -3,8 +3,8 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
-CONFIGS := signoff/oripstat.toml signoff/core.toml
-BLOCKS := core
+CONFIGS := signoff/oripstat.toml signoff/core.toml signoff/comparator.toml
+BLOCKS := core comparator
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 
@@ -28,6 +28,7 @@ build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/.installed
 
 # Render the committed pictures of the blocks
 PICTURE_core := --width 920 --height 420
+PICTURE_comparator := --width 600 --height 800
 
 picture: $(LAYOUTS)
 	$(foreach block,$(BLOCKS),$(VENV)/bin/python layout/render.py build/layout/$(block).gds \

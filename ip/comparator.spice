@@ -9,11 +9,14 @@
 XTAIL tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * compare VIN with VREF
-* Two instances, so that each draws its own mismatch. lvt keeps the overdrive at 0.8 V on
-* the ss corner. 10 um2 of gate gives a trip offset of 2.6 mV (1 sigma), and more area buys
+* Each side is two halves of w=5, drawn ABBA in one diffusion, and every half is an instance
+* of its own so that it draws its own mismatch. lvt keeps the overdrive at 0.8 V on the ss
+* corner. 10 um2 of gate a side gives a trip offset of 2.6 mV (1 sigma), and more area buys
 * little because the latch devices then set the rest.
-XINPUT drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XREFERENCE drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XINPUTA drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINPUTB drain_in VIN tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XREFERENCEA drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XREFERENCEB drain_ref VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * regenerate
 * Each latch device has 0.5 um2 of gate, because at minimum size their mismatch alone gave
@@ -46,17 +49,5 @@ XCLEARP clear latch_in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 * set rises when VIN < VREF and clear when VIN > VREF. Both are low during precharge.
 XSET set FIRE VSS VSS VDD VDD fire_b sky130_fd_sc_hd__nor2_1
 XCLEAR clear fire_b VSS VSS VDD VDD FIRE sky130_fd_sc_hd__nor2_1
-
-* wire loads (estimates, 0.2 fF/um)
-Cwiretail tail VSS 1f
-Cwiredrainin drain_in VSS 1f
-Cwiredrainref drain_ref VSS 1f
-Cwirelatchin latch_in VSS 2f
-Cwirelatchref latch_ref VSS 2f
-Cwireset set VSS 1f
-Cwireclear clear VSS 1f
-Cwirefireb fire_b VSS 1f
-Cwirefire FIRE VSS 4f
-Cwireclk CLK VSS 4f
 
 .ends comparator

@@ -15,6 +15,7 @@ SD = 0.45         # contacted source or drain length
 GATE_PAD = 0.85   # poly below the diffusion that carries the gate contacts
 PITCH = 0.8       # metal 2 track pitch
 TRUNK = 1.0       # metal 3 trunk pitch
+SHORT_GATE = 0.37 # narrowest gate contact pad
 
 
 def um(value):
@@ -81,8 +82,14 @@ def island(sheet, x, y, w, l, nets):
             cursor += SD
         else:
             sheet.box("poly", cursor, y - GATE_PAD, cursor + l, y + w + 0.13)
-            sheet.cuts("licon", cursor + 0.1, y - 0.685, cursor + l - 0.1, y - 0.515, 0.17, 0.34)
-            sheet.box("li", cursor, y - 0.765, cursor + l, y - 0.435)
+            pad = (cursor, cursor + l)
+            if l < SHORT_GATE:
+                # Widen the contact pad of a short gate to hold its licon and mcon
+                middle = cursor + l / 2
+                pad = (middle - SHORT_GATE / 2, middle + SHORT_GATE / 2)
+                sheet.box("poly", pad[0], y - GATE_PAD, pad[1], y - 0.435)
+            sheet.cuts("licon", pad[0] + 0.1, y - 0.685, pad[1] - 0.1, y - 0.515, 0.17, 0.34)
+            sheet.box("li", pad[0], y - 0.765, pad[1], y - 0.435)
             centre = cursor + l / 2
             sheet.box("mcon", centre - 0.085, y - 0.685, centre + 0.085, y - 0.515)
             gates.append((centre, net, y - 0.455))
@@ -128,16 +135,27 @@ class Block:
         self.sheet = sheet
         self.tracks = []   # (net, y, x1, x2)
 
-    def row(self, x, base, groups, taps=True):
-        """Place groups left to right, route terminals to metal 2 tracks, taps on top."""
+    def row(self, x, base, groups, taps=True, lanes=(), gate_order=None, sd_order=None):
+        """Place groups left to right, route terminals to metal 2 tracks, taps on top.
+
+        Nets in one of lanes share a source and drain track, which holds only when each of
+        them connects on its own side of the row. gate_order and sd_order set the tracks from
+        the devices outwards.
+        """
         s = self.sheet
         gate_nets = list(dict.fromkeys(n for g in groups for nets in g.islands for n in nets[1::2]))
+        if gate_order:
+            gate_nets = list(gate_order) + [n for n in gate_nets if n not in gate_order]
         sd_nets = list(dict.fromkeys(n for g in groups for nets in g.islands for n in nets[0::2] if n))
+        if sd_order:
+            sd_nets = list(sd_order) + [n for n in sd_nets if n not in sd_order]
+        shared = {net: lane for lane in lanes for net in lane}
+        sd_lanes = list(dict.fromkeys(shared.get(net, (net,)) for net in sd_nets))
         y = base + 0.3 + (len(gate_nets) - 1) * PITCH + 0.5 + GATE_PAD
         top = y + max(g.w for g in groups)
-        sd_y = {net: top + 0.6 + k * PITCH for k, net in enumerate(sd_nets)}
+        sd_y = {net: top + 0.6 + k * PITCH for k, lane in enumerate(sd_lanes) for net in lane}
         gate_y = {net: y - GATE_PAD - 0.5 - k * PITCH for k, net in enumerate(gate_nets)}
-        tap_y = top + 0.6 + len(sd_nets) * PITCH + 0.3
+        tap_y = top + 0.6 + len(sd_lanes) * PITCH + 0.3
         spans = {}
 
         # Route sources and drains up to their tracks, gates down to theirs

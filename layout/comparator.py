@@ -1,0 +1,165 @@
+# StrongARM comparator layout
+
+import argparse
+import os
+
+import klayout.db as db
+
+from devices import TRUNK, Block, Group, Sheet
+
+KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
+NOR = "sky130_fd_sc_hd__nor2_1"
+TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
+NOR_WIDTH = 1.38
+TAP_WIDTH = 0.46
+ROW_GAP = 1.5
+
+# Pin centres of the NOR cell, Y lowered to keep its via clear of the VPWR rail
+PIN_A = (1.15, 1.19)
+PIN_B = (0.23, 1.19)
+PIN_Y = (0.235, 2.07)
+
+
+def kit_cells(layout, names):
+    source = db.Layout()
+    source.read(KIT_CELLS)
+    cells = {}
+    for name in names:
+        cells[name] = layout.create_cell(name)
+        cells[name].copy_tree(source.cell(name))
+    return cells
+
+
+def centred(axis, groups):
+    length = sum(g.length() for g in groups) + sum(g.space for g in groups[:-1])
+    return axis - length / 2
+
+
+def pin_pad(sheet, x, y, via=True):
+    """Contact a kit cell's li pin on metal 1, and on metal 2 when via."""
+    sheet.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    if not via:
+        sheet.box("met1", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
+        return
+    if y > 2.0:
+        sheet.box("met1", x - 0.16, y - 0.14, x + 0.16, y + 0.255)
+    else:
+        sheet.box("met1", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
+    sheet.via1(x, y)
+    sheet.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout/comparator.gds")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    sheet = Sheet(layout, "comparator")
+    block = Block(sheet)
+
+    # Plan the tail and input pair
+    # Each side is two w=5 halves, ABBA in two mirrored diffusions between dummies, so both
+    # sides share one centroid. Every drain sits at a diffusion end, because a drain shared
+    # inside one diffusion has half the junction of an end one, and that imbalance alone
+    # put about 10 mV of offset on the extracted layout.
+    tail = Group("n", "std", 0.5, 3, [["VSS", "CLK", "tail"]])
+    half = ["drain_in", "VIN", "tail", "VREF", "drain_ref"]
+    dummy = ["VSS", "VSS", "VSS"]
+    pair = Group("n", "lvt", 5, 1, [dummy, half, half[::-1], dummy])
+
+    # Plan the NMOS latch and the buffers' NMOS, mirrored about the axis
+    # Every island on the reference side is the mirror image of its partner with the two
+    # sides' nets exchanged, and the gate tracks of the latch nodes swap places from the
+    # NMOS row to the PMOS row, so both latch nodes carry the same wiring.
+    buffer_n_in = Group("n", "std", 0.42, 0.15, [["VSS", "latch_in", "clear"]])
+    latch_n = Group("n", "std", 1, 0.5, [["drain_in", "latch_ref", "latch_in"],
+                                         ["latch_ref", "latch_in", "drain_ref"]])
+    buffer_n_ref = Group("n", "std", 0.42, 0.15, [["set", "latch_ref", "VSS"]])
+
+    # Plan the PMOS latch, precharge and buffers' PMOS, mirrored likewise
+    buffer_p_in = Group("p", "std", 0.42, 0.15, [["VDD", "latch_in", "clear"]], well="VDD")
+    precharge_in = Group("p", "std", 0.42, 1, [["drain_in", "CLK", "VDD", "CLK", "latch_in"]], well="VDD")
+    latch_p = Group("p", "std", 1, 0.5, [["latch_in", "latch_ref", "VDD", "latch_in", "latch_ref"]], well="VDD")
+    precharge_ref = Group("p", "std", 0.42, 1, [["latch_ref", "CLK", "VDD", "CLK", "drain_ref"]], well="VDD")
+    buffer_p_ref = Group("p", "std", 0.42, 0.15, [["set", "latch_ref", "VDD"]], well="VDD")
+
+    rows = [[tail], [pair], [buffer_n_in, latch_n, buffer_n_ref],
+            [buffer_p_in, precharge_in, latch_p, precharge_ref, buffer_p_ref]]
+    axis = 0.0
+    west = min(centred(axis, groups) for groups in rows)
+    east = 2 * axis - west
+    sides = [("drain_in", "drain_ref"), ("latch_in", "latch_ref"), ("clear", "set")]
+
+    # Stack the rows from south to north
+    y = block.row(centred(axis, rows[0]), 0.0, rows[0]) + ROW_GAP
+    y = block.row(centred(axis, rows[1]), y, rows[1], gate_order=("VIN", "VREF"),
+                  sd_order=("tail", "drain_in", "drain_ref")) + ROW_GAP
+
+    # Lengthen the drain_ref track by what drain_in's outer ends add to its own
+    tracks = {t[0]: t for t in block.tracks[-6:]}
+    tracks["drain_ref"][2] -= (tracks["drain_in"][3] - tracks["drain_in"][2]) - (tracks["drain_ref"][3] - tracks["drain_ref"][2])
+    y = block.row(centred(axis, rows[2]), y, rows[2], lanes=sides,
+                  gate_order=("latch_in", "latch_ref")) + ROW_GAP
+    top = block.row(centred(axis, rows[3]), y, rows[3], lanes=sides,
+                    gate_order=("CLK", "latch_ref", "latch_in"))
+
+    # Place the SR latch, two NOR cells with a tap cell between them
+    cells = kit_cells(layout, [NOR, TAP])
+    base = top + 2.2
+    clear_x = axis - (2 * NOR_WIDTH + TAP_WIDTH) / 2
+    set_x = clear_x + NOR_WIDTH + TAP_WIDTH
+    for cell, x in ((cells[NOR], clear_x), (cells[TAP], clear_x + NOR_WIDTH), (cells[NOR], set_x)):
+        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point.new(0, 0) + db.Vector(int(round(x * 1000)), int(round(base * 1000))))))
+
+    # Join fire_b on metal 1 inside the cells, from the set cell's Y to the clear cell's B
+    pin_pad(sheet, set_x + PIN_Y[0], base + PIN_Y[1], via=False)
+    pin_pad(sheet, clear_x + PIN_B[0], base + PIN_B[1], via=False)
+    bend = clear_x + 0.73
+    sheet.box("met1", bend - 0.1, base + PIN_Y[1] - 0.05, set_x + PIN_Y[0], base + PIN_Y[1] + 0.15)
+    sheet.box("met1", bend - 0.1, base + PIN_B[1] - 0.1, bend + 0.1, base + PIN_Y[1] + 0.15)
+    sheet.box("met1", clear_x + PIN_B[0], base + PIN_B[1] - 0.1, bend + 0.1, base + PIN_B[1] + 0.1)
+
+    # Join FIRE on metal 3, from the clear cell's Y to the set cell's B
+    fire_west = (clear_x + PIN_Y[0], base + PIN_Y[1])
+    fire_east = (set_x + PIN_B[0], base + PIN_B[1])
+    for x, y_pin in (fire_west, fire_east):
+        pin_pad(sheet, x, y_pin)
+        sheet.via2(x, y_pin)
+    sheet.box("met3", fire_west[0] - 0.2, fire_west[1] - 0.2, fire_east[0] + 0.2, fire_west[1] + 0.2)
+    sheet.box("met3", fire_east[0] - 0.2, fire_east[1] - 0.2, fire_east[0] + 0.2, fire_west[1] + 0.2)
+    sheet.label("met3", (fire_west[0] + fire_east[0]) / 2, fire_west[1], "FIRE")
+
+    # Bring clear and set down to one shared lane below the cells
+    lane = base - 0.9
+    for net, x in (("clear", clear_x + PIN_A[0]), ("set", set_x + PIN_A[0])):
+        pin_pad(sheet, x, base + PIN_A[1])
+        sheet.box("met2", x - 0.14, lane, x + 0.14, base + PIN_A[1])
+        block.tracks.append([net, lane, x - 0.3, x + 0.3])
+
+    # Tap the cells' rails from the west end
+    rail_x = clear_x + 0.4
+    for net, rail_y in (("VSS", base), ("VDD", base + 2.72)):
+        sheet.via1(rail_x, rail_y)
+        block.tracks.append([net, rail_y, rail_x - 0.3, rail_x + 0.3])
+
+    # Keep each side's trunks at mirrored places next to the devices
+    trunks = {}
+    for k, (left, right) in enumerate(sides):
+        trunks[left] = west - 0.6 - k * TRUNK
+        trunks[right] = east + 0.6 + k * TRUNK
+    ports = {"VDD", "VSS", "CLK", "VIN", "VREF"}
+    margin = len(sides) * TRUNK
+    block.finish(west - margin, east + margin, -0.5, {"VREF"}, ports, trunk_at=trunks)
+
+    os.makedirs(os.path.dirname(args.out), exist_ok=True)
+    layout.write(args.out)
+
+    # Report the cell outline
+    box = sheet.cell.dbbox()
+    print(f"comparator: wrote {args.out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
+
+
+if __name__ == "__main__":
+    main()
