@@ -5,7 +5,7 @@ import os
 
 import klayout.db as db
 
-from devices import TRUNK, Block, Group, Sheet
+from devices import TRUNK, Block, Group, Sheet, um
 
 KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 NOR = "sky130_fd_sc_hd__nor2_1"
@@ -94,12 +94,14 @@ def main():
 
     # Stack the rows from south to north
     y = block.row(centred(axis, rows[0]), 0.0, rows[0]) + ROW_GAP
+    first = len(block.tracks)
     y = block.row(centred(axis, rows[1]), y, rows[1], gate_order=("VIN", "VREF"),
                   sd_order=("tail", "drain_in", "drain_ref")) + ROW_GAP
 
-    # Lengthen the drain_ref track by what drain_in's outer ends add to its own
-    tracks = {t[0]: t for t in block.tracks[-6:]}
-    tracks["drain_ref"][2] -= (tracks["drain_in"][3] - tracks["drain_in"][2]) - (tracks["drain_ref"][3] - tracks["drain_ref"][2])
+    # Lengthen the drain_ref track west by the span that drain_in's outer ends add
+    drains = {t[0]: t for t in block.tracks[first:] if t[0] in ("drain_in", "drain_ref")}
+    span = {net: track[3] - track[2] for net, track in drains.items()}
+    drains["drain_ref"][2] -= span["drain_in"] - span["drain_ref"]
     y = block.row(centred(axis, rows[2]), y, rows[2], lanes=sides,
                   gate_order=("latch_in", "latch_ref")) + ROW_GAP
     top = block.row(centred(axis, rows[3]), y, rows[3], lanes=sides,
@@ -111,7 +113,7 @@ def main():
     clear_x = axis - (2 * NOR_WIDTH + TAP_WIDTH) / 2
     set_x = clear_x + NOR_WIDTH + TAP_WIDTH
     for cell, x in ((cells[NOR], clear_x), (cells[TAP], clear_x + NOR_WIDTH), (cells[NOR], set_x)):
-        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point.new(0, 0) + db.Vector(int(round(x * 1000)), int(round(base * 1000))))))
+        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(base))))
 
     # Join fire_b on metal 1 inside the cells, from the set cell's Y to the clear cell's B
     pin_pad(sheet, set_x + PIN_Y[0], base + PIN_Y[1], via=False)
