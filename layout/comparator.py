@@ -14,10 +14,13 @@ NOR_WIDTH = 1.38
 TAP_WIDTH = 0.46
 ROW_GAP = 1.5
 
-# Pin centres of the NOR cell, Y lowered to keep its via clear of the VPWR rail
+# Pin centres of the NOR cell
+# Y's via sits below its pin, because a pad centred on the pin comes within 0.14 um of the
+# VPWR rail.
 PIN_A = (1.15, 1.19)
 PIN_B = (0.23, 1.19)
-PIN_Y = (0.235, 2.07)
+PIN_Y = (0.235, 2.21)
+Y_DROP = 0.14
 
 
 def kit_cells(layout, names):
@@ -35,18 +38,13 @@ def centred(axis, groups):
     return axis - length / 2
 
 
-def pin_pad(sheet, x, y, via=True):
-    """Contact a kit cell's li pin on metal 1, and on metal 2 when via."""
+def pin_pad(sheet, x, y, drop=0.0, via=True):
+    """Contact a kit cell's li pin on metal 1 at (x, y), and on metal 2 drop below it when via."""
     sheet.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    if not via:
-        sheet.box("met1", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
-        return
-    if y > 2.0:
-        sheet.box("met1", x - 0.16, y - 0.14, x + 0.16, y + 0.255)
-    else:
-        sheet.box("met1", x - 0.16, y - 0.2, x + 0.16, y + 0.2)
-    sheet.via1(x, y)
-    sheet.box("met2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    sheet.box("met1", x - 0.16, min(y - 0.2, y - drop - 0.14), x + 0.16, y + 0.2 - min(drop, 0.085))
+    if via:
+        sheet.via1(x, y - drop)
+        sheet.box("met2", x - 0.2, y - drop - 0.2, x + 0.2, y - drop + 0.2)
 
 
 def main():
@@ -116,19 +114,21 @@ def main():
         sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(base))))
 
     # Join fire_b on metal 1 inside the cells, from the set cell's Y to the clear cell's B
-    pin_pad(sheet, set_x + PIN_Y[0], base + PIN_Y[1], via=False)
+    y_level = base + PIN_Y[1] - Y_DROP
+    pin_pad(sheet, set_x + PIN_Y[0], base + PIN_Y[1], Y_DROP, via=False)
     pin_pad(sheet, clear_x + PIN_B[0], base + PIN_B[1], via=False)
     bend = clear_x + 0.73
-    sheet.box("met1", bend - 0.1, base + PIN_Y[1] - 0.05, set_x + PIN_Y[0], base + PIN_Y[1] + 0.15)
-    sheet.box("met1", bend - 0.1, base + PIN_B[1] - 0.1, bend + 0.1, base + PIN_Y[1] + 0.15)
+    sheet.box("met1", bend - 0.1, y_level - 0.05, set_x + PIN_Y[0], y_level + 0.15)
+    sheet.box("met1", bend - 0.1, base + PIN_B[1] - 0.1, bend + 0.1, y_level + 0.15)
     sheet.box("met1", clear_x + PIN_B[0], base + PIN_B[1] - 0.1, bend + 0.1, base + PIN_B[1] + 0.1)
 
     # Join FIRE on metal 3, from the clear cell's Y to the set cell's B
-    fire_west = (clear_x + PIN_Y[0], base + PIN_Y[1])
+    pin_pad(sheet, clear_x + PIN_Y[0], base + PIN_Y[1], Y_DROP)
+    pin_pad(sheet, set_x + PIN_B[0], base + PIN_B[1])
+    fire_west = (clear_x + PIN_Y[0], y_level)
     fire_east = (set_x + PIN_B[0], base + PIN_B[1])
-    for x, y_pin in (fire_west, fire_east):
-        pin_pad(sheet, x, y_pin)
-        sheet.via2(x, y_pin)
+    for x, y_via in (fire_west, fire_east):
+        sheet.via2(x, y_via)
     sheet.box("met3", fire_west[0] - 0.2, fire_west[1] - 0.2, fire_east[0] + 0.2, fire_west[1] + 0.2)
     sheet.box("met3", fire_east[0] - 0.2, fire_east[1] - 0.2, fire_east[0] + 0.2, fire_west[1] + 0.2)
     sheet.label("met3", (fire_west[0] + fire_east[0]) / 2, fire_west[1], "FIRE")
