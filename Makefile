@@ -3,8 +3,8 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
-CONFIGS := signoff/oripstat.toml signoff/core.toml signoff/bias.toml
-BLOCKS := core bias
+CONFIGS := signoff/oripstat.toml signoff/core.toml signoff/bias.toml signoff/comparator.toml
+BLOCKS := core bias comparator
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 
@@ -29,6 +29,7 @@ build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/.installed
 # Render the committed pictures of the blocks
 PICTURE_core := --width 920 --height 420
 PICTURE_bias := --width 480 --height 640
+PICTURE_comparator := --width 600 --height 800
 
 picture: $(LAYOUTS)
 	$(foreach block,$(BLOCKS),$(VENV)/bin/python layout/render.py build/layout/$(block).gds \
@@ -81,7 +82,7 @@ check: control test signoff
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control
-	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset decision channel
+	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset comparator startup channel
 
 clean:
 	rm -rf build
