@@ -4,9 +4,12 @@ Design review
 The channel plan was reviewed before any circuit was designed, by reviewers who saw only the
 specification and the plan. They worked concrete cases through it by hand and ran no
 simulation. A second reading of the plan added the cases C1 and C2. The first whole channel
-was then reviewed with its netlists, benches and sign-off run, which added D1 to D5. The table keeps each case
-that held, with the fix that the design carries and the test or run that covers it. No limit of
-the specification was changed.
+was then reviewed with its netlists, benches and sign-off run, which added D1 to D5. The
+signed-off channel was reviewed with a clean-clone CI run, loop runs above the range and
+timed slices of the channel, which added E1 to E6 and five lesser points (L1 to L5). The plan
+for the loop, the modes and CI was read against the built circuit, which added P1 to P5. The
+table keeps each case that held, with the fix that the design carries and the test or run
+that covers it. No limit of the specification was changed.
 
 .. list-table::
    :header-rows: 1
@@ -31,10 +34,13 @@ the specification was changed.
      - 1 nA, a folded cascode of 85 dB and 1 MHz. The OTA integrates at the crossover, which
        falls below the RD zero, so the margin is about 29 degrees.
      - serious
-     - The OTA's unity-gain bandwidth into the pass gate is at least 8 MHz at every corner, so
-       the crossover lies above the zero at 1/(RD Ci).
-     - ``loop`` bench at 1 and 100 nA, VSET 0.4 and 0.6 V, every corner; it prints the OTA's
-       gain and bandwidth beside the margin.
+     - A wide input pair in weak inversion for gm per current, and a small pass gate. The plan
+       asked for 8 MHz of OTA bandwidth into 60 fF. The extracted core reaches 6.5 to 7.3 MHz,
+       set by 16 fF of wiring on G, and with the specification's cell the crossover at 1 nA
+       still lies above the zero at 1/(RD Ci), for 84 degrees or more.
+     - ``stability`` row on the ``loop`` bench at 1 and 100 nA, VSET 0.4 and 0.6 V, every
+       corner; it prints the OTA's gain and bandwidth beside the margin. No row holds the
+       bandwidth itself.
    * - R3
      - Slow corner, VSET 0.6 V, 100 nA. RD at its high corner, 45 dB of gain and 5.5 mV of
        random offset add up to 8.3 mV.
@@ -117,10 +123,13 @@ the specification was changed.
    * - M8
      - The reset edge couples through the pass device's Cgd and adds up to 1.5 counts to d.
      - minor
-     - None needed, because it scales with the current in weak inversion, so the count stays
-       linear in 1/I.
-     - ``linearity`` and ``agreement`` rows. The model's reset level is extracted from a
-       deck with the closing edge, so the kick is part of d.
+     - It scales with the current in weak inversion, so the count stays linear in 1/I. The
+       model carries it as a term of its own (``recovery_s``, the time of the current that the
+       loop's recovery stands for), taken from one-clock resets at 100 nA and 10 nA.
+     - The model's extraction (``reset`` decks of the ``model`` and ``agreement`` benches),
+       which prints ``recovery_s`` at every corner; ``tests/test_model.py`` and
+       ``tests/test_model_benches.py`` for the split and the term's count. The ``linearity``
+       row does not see the kick, because a current-proportional charge only moves d.
    * - C1
      - Steady 100 nA. VALID shares the clock gate that opens only for a transfer, so it is set
        by the first transfer and never cleared. A reader waiting for an edge gets one result,
@@ -170,5 +179,82 @@ the specification was changed.
      - serious
      - A 10 um2 input pair, 0.5 um2 latch devices and a slow tail that keeps the kickback on
        a 1 kOhm reference near 14 mV. The comparator draws 0.32 uA instead of 0.2 uA.
-     - Project row ``comparator_offset`` on the ``decision`` bench, 30 samples at typical.
-       The channel's count at slow is held by the ``conversion`` row.
+     - Project row ``comparator_offset`` on the ``comparator`` bench of
+       ``signoff/comparator.toml``, 30 samples at typical on the drawn comparator. The channel's
+       count at slow is held by the ``conversion`` row.
+   * - E1
+     - The model's C came from a transistor ramp at 100 nA, the point that the ``agreement``
+       row judges, so the model's slope there was the transistors' whatever the gain or C, and
+       the closing edge's kick, which depends on the current, was folded into C.
+     - serious
+     - C is the AC capacitance of Z with the channel's wire and the comparator's input gate.
+       The kick is a term of its own (M8), and the reset level comes from the ramp's start,
+       freed of the kick by resets at two currents.
+     - ``agreement`` row at every corner, whose bench prints the model's parameters beside
+       ``error_pct``; ``tests/test_model.py`` (``reset_kick``).
+   * - E2
+     - A control that shortens RST_B or releases it early leaves the first conversion after
+       RESET_N, the one that the ``channel`` bench reads, unchanged.
+     - serious
+     - The ``channel`` run prints the length of RST_B's first low pulse after a comparator
+       decision and Z at its end. RESET_N is released in the middle of a low phase of CLK in
+       every bench that releases it.
+     - Project rows ``reset_clocks`` (one clock within 1%) and ``reset_level`` (Z within 5 mV
+       of VRST) on the ``channel`` bench, every corner.
+   * - E3
+     - Fast corner, the specification's cell. The margin falls to 45.7 deg at 300 nA, 23.4 deg
+       at 1 uA and -20 deg at 10 uA, and OVR stays low there, while power-up and upward VSET
+       steps draw such currents.
+     - serious
+     - The margins above the range were measured at every corner and are recorded, and the
+       datasheet's operating limits give the range in which the loop was shown stable. The
+       circuit repair, the OVR count and the power-up run are planned with the loop over the
+       electrode's range.
+     - ``loop`` bench at 0.3, 1 and 10 uA, every corner, recorded in the design notes (Margin
+       above 100 nA).
+   * - E4
+     - The crossing table came from the hand-written control of the first channel.
+     - minor
+     - ``make crossings`` reruns every crossing with the synthesised control and the drawn core,
+       bias and comparator.
+     - The crossing table in the design notes, which names its commit.
+   * - E5
+     - The transfer fit's offset takes in any constant leak, so the planted pass-device dummies
+       (about 50 pA at fast) still read 0.0001% on the ``transfer`` row.
+     - serious
+     - A row on the fitted offset current.
+     - Project row ``transfer_offset`` on the ``transfer`` bench, at most 10 pA, Z at 0.8 and
+       1.3 V, every corner.
+   * - E6
+     - ``.ci/run`` on a clean clone took 2,445 s and failed, because the ``agreement`` bench
+       had no time-out of its own and a clock of the whole channel cost about 5 to 7 s of CPU.
+     - serious
+     - The cost of a clock is cut (design notes, Whole-channel runs), and every long bench has
+       a time-out of at least three times its measured cost.
+     - ``.ci/run`` on a clean clone; the CPU a clock (``make slice``), the wall time and the CPU
+       time are recorded in the README with their commit.
+   * - L1 to L5
+     - L1: the supply row leaves out the charge of the clock input. L2: VRST's peak current was
+       given as 0.2 mA without a run. L3: the comparator's offset was read on a probe with no
+       20 pF on VIN. L4: this table claimed 8 MHz for R2 and that two rows cover M8. L5: the
+       flow's constraint comment had the outputs change on CLK falling.
+     - minor
+     - L1: measured on the ``supply`` bench (``clock_ua``). L2: measured on the ``channel``
+       bench (``vrst_peak_ma``). L3: the ``comparator`` bench drives VIN on 20 pF of MIM. L4:
+       R2 and M8 above. L5: the comment now says that COUNT, OVF, OVR and VALID load on CLK
+       rising.
+     - L1 and L2: the README's port table and supply figures. L3: ``comparator_offset`` row.
+       L5: ``flow/constraint.sdc``.
+   * - P1
+     - Sleep with IBIAS at zero leaves G between two off cascodes, and the pass device leaks
+       about 25 pA at fast and 70 C.
+     - serious
+     - Planned with sleep: a pull-down of G from a bias-present detector inside ``bias``.
+     - Not built. The sleep bench will print G and the WE leakage.
+   * - P5
+     - 30 minutes on 8 cores was taken to mean two hours on 2 cores, but never measured, while
+       two configurations and three extracted blocks were added.
+     - serious
+     - The CPU time of ``.ci/run`` is recorded and held within 180 minutes, and a clock of the
+       whole channel costs at most 3 s of CPU.
+     - ``.ci/run`` prints its CPU time and its children's at the end; the README records it.

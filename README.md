@@ -95,24 +95,54 @@ with the hand-written control of the first channel. The `channel` bench therefor
 first conversion after RESET_N (250 clocks), and no CI transient of the whole channel runs
 past 500 clocks. `.ci/run` took 1,198 s (20 minutes) on a clean clone with 8 cores.
 
-## Layout of the core
+## Layout of the blocks
+
+Every analog block is drawn by a short klayout.db script in `layout/`, which writes
+`build/layout/BLOCK.gds` (`make layout`). The three scripts share the drawing steps of
+`layout/devices.py`: a diffusion island with its fingers, a tap strip, a row of device groups
+whose terminals reach metal 2 tracks, and metal 3 trunks that join the tracks of a net. There is
+no router. Each block passes the kit's KLayout DRC deck and Magic's full rules and matches its
+schematic in LVS in its own configuration of kind analog, and `make picture` renders the
+pictures below from the built GDS.
+
+| Block | Script | Size | Area | Configuration |
+|---|---|---|---|---|
+| `core` | `layout/core.py` | 230.5 um x 102.2 um | 23,574 um2 | `signoff/core.toml` |
+| `bias` | `layout/bias.py` | 55.8 um x 75.9 um | 4,236 um2 | `signoff/bias.toml` |
+| `comparator` | `layout/comparator.py` | 32.0 um x 43.5 um | 1,390 um2 | `signoff/comparator.toml` |
+
+The areas are the `area_um2` figures of the three `signoff run` results.
 
 ![Drawn core](doc/core_layout.png)
 
-`layout/core.py` draws the core with klayout.db and writes `build/layout/core.gds` (`make
-layout`). The MOSFETs are on the left. From the bottom they are the folding sinks as series
+In the core the MOSFETs are on the left. From the bottom they are the folding sinks as series
 stacks between dummy strips (FL FR FR FL), the NMOS cascodes with the pass device, the tail
 units beside the input pair, the input pair as two rows of fingers (ABBA over BAAB) in an
 n-well of its own on TAIL, and the mirror load, PMOS cascodes and reset switch. RD sits south of
 the pass device. The eleven MIM units share one bottom plate on the right, and their top plates
-are joined by a metal 4 cross. The cell is 230.5 um by 102.2 um, 23,574 um2 (`core.area_um2`
-of `signoff run signoff/core.toml`). It passes the kit's KLayout DRC deck and Magic's full
-rules, and matches `ip/core.spice` in LVS. `make picture` renders `doc/core_layout.png` from
-the built GDS.
+are joined by a metal 4 cross.
 
-Two faults are planted as patches in `tests/cases/`. `fault_rd_via_missing.patch` leaves out
-the via from RD to the X trunk, which LVS of `core.toml` catches. `fault_reference_diode.patch`
-wires the bias reference as a diode at its own drain, which the `offset_corners` row catches.
+![Drawn bias](doc/bias_layout.png)
+
+In the bias the NBIAS stack is drawn as one of the core's sink strips between dummy strips,
+and the four-device diode stacks of NCAS and PCAS are folded into two strips each (bottom).
+Above them are the NMOS cascode pair, the reference unit with every copy of it on PBIAS in one
+row between dummies (XMR and its NBIAS copy share a source in the middle), and the PMOS cascode
+pairs in ABBA beside the PCAS diode. XRPBIAS sits east of the IBIAS and PBIAS trunks.
+
+![Drawn comparator](doc/comparator_layout.png)
+
+In the comparator the rows run from the tail (bottom) through the input pair, each side split
+into two halves drawn ABBA in two mirrored diffusions between dummies, the NMOS latch with the
+buffer NMOS, and the PMOS latch with the precharge and buffer PMOS, each mirrored about the
+block's axis. The two NOR gates of the SR latch are the kit's own sky130_fd_sc_hd__nor2_1
+layouts, placed as instances with a kit tap cell between them (top). The trunks of the two
+latch sides sit at mirrored places, so both latch nodes carry the same wiring.
+
+Two faults are planted as patches in `tests/cases/` for the drawn blocks.
+`fault_rd_via_missing.patch` leaves out the via from RD to the X trunk, which LVS of
+`core.toml` catches. `fault_reference_diode.patch` wires the bias reference as a diode at its
+own drain, in the schematic and the layout alike, which the `offset_corners` row catches.
 
 ## Real-number model
 
