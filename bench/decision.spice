@@ -1,6 +1,7 @@
 * Decision path testbench
 
 .option num_threads=1
+.include $ROOT/bench/fixture.spice
 
 .param period=500n
 .param release=2.125u
@@ -37,6 +38,7 @@ xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd
 
 * connect the blocks under test
 xcomparator vdd_comparator 0 clk z vcmp fire comparator
+* The switch is closed by the control's reset path alone, from the fixture.
 xreset vdd_control 0 clk reset_n fire rst_b reset_path
 
 * sweep a second comparator slowly
@@ -46,46 +48,6 @@ vprobe probe_source 0 pwl(0 0.77 {ramp_start} 0.77 {ramp_peak} 0.83 {ramp_end} 0
 rprobe probe_source probe_in 1k
 rprobe_ref cmp_source probe_ref 1k
 xprobe vdd 0 clk probe_in probe_ref probe_fire comparator
-
-* close the switch with the control's reset path alone
-* The synthesised control costs about 4 s of CPU per clock, so 30 samples of 500 clocks would
-* not fit in CI. These kit cells form the same path from FIRE to RST_B: a two-flop
-* synchroniser, the one-clock pulse register on CLK falling and a buf_2 driver. The channel
-* bench runs the comparator with the whole control.
-.subckt reset_path VDD VSS CLK RESET_N FIRE RST_B
-
-* tie the synchroniser input high
-XTIE VSS VSS VDD VDD high low sky130_fd_sc_hd__conb_1
-
-* synchronise the release of RESET_N
-* Both stages clear at once on RESET_N, so the assertion stays asynchronous.
-XSYNCFIRST CLK high RESET_N VSS VSS VDD VDD sync sky130_fd_sc_hd__dfrtn_1
-XSYNCSECOND CLK sync RESET_N VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtn_1
-
-* form the one-clock reset pulse
-* The flop stores RST_B itself, so RESET_N clears it and closes the switch at once. Its next
-* state is run AND NOT (FIRE AND RST_B): a high FIRE pulls RST_B low for one clock, and the
-* low RST_B forces the release on the following falling edge even when FIRE is still high.
-* run gates D rather than the reset pin of this flop. Through the reset pin, run was released
-* inside the removal window of the same edge, and with mismatch RST_B rose one clock early.
-XNEXT FIRE rst_b_q run VSS VSS VDD VDD rst_b_d sky130_fd_sc_hd__a21boi_0
-XPULSE CLK rst_b_d RESET_N VSS VSS VDD VDD rst_b_q sky130_fd_sc_hd__dfrtn_1
-
-* drive the switch gate
-* buf_2 drives the 10 to 20 um reset switch gate (30 to 60 fF) and its route in under 1 ns at ss.
-XDRIVE rst_b_q VSS VSS VDD VDD RST_B sky130_fd_sc_hd__buf_2
-
-* wire loads (estimates, 0.2 fF/um)
-Cwireclk CLK VSS 8f
-Cwirefire FIRE VSS 2f
-Cwirereset RESET_N VSS 4f
-Cwiresync sync VSS 1f
-Cwirerun run VSS 2f
-Cwirerstbd rst_b_d VSS 1f
-Cwirerstbq rst_b_q VSS 2f
-Cwirerstb RST_B VSS 10f
-
-.ends reset_path
 
 .tran 20n 250u
 

@@ -231,6 +231,16 @@ Ci dVSET / I plus 1 ms. The first conversion that starts after that interval rea
 (logic testbench, downward-step case). Run potential sweeps upward, or slowly enough for the
 cell current to follow.
 
+The loop is shown stable from 1 to 100 nA with the specification's cell (Ci = 10 nF, Rs =
+500 Ohm), with 65 degrees of phase margin or more. Above that range the pass device's
+transconductance carries the crossover towards the OTA's mirror pole near 1 MHz. The worst
+margin over the three corners and VSET 0.4 and 0.6 V is 45.7 degrees at 300 nA, 23.4 degrees
+at 1 uA and negative at 10 uA (``loop`` bench, extracted core). Power-up with a discharged
+electrode and an upward step of VSET draw such currents while Ci charges, so the electrode
+can ring then. Ramp VSET upward slowly enough that Ci dVSET/dt stays below 300 nA, and
+discard the conversions made while WE settles after power-up. Readings above 100 nA are outside the verified
+range, and OVR does not flag them until the count falls below 4.
+
 A conversion that reaches 32,767 counts ends with a reset and a transfer with OVF set. This
 happens within 16.4 ms when the current stops, reverses or falls below about 0.6 nA, so
 COUNT never keeps showing a stale result. A count below 4 sets OVR, because above about 10 uA

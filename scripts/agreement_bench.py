@@ -5,14 +5,14 @@ import sys
 
 from extraction import decks, icarus
 from extraction.blocks import extract, plusargs, print_parameters
-from extraction.runner import ROOT, corner_paths, fixture_path, run_deck
+from extraction.runner import corner_paths, fixture_path, run_deck
 from measure import MeasurementError
 from measure.conversion import PERIOD_S, channel_count, read_model_output, relative_error_pct
 
 CURRENT_A = 100e-9
 
 # The transient stops 250 clocks after the release, past the slowest corner's count.
-RELEASE_S = 1e-6
+RELEASE_S = 1.125e-6
 LONGEST_COUNT = 250
 
 
@@ -32,10 +32,9 @@ def main():
         raise MeasurementError(f"the model gave {len(points)} conversions, expected 1")
     model_count = points[0][1]
 
-    # Convert once on the transistor channel
-    channel = ROOT / "ip" / "channel.spice"
+    # Convert once on the transistor blocks with the control's reset path
     stop_s = RELEASE_S + (LONGEST_COUNT + 3) * PERIOD_S
-    text = decks.CHANNEL.format(header=header, netlist=netlist, fixture=fixture_path(), channel=channel,
+    text = decks.CHANNEL.format(header=header, netlist=netlist, fixture=fixture_path(),
                                 current_a=f"{CURRENT_A:g}", stop_s=f"{stop_s:g}")
     found = run_deck("channel", text, folder, ["release_s", "assertion_s"])
     transistor_count = channel_count(found["release_s"], found["assertion_s"])
