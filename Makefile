@@ -74,8 +74,18 @@ flow-picture: $(VENV)/.installed
 		doc/control_layout.png --width 600 --height 600
 
 # Run every configuration, then print the open rows
+# The channel's configuration runs beside the drawn blocks' ones, because its whole-channel
+# transients leave most cores idle for their last minutes. Its log is printed when it ends.
+CORES := $(shell nproc)
+CHANNEL_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 signoff: $(LAYOUTS) control
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; \
+	signoff run -j $(CHANNEL_CORES) $(CONFIG) > build/signoff-channel.log 2>&1 & channel=$$!; \
+	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	wait $$channel || status=1; \
+	echo "--- signoff run $(CONFIG)"; cat build/signoff-channel.log; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 check: control test signoff
