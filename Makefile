@@ -60,8 +60,9 @@ plots: $(LAYOUTS) control
 channel: $(LAYOUTS) control
 	signoff sim $(CONFIG) channel --corner typical
 
-slice: channel
-	$(PYTHON) scripts/time_slice.py
+# Time a slice of the channel deck that signoff writes: CPU of the operating point and of a clock
+slice: $(LAYOUTS) control
+	$(PYTHON) scripts/time_slice.py --bench channel --corner typical
 
 # Place and route the control with the stock OpenROAD flow
 flow:

@@ -22,6 +22,8 @@ module control (
     logic        transfer;
     logic        done;
     logic        clock_gated;
+    logic [16:0] result;
+    logic [16:0] held;
 
     // synchronise the release of RESET_N
     // Both stages clear at once, so the assertion stays asynchronous.
@@ -59,10 +61,10 @@ module control (
         end
     end
 
-    // gate the output register's clock
-    // The register loads on the rising edge in the middle of the reset clock. The counter
-    // then holds the finished interval for half a clock on either side, which avoids the
-    // hold race of loading on the same falling edge that moves the counter.
+    // gate the output latches
+    // The gate is high for the second half of the reset clock, from the rising edge in its
+    // middle to the falling edge that restarts the counter, and the counter holds the
+    // finished interval over that half.
     sky130_fd_sc_hd__dlclkp_1 output_gate (
         .CLK(clk),
         .GATE(done),
@@ -70,17 +72,24 @@ module control (
     );
 
     // hold the result until the next transfer
-    always_ff @(posedge clock_gated or negedge reset_n) begin
-        if (!reset_n) begin
-            count <= 15'd0;
-            ovf <= 1'b0;
-            ovr <= 1'b0;
-        end else begin
-            count <= interval;
-            ovf <= interval == FULL_COUNT;
-            ovr <= interval < LEAST_COUNT;
-        end
+    // The register only holds between transfers, so it is the kit's latch (20 transistors
+    // against 28 of a flop), which keeps the whole-channel transient cheaper. The latches
+    // follow the counter from the rising edge, with VALID, and close on the falling edge,
+    // before the counter's clock to output moves it.
+    assign result = {interval == FULL_COUNT, interval < LEAST_COUNT, interval};
+
+    for (genvar bit_index = 0; bit_index < 17; bit_index++) begin : output_latch
+        sky130_fd_sc_hd__dlrtp_1 held_bit (
+            .D(result[bit_index]),
+            .GATE(clock_gated),
+            .RESET_B(reset_n),
+            .Q(held[bit_index])
+        );
     end
+
+    assign count = held[14:0];
+    assign ovr = held[15];
+    assign ovf = held[16];
 
     // strobe one clock from the same edge
     always_ff @(posedge clk or negedge reset_n) begin

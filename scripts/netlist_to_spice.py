@@ -11,7 +11,7 @@ FARAD_PER_UM = 0.2e-15
 WIRE_LOAD = "Small"
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
-NET = re.compile(rf"^({IDENTIFIER})\s*(?:\[\s*(\d+)\s*\])?$")
+NET = re.compile(rf"^({IDENTIFIER})\s*(?:\[\s*(\d+)\s*(?::\s*(\d+)\s*)?\])?$")
 
 
 class ConversionError(Exception):
@@ -38,10 +38,13 @@ def parse_net(text, widths):
         raise ConversionError(f"undeclared net '{name}'")
     low, high = widths[name]
     if match.group(2) is not None:
-        index = int(match.group(2))
-        if not low <= index <= high:
-            raise ConversionError(f"bit {index} of '{name}' is out of range")
-        return [(name, index)]
+        first = int(match.group(2))
+        last = first if match.group(3) is None else int(match.group(3))
+        for index in (first, last):
+            if low is None or not low <= index <= high:
+                raise ConversionError(f"bit {index} of '{name}' is out of range")
+        step = -1 if first >= last else 1
+        return [(name, index) for index in range(first, last + step, step)]
     if (low, high) == (None, None):
         return [(name, None)]
     return [(name, index) for index in range(high, low - 1, -1)]

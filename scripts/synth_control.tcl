@@ -11,9 +11,12 @@ read_slang rtl/control.sv
 hierarchy -check -top control
 
 # map to the kit's flops and gates
+# The mapping minimises area rather than delay: a clock is 500 ns, and every transistor of the
+# netlist is evaluated at every time point of a whole-channel transient. Clock-tree cells and
+# the power-gating (lpflow) cells are kept out of the logic.
 synth -top control -flatten
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+abc -liberty $liberty -dont_use *lpflow* -dont_use *__clk* -script {+strash;dch;map -a;topo}
 opt_clean -purge
 
 # tie constants to conb cells

@@ -120,6 +120,25 @@ def test_joined_ports_fail():
         convert(VERILOG.replace("assign q[1] = _0_;", "assign q[1] = q[0];"))
 
 
+def test_part_select_assign_joins_bit_by_bit():
+    # Yosys writes a slice of a bus that a cell drives as one assign
+    verilog = VERILOG.replace("  wire _0_;\n", "  wire _0_;\n  wire [2:0] spare;\n").replace(
+        "assign q[1] = _0_;", "assign q[1] = _0_;\n  assign spare[1:0] = q;")
+    spice = convert(verilog)
+    assert lines_of(spice, "X_1_") == ["X_1_ Q_0 VSS VSS VDD VDD Q_1 sky130_fd_sc_hd__inv_1"]
+    assert converter.parse_net("q[1:0]", {"q": (0, 1)}) == [("q", 1), ("q", 0)]
+    assert converter.parse_net("q[0:1]", {"q": (0, 1)}) == [("q", 0), ("q", 1)]
+
+
+def test_part_select_out_of_range_fails():
+    with pytest.raises(converter.ConversionError, match="out of range"):
+        converter.parse_net("q[2:0]", {"q": (0, 1)})
+    with pytest.raises(converter.ConversionError, match="out of range"):
+        converter.parse_net("clk[0]", {"clk": (None, None)})
+    with pytest.raises(converter.ConversionError, match="unequal widths"):
+        convert(VERILOG.replace("assign q[1] = _0_;", "assign q[1:0] = _0_;"))
+
+
 def test_constant_assign_fails():
     with pytest.raises(converter.ConversionError, match="constant"):
         convert(VERILOG.replace("assign q[1] = _0_;", "assign q[1] = 1'h0;"))
