@@ -120,6 +120,23 @@ Kickback on VCMP
    Whatever trip offset remains is a gain error of each channel, which its calibration
    absorbs.
 
+Offset of the first drawn input pair
+   The first layout drew each side of the input pair in one diffusion ordered drain_in, A,
+   tail, B, drain_ref, B, tail, A, drain_in. It read 11.1 mV of trip offset at typical with no
+   mismatch (``comparator`` bench of ``signoff/comparator.toml``), against -1.5 mV on the
+   schematic. drain_in had two unshared end diffusions (4.5 um2) against one shared middle
+   diffusion of drain_ref (2.25 um2), and a longer track with about 1.6 fF more wiring. Each
+   side is now two mirrored diffusions (drain_in, A, tail, B, drain_ref and its mirror image),
+   so every drain sits at a diffusion end, and the drain_ref track is lengthened to match. The
+   nominal offset is +1.5 mV, and 30 samples on the extracted comparator give 8.79 mV at
+   3 sigma (2.47 mV sigma, ``signoff run signoff/comparator.toml``).
+
+Supply and delay of the drawn comparator
+   The extracted comparator draws 0.41 uA at typical in its own bench, against 0.26 uA on the
+   schematic without wire estimates, and decides in about 15 ns at typical and 22 ns at slow
+   against 8 ns. The extraction adds about 6 fF on CLK and the wiring of the latch nodes. Both
+   figures stay well inside the supply row and the 250 ns high phase.
+
 Conversion control
 ------------------
 
@@ -264,6 +281,19 @@ Sweep voltage read as a complex column
    own name looked like the real and imaginary halves of one complex vector to the project's
    reader. The decks now compose the sweep variable first, so that it is the scale and is
    written once.
+
+Model fitted where it was judged
+   The extraction took C from the transistor ramp at 100 nA, the point that the ``agreement``
+   row judges, so the model's slope there was the transistors' whatever C or the gain. C is
+   now the AC capacitance of Z with the channel's 16 fF wire and the comparator's input gate
+   (``z_node`` deck). The closing edge of a reset kicks G through the pass device, and the
+   loop's recovery draws less charge in proportion to the current, so it moves the ramp's
+   start with the current. Resets at 100 nA and 10 nA split the start into the reset level and
+   a recovery time (``recovery_s``), which the model applies as a step of gain I recovery_s / C
+   when the switch opens. At typical this gave 20.276 pF, 1.3013 V and 12.4 ns, and the model
+   and the transistors both counted 205 at 100 nA (``signoff sim signoff/oripstat.toml
+   agreement --corner typical``, commit 5b5a4e3 with the drawn comparator). The kick is much
+   smaller than the 1.5 counts that the plan estimated for it.
 
 Model one or two counts short at 100 nA
    The first extraction took the capacitance of Z from an AC run with the fixture's one-gate
