@@ -37,8 +37,7 @@ tran 20n 125u
 
 * Read COUNT in the middle of the first VALID pulse
 * One conversion keeps the run within 250 clocks, because the synthesised control costs about
-* 4 s of CPU per clock. The first conversion after RESET_N counts
-* like every other in the logic, and reads one count low on transistors.
+* 5 s of CPU a clock. The first conversion after RESET_N counts like every other.
 meas tran supply_level avg v(vdd_source)
 let half = supply_level / 2
 let word_low = 1*(v(count_0) gt half) + 2*(v(count_1) gt half) + 4*(v(count_2) gt half) + 8*(v(count_3) gt half) + 16*(v(count_4) gt half)
