@@ -20,9 +20,9 @@ where d is about two clocks of detection and reset. No ADC and no resistor sets 
 read the current as I = fclk Q / (N - d), with Q and d from a calibration line.
 
 Figures in this document name the run that made them. "Model" is the real-number model with
-parameters extracted at that corner, "extracted" is the whole channel in ngspice with the
-drawn core taken from its capacitance-only extraction and the other blocks as schematics, and
-"schematic" is a run without the drawn core. The corners are typical (tt, 1.8 V, 27 C), slow
+parameters extracted at that corner, "extracted" is a run in ngspice with the drawn core, bias
+and comparator taken from their capacitance-only extractions and the control as its
+synthesised netlist of kit cells, and "schematic" is a run of the blocks' schematics. The corners are typical (tt, 1.8 V, 27 C), slow
 (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 Operation
@@ -326,12 +326,34 @@ at 100 nA. The loop gain is taken by Tian's method with the AC coupling of the b
 Layout
 ------
 
-The core (OTA, pass device, RD, the 20 pF MIM array and the reset switch) is drawn by
-``layout/core.py``. It is 230.5 um by 102.2 um (23,574 um2) and passes the kit's DRC decks
-and LVS.
+The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC decks and LVS
+(``signoff run`` on ``core.toml``, ``bias.toml`` and ``comparator.toml``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Block
+     - Size
+     - Area
+   * - Core (OTA, pass device, RD, 20 pF MIM array, reset switch)
+     - 230.5 um x 102.2 um
+     - 23,574 um2
+   * - Bias
+     - 55.8 um x 75.9 um
+     - 4,236 um2
+   * - Comparator
+     - 32.0 um x 43.5 um
+     - 1,390 um2
 
 .. image:: core_layout.png
    :alt: Drawn core
+
+.. image:: bias_layout.png
+   :alt: Drawn bias
+
+.. image:: comparator_layout.png
+   :alt: Drawn comparator
 
 The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) in 71 um by
 71 um, with 145 cells and 52 tap cells, no routing violation, 8.82 ns of setup slack and 0.143 ns of hold slack at
