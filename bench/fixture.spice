@@ -53,9 +53,11 @@ XSYNCSECOND CLK sync RESET_N VSS VSS VDD VDD run sky130_fd_sc_hd__dfrtn_1
 * The flop stores RST_B itself, so RESET_N clears it and closes the switch at once. Its next
 * state is run AND NOT (FIRE AND RST_B): a high FIRE pulls RST_B low for one clock, and the
 * low RST_B forces the release on the following falling edge even when FIRE is still high.
-* run gates D rather than the reset pin of this flop. Through the reset pin, run was released
+* The gates are cells that the synthesised control uses too, because a command bench gets the
+* kit cells of the control's netlist only. run gates D rather than the reset pin of this flop. Through the reset pin, run was released
 * inside the removal window of the same edge, and with mismatch RST_B rose one clock early.
-XNEXT FIRE rst_b_q run VSS VSS VDD VDD rst_b_d sky130_fd_sc_hd__a21boi_0
+XNAND FIRE rst_b_q VSS VSS VDD VDD decided_b sky130_fd_sc_hd__nand2_1
+XNEXT decided_b run VSS VSS VDD VDD rst_b_d sky130_fd_sc_hd__and2_2
 XPULSE CLK rst_b_d RESET_N VSS VSS VDD VDD rst_b_q sky130_fd_sc_hd__dfrtn_1
 
 * drive the switch gate

@@ -223,9 +223,9 @@ VRAMP ramp_source 0 pwl(0 {ramp_high} {ramp_start_s} {ramp_high} {ramp_end_s} {r
 RRAMP ramp_source vin 1k
 XHOLD vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
-* Comparator, FIRE loaded by one gate input
+* Comparator, FIRE loaded by one gate input of a cell that the control's netlist brings
 XCOMPARATOR vdd 0 clk vin vcmp fire comparator
-XLOAD fire fire 0 0 0 vdd vdd load_out sky130_fd_sc_hd__a21boi_0
+XLOAD fire 0 0 0 vdd vdd load_out sky130_fd_sc_hd__nor2_1
 
 .control
 set num_threads=1
