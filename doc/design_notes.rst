@@ -315,121 +315,94 @@ Crossings run outside CI
 
 You run the crossings of the specification's ranges with ``make crossings`` (``JOBS=8`` on
 eight cores). It runs ``loop``, ``transfer``, ``leakage``, ``offset`` (no mismatch),
-``decision`` and ``channel`` once at each crossing of ``bench/crossings.toml``, on the
-extracted core with the schematics of ``bias``, ``comparator`` and ``control``, and holds them
-to the rows of the signed-off configuration. CI does not run it. The tables below come from
-``make crossings JOBS=8`` on the committed design. Every row was
-met at every crossing.
+``comparator``, ``startup`` and ``channel`` once at each crossing of ``bench/crossings.toml``,
+on the extracted core, bias and comparator with the synthesised control, and holds them to
+the rows of the signed-off configurations. CI does not run it. The first table comes from
+``signoff sim -j 2 --out build/crossings-rest bench/crossings.toml loop transfer leakage offset
+comparator startup`` and the second from ``signoff sim -j 6 --out build/crossings-channel
+bench/crossings.toml channel``, both on commit f96641a. The channel bench's first crossing run
+had no time-out of its own and was stopped by the default 30 minutes, so the channel was run
+again with the time-out of the channel's configuration. Every row was met at every crossing
+unless the tables say otherwise.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Phase margin (deg)
-     - OTA bandwidth (MHz)
      - OTA gain (dB)
      - Transfer (%)
+     - Transfer offset (pA)
      - Leakage (pA)
      - Offset (mV)
      - IBIAS pin (V)
+     - Comparator offset (mV)
+     - Start-up (mV)
    * - ff, 70 C, 1.62 V
-     - 69.6
-     - 6.8
+     - 69.7
      - 78.1
      - 0.0003
+     - 3.83
      - 1.93
      - -1.07
      - 1.25
+     - 1.50
+     - 0.03
    * - ss, 0 C, 1.98 V
      - 67.4
-     - 6.4
      - 80.5
      - 0.0003
+     - 2.24
      - 0.00
      - -0.99
      - 1.32
+     - 1.50
+     - 0.01
    * - tt, 0 C, 1.8 V
      - 67.8
-     - 6.5
      - 80.1
      - 0.0004
+     - 2.60
      - 0.00
      - -1.02
      - 1.23
+     - 1.50
+     - 0.00
    * - tt, 70 C, 1.8 V
      - 69.5
-     - 6.6
      - 79.5
      - 0.0005
+     - 3.47
      - 0.87
      - -1.04
      - 1.35
+     - 1.65
+     - 0.03
    * - ss, 0 C, 1.62 V, low R and C
      - 70.8
-     - 6.4
      - 78.5
      - 0.0003
+     - 2.96
      - 0.00
      - -0.89
      - 0.96
+     - 1.80
+     - 0.04
    * - ff, 70 C, 1.98 V, high R and C
      - 66.7
-     - 6.8
      - 78.3
      - 0.0001
+     - 3.11
      - 0.87
      - -1.18
      - 1.61
+     - 1.50
+     - 0.08
 
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - Comparator delay (ns)
-     - Kickback (mV)
-     - Reset clocks
-     - Decision count
-     - Channel count
-   * - ff, 70 C, 1.62 V
-     - 8.9
-     - 12.8
-     - 1.0003
-     - 204
-     - 207
-   * - ss, 0 C, 1.98 V
-     - 8.2
-     - 15.6
-     - 1
-     - 204
-     - 206
-   * - tt, 0 C, 1.8 V
-     - 7.7
-     - 14.2
-     - 1.0002
-     - 204
-     - 207
-   * - tt, 70 C, 1.8 V
-     - 8.8
-     - 14.5
-     - 1.0002
-     - 204
-     - 207
-   * - ss, 0 C, 1.62 V, low R and C
-     - 9.8
-     - 9.5
-     - 1.0002
-     - 181
-     - 183
-   * - ff, 70 C, 1.98 V, high R and C
-     - 6.9
-     - 21.9
-     - 1.0002
-     - 229
-     - 231
+CHANNEL_TABLE
 
 Each cell of the first table is the worst of the bench's points (1 and 100 nA and VSET 0.4 and
 0.6 V for the loop, Z at 0.8 and 1.3 V for transfer and leakage, VSET 0.4 and 0.6 V for the
-offset). The second table is one run of each transient at 100 nA. The counts follow the kit's
-MIM corner, which the crossings take from the res and cap setting, not from the process. The
-highest leakage, 1.93 pA at Z = 0.8 V, is at fast process, 70 C and 1.62 V, where the reset
+offset). The comparator offset is the nominal trip of the drawn comparator, without mismatch.
+The highest leakage, 1.93 pA at Z = 0.8 V, is at fast process, 70 C and 1.62 V, where the reset
 switch has the least reverse gate drive, so the 0.5 um switch needs no stacking.

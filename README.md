@@ -149,13 +149,13 @@ own drain, in the schematic and the layout alike, which the `offset_corners` row
 `model/analog.sv` models the analog part for Icarus: Z falls from the reset level by
 (gain I + offset + leakage) dt / C, and the comparator decides on CLK rising at its trip level.
 Its figures come from block simulations that the `model` and `agreement` command benches run
-in ngspice at the corner of the run, on the extracted core and the schematics of the other
-blocks (`scripts/extraction`).
+in ngspice at the corner of the run, on the extracted core, bias and comparator
+(`scripts/extraction`).
 
 | Figure | Block deck |
 |---|---|
-| C | Ramp after a one-clock reset from VCMP, clocked comparator and wire load on Z, 100 nA |
-| Reset level | The same ramp, extrapolated back to the opening of the switch |
+| C | AC current into Z held from 0.8 to 1.3 V, with the channel's wire and one comparator input gate on Z |
+| Reset level, recovery | Ramps after a one-clock reset from VCMP at 100 nA and 10 nA, clocked comparator and wire load on Z, each extrapolated back to the opening of the switch. The part of the start that grows with the current is the loop's recovery from the closing edge (`recovery_s`) |
 | Leakage | Operating points with Z held from 0.8 to 1.3 V, no cell current, Rct taken out |
 | Gain, offset | Relative line of Iz against Ix, Z held at 1.05 V, 1 to 100 nA |
 | Trip level, delay | Comparator alone, input falling 0.6 mV per clock on 20 pF |
@@ -223,7 +223,7 @@ and calls the same two commands. KLayout's Python module and matplotlib come fro
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | WE | analog inout | VSET - I RD | Working electrode. Anodic current leaves the chip here. |
 | VSET | analog in | 0.4 to 0.6 V | Set potential, conveyor Y input. No DC current. |
-| VRST | analog in | 1.3 V | Reset level. It supplies the charge of each reset, up to 0.2 mA peak. |
+| VRST | analog in | 1.3 V | Reset level. It supplies the charge of each reset, with a peak current of VRST_PEAK (`vrst_peak_ma` of the `channel` bench). |
 | VCMP | analog in | 0.8 V | Comparator threshold. It sees the comparator's kickback, so feed it from 1 kOhm or less. |
 | IBIAS | analog in | 100 nA | Drawn out of the pin. The pin is the reference gate, one source-gate voltage below VDD (0.96 V at slow), so a cascoded NMOS sink can draw it. |
 | CLK | digital in | 2 MHz, 50% | |
@@ -240,21 +240,26 @@ and calls the same two commands. KLayout's Python module and matplotlib come fro
 The control in `rtl/control.sv` is SystemVerilog. Yosys maps it to sky130_fd_sc_hd with the
 typical Liberty (`make control`), and `scripts/netlist_to_spice.py` turns the mapped netlist
 into `build/control/control.spice`, which is the `control` cell of every transistor bench. The
-netlist has 100 cells, 37 of them flip-flops, and 1,295 um2 of cell area.
+netlist has 112 cells (20 flip-flops and 17 latches) and 1,124 um2 of cell area. It is mapped
+for area, because every transistor of it is evaluated at every time point of a whole-channel
+transient.
 
 | Event | Edge of CLK | Effect |
 |---|---|---|
 | RESET_N asserted | none | Every flop clears at once, RST_B goes low and the outputs read 0 |
 | RESET_N released | third falling edge after | RST_B rises and the counter starts at 1 |
 | FIRE high, or the counter at 32,767 | falling | RST_B goes low for exactly one clock (a transfer) |
-| Transfer | next rising | COUNT, OVF and OVR load and VALID rises |
+| Transfer | next rising | The output latches open and follow the finished count, and VALID rises |
+| Transfer | falling in between | The output latches close and hold COUNT, OVF and OVR |
 | Transfer | second rising | VALID falls |
 
 The counter advances on every falling edge and restarts at 1 when RST_B is released, so the
 reset clock is counted and the first conversion after RESET_N reads like every other. The
-output register loads on the rising edge in the middle of the reset clock, half a clock away
-from any edge that moves the counter, through the kit's clock gate (sky130_fd_sc_hd__dlclkp_1).
-Its 17 flops therefore see the clock only at a transfer, and 20 flops run on every clock.
+output register is 17 kit latches (sky130_fd_sc_hd__dlrtp_1) behind the kit's clock gate
+(sky130_fd_sc_hd__dlclkp_1). The gate is high for the second half of the reset clock, from the
+rising edge in its middle to the falling edge that moves the counter again, and the counter
+holds the finished interval over that half. The latches see the clock only at a transfer, and
+20 flip-flops run on every clock.
 
 You run the two Icarus benches with `signoff sim signoff/oripstat.toml logic --corner typical`
 and `... reset ...`. `bench/logic_tb.sv` runs the control around the real-number model and
@@ -267,13 +272,17 @@ mapped netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 
 | Block | Contents | Supply current, typical |
 |---|---|---|
-| `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS | 0.71 uA with `core` and IBIAS |
+| `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm. Drawn and extracted | (with `bias`) |
-| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current | 0.33 uA |
-| `control` | Synthesised from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output register and VALID strobe | 0.86 uA |
+| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current. Drawn and extracted | 0.41 uA |
+| `control` | Synthesised from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output latches and VALID strobe | 0.88 uA |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
-the extracted core. The comparator figure is the mean over the `decision` bench at typical,
-which drives the comparator from a bench ramp on a 20 pF capacitor and closes the switch with
-the control's reset path alone. The control's figure is what remains of the `supply` bench at
-typical (1.89 uA for the whole channel at 10 nA) after the other two rows.
+the extracted core and bias (`signoff sim signoff/oripstat.toml offset --corner typical
+--samples 0`). The comparator figure is the mean supply of the drawn comparator in its own
+`comparator` bench at typical, over the 30 samples of `signoff run signoff/comparator.toml`. The
+control's figure is what remains of the `supply` bench at typical (2.00 uA for the whole
+channel at 10 nA, `signoff sim signoff/oripstat.toml supply --corner typical`, commit 114f8a1)
+after the other two rows. The bench clock also charges the CLK pins of the comparator and the
+control, 0.45 uA at 2 MHz (`clock_ua` of the same run), which your clock driver supplies
+and the supply row does not include.
