@@ -189,6 +189,43 @@ Whole-channel runs with the synthesised control
    path alone (the synchroniser, the pulse register and the buf_2 driver as kit cells), and
    the comparator meets the whole control in the ``channel`` and ``agreement`` benches.
 
+Cost of a clock of the whole channel
+   A clock of the whole channel at typical cost 6.41 s of CPU with the 100-cell control, in
+   slices run side by side (``make slice``). Device evaluation takes about 75% of it, and the
+   control holds 93% of the transistors. A clock needs about 1,460 Newton iterations over about
+   375 time points, 100 of them rejected: the control alone needs 952 a clock and the analog
+   blocks alone 736 (0.19 s), and their edges fall at different instants. One toggling
+   dfrtn_1 needs as many iterations as 19 of them, so the cost follows transistors times
+   iterations. The output register is now 17 kit latches (20 transistors against 28 of a
+   flip-flop) behind the clock gate, and Yosys maps the logic for area without clock-tree or
+   power-gating cells, which takes the control from 1,460 to 1,262 transistors and a clock to
+   5.10 s (same slices). The channel bench's count (206), its first RST_B pulse (500.3 ns) and
+   Z (within 0.006 mV) did not move. The 3 s a clock that CI's budget aims at is not reached.
+   It would take about 700 control transistors, which 37 registers of 20 to 28 transistors
+   cannot give.
+
+   Looser tolerances were tried again on the channel and on a lone flip-flop, and none serves.
+   Under the trapezoidal method a lone dfrtn_1 toggles on the wrong edge at chgtol=1e-14,
+   reltol=2e-4 or trtol=30, and with method=gear at chgtol=1e-13. On the whole channel
+   chgtol=1e-14 read 225 counts, reltol=3e-4 released RST_B on a rising edge and read 181, and
+   bypass=1 let Z drift by 1.6 mV. trtol=14 left the channel's figures in place for 11% less
+   CPU but moved the supply figure by 1.1%, so it is not used. The comparator's trip did not
+   move in any of these runs, so the tight charge tolerance serves the flip-flops. Earlier
+   runs released RESET_N exactly on a falling CLK edge, where the synchroniser's capture is a
+   race that the tolerances decide. Every bench now releases it in the middle of a low phase.
+   The supply bench's earlier 19 s a clock was a comment left from a 160-clock deck without
+   KLU. It costs the same per clock as the channel, and up to 60% more with eight simulations
+   on the machine.
+
+   The ``agreement`` bench times its transistor interval on the analog blocks with the
+   control's reset path alone (the synchroniser, the pulse register and the switch driver as
+   kit cells, in the bench fixture), because the counter and output latches do not move RST_B.
+   It takes about 2.5 minutes in place of the 30 minutes that had made CI fail, and at typical
+   it gave the same 205 counts as the model. The ``channel`` bench runs the whole synthesised
+   control. A command bench gets only the kit cells that the control's netlist instantiates, so
+   the reset path and the comparator deck's FIRE load use cells of that netlist. With the
+   first latched netlist, which has no a21boi_0, both failed with "unknown subckt".
+
 Loop above the range
 --------------------
 
@@ -226,43 +263,6 @@ Margin above 100 nA
 
    Each cell is the worse of VSET 0.4 and 0.6 V. At 10 uA and slow with VSET 0.6 V the OTA's
    gain falls to 57 dB, because the pass gate rises near the top of the OTA's output range.
-
-Cost of a clock of the whole channel
-   A clock of the whole channel at typical cost 6.41 s of CPU with the 100-cell control, in
-   slices run side by side (``make slice``). Device evaluation takes about 75% of it, and the
-   control holds 93% of the transistors. A clock needs about 1,460 Newton iterations over about
-   375 time points, 100 of them rejected: the control alone needs 952 a clock and the analog
-   blocks alone 736 (0.19 s), and their edges fall at different instants. One toggling
-   dfrtn_1 needs as many iterations as 19 of them, so the cost follows transistors times
-   iterations. The output register is now 17 kit latches (20 transistors against 28 of a
-   flip-flop) behind the clock gate, and Yosys maps the logic for area without clock-tree or
-   power-gating cells, which takes the control from 1,460 to 1,262 transistors and a clock to
-   5.10 s (same slices). The channel bench's count (206), its first RST_B pulse (500.3 ns) and
-   Z (within 0.006 mV) did not move. The 3 s a clock that CI's budget aims at is not reached.
-   It would take about 700 control transistors, which 37 registers of 20 to 28 transistors
-   cannot give.
-
-   Looser tolerances were tried again on the channel and on a lone flip-flop, and none serves.
-   Under the trapezoidal method a lone dfrtn_1 toggles on the wrong edge at chgtol=1e-14,
-   reltol=2e-4 or trtol=30, and with method=gear at chgtol=1e-13. On the whole channel
-   chgtol=1e-14 read 225 counts, reltol=3e-4 released RST_B on a rising edge and read 181, and
-   bypass=1 let Z drift by 1.6 mV. trtol=14 left the channel's figures in place for 11% less
-   CPU but moved the supply figure by 1.1%, so it is not used. The comparator's trip did not
-   move in any of these runs, so the tight charge tolerance serves the flip-flops. Earlier
-   runs released RESET_N exactly on a falling CLK edge, where the synchroniser's capture is a
-   race that the tolerances decide. Every bench now releases it in the middle of a low phase.
-   The supply bench's earlier 19 s a clock was a comment left from a 160-clock deck without
-   KLU. It costs the same per clock as the channel, and up to 60% more with eight simulations
-   on the machine.
-
-   The ``agreement`` bench times its transistor interval on the analog blocks with the
-   control's reset path alone (the synchroniser, the pulse register and the switch driver as
-   kit cells, in the bench fixture), because the counter and output latches do not move RST_B.
-   It takes about 2.5 minutes in place of the 30 minutes that had made CI fail, and at typical
-   it gave the same 205 counts as the model. The ``channel`` bench runs the whole synthesised
-   control. A command bench gets only the kit cells that the control's netlist instantiates, so
-   the reset path and the comparator deck's FIRE load use cells of that netlist. With the
-   first latched netlist, which has no a21boi_0, both failed with "unknown subckt".
 
 Layout of the core
 ------------------
