@@ -356,11 +356,15 @@ eight cores). It runs ``loop``, ``transfer``, ``leakage``, ``offset`` (no mismat
 on the extracted core, bias and comparator with the synthesised control, and holds them to
 the rows of the signed-off configurations. CI does not run it. The first table comes from
 ``signoff sim -j 2 --out build/crossings-rest bench/crossings.toml loop transfer leakage offset
-comparator startup`` and the second from ``signoff sim -j 6 --out build/crossings-channel
-bench/crossings.toml channel``, both on commit f96641a. The channel bench's first crossing run
-had no time-out of its own and was stopped by the default 30 minutes, so the channel was run
-again with the time-out of the channel's configuration. Every row was met at every crossing
-unless the tables say otherwise.
+comparator startup`` on commit f96641a. Every row in it was met at every crossing.
+
+The ``channel`` bench has no figure at the crossings. Its first crossing run had no time-out
+of its own and was stopped by signoff's default of 30 minutes. The second run (``signoff sim
+-j 6 --out build/crossings-channel bench/crossings.toml channel``, commit f96641a, with the
+time-out of the channel's configuration) ran at low priority beside a CI run and was stopped
+unfinished after about 45 minutes, when the session's time ran out. The conversion count, the
+reset pulse and Z at its end are therefore shown at the three sign-off corners only, and the
+crossings of the channel bench stay to be run with ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -435,8 +439,6 @@ unless the tables say otherwise.
      - 1.61
      - 1.50
      - 0.08
-
-CHANNEL_TABLE
 
 Each cell of the first table is the worst of the bench's points (1 and 100 nA and VSET 0.4 and
 0.6 V for the loop, Z at 0.8 and 1.3 V for transfer and leakage, VSET 0.4 and 0.6 V for the
