@@ -36,64 +36,38 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 5ac2cde: `signoff run
-signoff/oripstat.toml` ended in "SIGNOFF PASS oripstat: 3 passed; not applicable: logic,
-liberty, arcs, reference, rebuilt, goals" and `signoff run signoff/core.toml` in "SIGNOFF PASS
-core: 6 passed; not applicable: lef, rebuilt, goals". The three planted faults of the first and
-the one of the second were caught. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V,
-0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which
-the row is not judged. In the Netlist column, "extracted core" means that the drawn core was
-simulated from its capacitance-only extraction, with `bias`, `comparator` and the synthesised
-`control` as schematics. signoff's own table labels these rows "schematic", because those
-blocks are. Each run's `cells.spice` holds the extracted core.
+Figures from `.ci/run` on a clean clone of commit 0096d6e (empty HOME, 8 cores). `signoff
+run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
+`core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
+`bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
+for `comparator.toml`, and ORIPSTAT_LINE for `oripstat.toml`. The corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
+blocks" means that the drawn core, bias and comparator were simulated from their
+capacitance-only extractions, and "control netlist" the synthesised control as kit cells.
+signoff's own table labels some of these rows "schematic", because the control and the
+benches' kit cells are not drawn.
 
-| Row | Limit | typical | slow | fast | Bench | Netlist |
-|---|---|---|---|---|---|---|
-| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 206 | 231 | 184 | `channel` | extracted core |
-| Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core |
-| Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core |
-| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.19 mV | -4.32 mV | -4.06 mV | `offset` | extracted core |
-| Capacitor-node leakage | at most 10 pA | | | 0.87 pA | `leakage` | extracted core |
-| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 68.5 deg | 65.9 deg | 71.7 deg | `loop` | extracted core |
-| Supply current at 10 nA | at most 4 uA | 1.89 uA | | | `supply` | extracted core |
-| Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.140% | 0.114% | 0.138% | `model` | model |
-| Model against transistors at 100 nA | at most 2% | 0.49% | 0% | 0% | `agreement` | model, extracted core |
-| Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.136% | 0.083% | 0.001% | `model` | model |
-| Logic testbench failures | 0 | 0 | | | `logic` | RTL with the model |
-| Unknown outputs after RESET_N | 0 | 0 | | | `reset` | RTL and mapped netlist |
-| Routing violations of the control | 0 | 0 | | | `flow` | routed control |
-| Setup and hold slack, slow and fast with 5% derate | at least 0 ns | 8.82 ns, 0.143 ns | | | `flow` | routed control |
-| IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | schematic of `bias` |
-| OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core |
-| Comparator trip offset, 3 sigma of 30 samples | within 10 mV | 7.65 mV | | | `decision` | schematic |
+RESULTS_TABLE
 
-The offset at slow and fast is the project's row `offset_corners`. `ibias_pin`, `ota_gain` and
-`comparator_offset` are project rows too. The flow's slack is the worst over its own slow and
-fast corners. The count moves with the kit's MIM capacitance corners (about 11% each way). The
-calibration line absorbs it, so it is no error of the reading. The comparator's remaining trip
-offset (2.5 mV, 1 sigma) is a gain error of each channel of about 0.5%, which its calibration
-absorbs as well. `doc/datasheet.rst` gives these figures as a user guide, with the noise
-estimate and the supply current by block.
+`offset_corners`, `ibias_pin`, `ota_gain`, `transfer_offset`, `reset_clocks`, `reset_level`,
+`startup` and `comparator_offset` are project rows. The flow's slack is the worst over its own
+slow and fast corners. The count moves with the kit's MIM capacitance corners (about 11% each
+way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 1 sigma) is a
+gain error of each channel of about 0.5%, which its calibration absorbs as well.
+`doc/datasheet.rst` gives these figures as a user guide.
 
-`signoff run --release` on the same tree, with the documents of the next commit, ended in
-"SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for `core.toml` and in
-"SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt,
-goals" for `oripstat.toml`. `signoff/pending` is empty.
+A clock of the whole channel costs 5.1 s of CPU at typical (side-by-side slices of `make
+slice` on a quiet machine, commit 114f8a1's control) and up to about 10 s with the machine
+full (10.25 s in `make slice` on commit 114f8a1 beside eight other simulations). The 3 s that
+CI's budget aims at is not reached (design notes, Cost of a clock of the whole channel). The
+`channel` bench reads the first conversion after RESET_N (250 clocks), the `supply` bench 88
+clocks, and the `agreement` bench times its interval with the control's reset path alone.
+CI_TIME_LINE
 
-The OTA's unity-gain bandwidth on the extracted core is 6.5 to 7.3 MHz at the three corners,
-below the 8 MHz that the plan estimated for a 60 fF pass gate. The loop's margin at 1 nA, which
-that figure stood for, is 84 degrees or more. The design notes give the cause.
-
-The crossings of the ranges (fast and hot at 1.62 V, slow and cold at 1.98 V, typical at 0 C
-and 70 C, and the passives against the transistors) are run by `make crossings` outside CI.
-They were run with the hand-written control of the first channel, and every row was met. The
-table is in `doc/design_notes.rst`.
-
-A whole-channel transient costs about 4 s of CPU per clock with the synthesised control and
-the extracted core (a 20 us slice at typical took 157 to 176 s, `make slice`), against 0.24 s
-with the hand-written control of the first channel. The `channel` bench therefore reads the
-first conversion after RESET_N (250 clocks), and no CI transient of the whole channel runs
-past 500 clocks. `.ci/run` took 1,198 s (20 minutes) on a clean clone with 8 cores.
+The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
+rows at every crossing (commit f96641a). The `channel` bench's crossing runs did not finish and
+are not recorded. The tables are in `doc/design_notes.rst`.
 
 ## Layout of the blocks
 
