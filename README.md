@@ -40,7 +40,8 @@ Figures from `.ci/run` on a clean clone of commit 0096d6e (empty HOME, 8 cores).
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
-for `comparator.toml`, and ORIPSTAT_LINE for `oripstat.toml`. The corners are typical (tt,
+for `comparator.toml`, and "SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty,
+arcs, reference, rebuilt, goals" (20 of 20 spec items, 3 of 3 planted faults caught) for `oripstat.toml`. The corners are typical (tt,
 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
 blocks" means that the drawn core, bias and comparator were simulated from their
@@ -48,7 +49,31 @@ capacitance-only extractions, and "control netlist" the synthesised control as k
 signoff's own table labels some of these rows "schematic", because the control and the
 benches' kit cells are not drawn.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow | fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 230 | 183 | `channel` | extracted blocks, control netlist |
+| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0006 | 1.0010 | 1.0006 | `channel` | extracted blocks, control netlist |
+| Z against VRST at the end of that reset | within 5 mV | 0.30 mV | -0.38 mV | 0.70 mV | `channel` | extracted blocks, control netlist |
+| Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core and bias |
+| Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core, bias schematic |
+| Transfer offset current, Z at 0.8 and 1.3 V | within 10 pA | 2.61 pA | 2.96 pA | 3.11 pA | `transfer` | extracted core and bias |
+| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.00 mV |  |  | `offset` | extracted core and bias |
+| Electrode offset at slow and fast, 3 sigma of 30 samples | within 8 mV |  | -4.14 mV | -3.85 mV | `offset` | extracted core and bias |
+| Capacitor-node leakage | at most 10 pA |  |  | 0.87 pA | `leakage` | extracted core and bias |
+| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 68.6 deg | 65.9 deg | 71.7 deg | `loop` | extracted core and bias |
+| OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core and bias |
+| IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | extracted core and bias |
+| Supply current at 10 nA | at most 4 uA | 2.00 uA |  |  | `supply` | extracted blocks, control netlist |
+| Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.210% | 0.175% | 0.141% | `model` | model from extracted blocks |
+| Model against transistors at 100 nA | at most 2% | 0.00% | 0.43% | 0.55% | `agreement` | model, extracted blocks with the reset path |
+| Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.078% | 0.097% | 0.133% | `model` | model from extracted blocks |
+| Bias start-up into a cascoded sink (`bias.toml`) | at most 5 mV | 0.014 mV | 0.044 mV | 0.083 mV | `startup` | extracted bias |
+| Comparator trip offset, 3 sigma of 30 samples (`comparator.toml`) | within 10 mV | 8.79 mV |  |  | `comparator` | extracted comparator |
+| Logic testbench failures | 0 | 0 |  |  | `logic` | RTL with the model |
+| Unknown outputs after RESET_N | 0 | 0 |  |  | `reset` | RTL and mapped netlist |
+| Routing violations of the control | 0 | 0 |  |  | `flow` | routed control |
+| Setup slack, slow and fast with 5% derate | at least 0 ns | 8.99 ns |  |  | `flow` | routed control |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `transfer_offset`, `reset_clocks`, `reset_level`,
 `startup` and `comparator_offset` are project rows. The flow's slack is the worst over its own
@@ -63,7 +88,10 @@ full (10.25 s in `make slice` on commit 114f8a1 beside eight other simulations).
 CI's budget aims at is not reached (design notes, Cost of a clock of the whole channel). The
 `channel` bench reads the first conversion after RESET_N (250 clocks), the `supply` bench 88
 clocks, and the `agreement` bench times its interval with the control's reset path alone.
-CI_TIME_LINE
+`.ci/run` on that clone returned 0 after 1,981 s (33 minutes) of wall time, over the
+30 minutes aimed at, because a low-priority crossing run shared the 8 cores for most of it.
+It used 128.8 minutes of user and 1.0 minute of system CPU (its own `times` line), within the
+180 minutes that a 2-core machine can finish inside CI's two hours.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a). The `channel` bench's crossing runs did not finish and
@@ -197,7 +225,7 @@ and calls the same two commands. KLayout's Python module and matplotlib come fro
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | WE | analog inout | VSET - I RD | Working electrode. Anodic current leaves the chip here. |
 | VSET | analog in | 0.4 to 0.6 V | Set potential, conveyor Y input. No DC current. |
-| VRST | analog in | 1.3 V | Reset level. It supplies the charge of each reset, with a peak current of VRST_PEAK (`vrst_peak_ma` of the `channel` bench). |
+| VRST | analog in | 1.3 V | Reset level. It supplies the charge of each reset, with a peak current of 0.34 mA at typical, 0.28 mA at slow and 0.38 mA at fast (`vrst_peak_ma` of the `channel` bench in the CI run of the Results section). |
 | VCMP | analog in | 0.8 V | Comparator threshold. It sees the comparator's kickback, so feed it from 1 kOhm or less. |
 | IBIAS | analog in | 100 nA | Drawn out of the pin. The pin is the reference gate, one source-gate voltage below VDD (0.96 V at slow), so a cascoded NMOS sink can draw it. |
 | CLK | digital in | 2 MHz, 50% | |
