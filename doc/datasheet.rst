@@ -3,7 +3,7 @@ oripstat potentiostat channel
 
 oripstat holds a working electrode at a set potential and turns its anodic current of 1 to
 100 nA into a count of 2 MHz clock periods. It is built on SKY130 for an implantable
-electrochemical sensor chip and draws about 1.9 uA from 1.8 V.
+electrochemical sensor chip and draws about 2.0 uA from 1.8 V.
 
 A current conveyor (CCII) holds the electrode WE at VSET and passes the electrode current,
 through a common-gate NMOS pass device, out of a 20 pF MIM capacitor that starts each
@@ -40,10 +40,8 @@ between two VALID pulses.
 
 The counter restarts at 1 when RST_B is released, so the reset clock is counted and N is the
 number of clock periods between successive reset assertions. The first conversion after
-RESET_N counts like every other in the logic. On transistors it reads one count lower at
-100 nA (206 against 207 at typical). The likely cause is that no earlier reset edge has
-kicked the loop (the kick adds to d in every later conversion). Discard the first conversion
-when every reading must lie on the calibration line.
+RESET_N counts like every other in the logic. On transistors it reads 205 at typical, the
+model's steady count.
 
 Ports
 -----
@@ -71,7 +69,7 @@ Ports
    * - VRST
      - analog in
      - 1.3 V
-     - Reset level. Supplies up to 0.2 mA peak during a reset.
+     - Reset level. Supplies 0.34 mA peak during a reset at typical (0.38 mA at fast).
    * - VCMP
      - analog in
      - 0.8 V
@@ -106,7 +104,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
-a clean clone in CI (commit 5ac2cde), from the bench named in the last column. Blank cells are
+a clean clone in CI (commit 0096d6e), from the bench named in the last column. Blank cells are
 corners at which the row is not judged.
 
 .. list-table::
@@ -120,39 +118,39 @@ corners at which the row is not judged.
      - Source
      - Run
    * - Count at 100 nA
-     - 206
-     - 231
-     - 184
+     - 205
+     - 230
+     - 183
      - extracted
      - ``channel``
    * - Count at 100 nA, steady conversion
-     - 207
-     - 231
-     - 184
+     - 205
+     - 229
+     - 182
      - model
      - ``model``
    * - Count at 1 nA
-     - 20,327
-     - 22,724
-     - 18,072
+     - 20,159
+     - 22,524
+     - 17,887
      - model
      - ``model``
    * - Linearity, worst reading error from the calibration line (limit 1%)
-     - 0.14%
-     - 0.11%
+     - 0.21%
+     - 0.18%
      - 0.14%
      - model
      - ``model``
    * - Model against transistors at 100 nA (limit 2%)
-     - 0.49%
      - 0%
-     - 0%
+     - 0.43%
+     - 0.55%
      - model, extracted
      - ``agreement``
    * - Average reading, 20 nA with 10 mV at 10 Hz on SOL (limit 5%)
-     - 0.14%
      - 0.08%
-     - 0.001%
+     - 0.10%
+     - 0.13%
      - model
      - ``model``
    * - Conveyor transfer, worst deviation from a best-fit line (limit 1%)
@@ -162,9 +160,9 @@ corners at which the row is not judged.
      - extracted
      - ``transfer``
    * - Electrode offset, 3 sigma of 30 samples (limit 8 mV)
-     - -4.19 mV
-     - -4.32 mV
-     - -4.06 mV
+     - -4.00 mV
+     - -4.14 mV
+     - -3.85 mV
      - extracted
      - ``offset``
    * - Capacitor-node leakage at 70 C (limit 10 pA)
@@ -174,7 +172,7 @@ corners at which the row is not judged.
      - extracted
      - ``leakage``
    * - Loop phase margin, worst of 1 and 100 nA (limit 45 deg)
-     - 68.5 deg
+     - 68.6 deg
      - 65.9 deg
      - 71.7 deg
      - extracted
@@ -186,13 +184,13 @@ corners at which the row is not judged.
      - extracted
      - ``loop``
    * - Comparator trip offset, 3 sigma of 30 samples
-     - 7.65 mV
+     - 8.79 mV
      -
      -
-     - schematic
-     - ``decision``
+     - extracted
+     - ``comparator``
    * - Supply current at 10 nA (limit 4 uA)
-     - 1.89 uA
+     - 2.00 uA
      -
      -
      - extracted
