@@ -258,17 +258,20 @@ Supply current
      - 0.71 uA
      - ``offset``, operating point
    * - Comparator at 2 MHz
-     - 0.33 uA
-     - ``decision``
+     - 0.41 uA
+     - ``comparator`` (``comparator.toml``)
    * - Control at 2 MHz
-     - 0.86 uA
+     - 0.88 uA
      - ``supply`` less the two rows above
    * - Channel at 10 nA
-     - 1.89 uA
+     - 2.00 uA
      - ``supply``
+   * - CLK pins, drawn from your clock driver
+     - 0.45 uA
+     - ``supply`` (``clock_ua``), not in the row above
 
-The control's output register and OVF and OVR are clocked through the kit's clock gate, so 20
-of its 37 flip-flops see every clock.
+The control's output register, OVF and OVR are 17 latches behind the kit's clock gate, so
+only its 20 flip-flops see every clock.
 
 Noise
 -----
@@ -353,9 +356,10 @@ The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC d
 .. image:: comparator_layout.png
    :alt: Drawn comparator
 
-The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) in 71 um by
-71 um, with 145 cells and 52 tap cells, no routing violation, 8.82 ns of setup slack and 0.143 ns of hold slack at
-worst over the slow and fast corners with a 5% derate.
+The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) with no routing
+violation, 8.99 ns of setup slack and 0.140 ns of hold slack at worst over the slow and fast
+corners with a 5% derate. The picture below is of the earlier control with an output register
+of flip-flops, and ``make flow-picture`` redraws it.
 
 .. image:: control_layout.png
    :alt: Routed control
