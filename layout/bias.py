@@ -1,11 +1,10 @@
 # Conveyor bias layout
 
 import argparse
-import os
 
 import klayout.db as db
 
-from devices import RES_HEAD, Block, Group, Sheet, poly_resistor
+from devices import Block, Group, RES_HEAD, Sheet, poly_resistor, write_cell
 
 
 def draw_mosfets(layout, name):
@@ -90,12 +89,7 @@ def main():
         ys = [t[1] for t in block.tracks if t[0] == net] + [middle]
         sheet.box("met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
 
-    os.makedirs(os.path.dirname(args.out), exist_ok=True)
-    layout.write(args.out)
-
-    # Report the cell outline
-    box = sheet.cell.dbbox()
-    print(f"bias: wrote {args.out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
+    write_cell(layout, sheet, "bias", args.out)
 
 
 if __name__ == "__main__":

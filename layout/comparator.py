@@ -5,7 +5,7 @@ import os
 
 import klayout.db as db
 
-from devices import TRUNK, Block, Group, Sheet, um
+from devices import Block, Group, Sheet, TRUNK, um, write_cell
 
 KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
 NOR = "sky130_fd_sc_hd__nor2_1"
@@ -155,12 +155,7 @@ def main():
     margin = len(sides) * TRUNK
     block.finish(west - margin, east + margin, -0.5, {"VREF"}, ports, trunk_at=trunks)
 
-    os.makedirs(os.path.dirname(args.out), exist_ok=True)
-    layout.write(args.out)
-
-    # Report the cell outline
-    box = sheet.cell.dbbox()
-    print(f"comparator: wrote {args.out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
+    write_cell(layout, sheet, "comparator", args.out)
 
 
 if __name__ == "__main__":

@@ -1,11 +1,10 @@
 # Conveyor core layout
 
 import argparse
-import os
 
 import klayout.db as db
 
-from devices import TRUNK, Block, Group, Sheet, poly_resistor
+from devices import Block, Group, Sheet, TRUNK, poly_resistor, write_cell
 
 
 # Core MOSFETs
@@ -180,12 +179,7 @@ def main():
     sheet.via2(x_x, middle)
     sheet.label("met1", (we_end[0] + we_end[2]) / 2, (we_end[1] + we_end[3]) / 2, "WE")
 
-    os.makedirs(os.path.dirname(args.out), exist_ok=True)
-    layout.write(args.out)
-
-    # Report the cell outline
-    box = sheet.cell.dbbox()
-    print(f"core: wrote {args.out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
+    write_cell(layout, sheet, "core", args.out)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,7 @@
 # Drawing steps shared by the block layouts
 
+import os
+
 import klayout.db as db
 
 LAYERS = {
@@ -276,3 +278,11 @@ def poly_resistor(sheet, x, y, width=0.69, length=20.0):
         sheet.box("met1", *metal)
         ends.append(metal)
     return ends
+
+
+def write_cell(layout, sheet, name, out):
+    """Write the layout and report the cell outline."""
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    layout.write(out)
+    box = sheet.cell.dbbox()
+    print(f"{name}: wrote {out}, {box.width():.1f} x {box.height():.1f} um ({box.width() * box.height():.0f} um2)")
