@@ -17,7 +17,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-test: setup
+# The tests compare the simulated control with the routed one, so they need the flow's results.
+test: setup control
 	$(VENV)/bin/python -m pytest tests
 
 # Draw the analog blocks
@@ -35,20 +36,24 @@ picture: $(LAYOUTS)
 	$(foreach block,$(BLOCKS),$(VENV)/bin/python layout/render.py build/layout/$(block).gds \
 		doc/$(block)_layout.png $(PICTURE_$(block)) &&) true
 
-# Synthesise the control and convert it to SPICE
+# Place and route the control, then write its routed netlist as SPICE
+# The benches read copies in build/control, because the flow bench empties build/flow when it
+# runs again.
 CONTROL := build/control
+FLOW_RESULTS := build/flow/results/sky130hd/control/base
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONTROL_PORTS := VDD VSS CLK RESET_N FIRE RST_B $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
+ROUTED := 6_final.cdl 6_final.spef 6_final.def 6_final.v 6_final.gds
 
 control: $(CONTROL)/control.spice
 
-$(CONTROL)/control.v: rtl/control.sv scripts/synth_control.tcl
-	mkdir -p $(CONTROL)
-	CONTROL_OUT=$(CONTROL) yosys -q -l $(CONTROL)/yosys.log -c scripts/synth_control.tcl
-
-$(CONTROL)/control.spice: $(CONTROL)/control.v scripts/netlist_to_spice.py
-	$(PYTHON) scripts/netlist_to_spice.py $< $@ --cells $(CELLS)/spice/sky130_fd_sc_hd.spice \
-		--liberty $(CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --ports "$(CONTROL_PORTS)"
+$(CONTROL)/control.spice: rtl/control.sv $(wildcard flow/*) scripts/cdl_to_control.py
+	bash flow/run.sh
+	rm -rf $(CONTROL) && mkdir -p $(CONTROL)
+	cp $(addprefix $(FLOW_RESULTS)/,$(ROUTED)) $(CONTROL)/
+	$(PYTHON) scripts/cdl_to_control.py $(CONTROL)/6_final.cdl $(CONTROL)/6_final.spef $@ \
+		--cells $(CELLS)/spice/sky130_fd_sc_hd.spice --ports "$(CONTROL_PORTS)" \
+		--lvs $(CONTROL)/control_lvs.spice
 
 # Run the loop and model benches at every corner and draw the datasheet's curves
 plots: $(LAYOUTS) control
@@ -69,27 +74,28 @@ flow:
 	bash flow/run.sh
 
 # Render the committed picture of the routed control
-flow-picture: $(VENV)/.installed
-	test -f build/flow/results/sky130hd/control/base/6_final.gds || bash flow/run.sh
-	$(VENV)/bin/python layout/render.py build/flow/results/sky130hd/control/base/6_final.gds \
+flow-picture: $(VENV)/.installed control
+	$(VENV)/bin/python layout/render.py $(CONTROL)/6_final.gds \
 		doc/control_layout.png --width 600 --height 600
 
 # Run every configuration, then print the open rows
-# The channel's configuration runs beside the drawn blocks' ones, because its whole-channel
+# The drawn blocks' configurations start at once. The channel's configuration waits for the
+# routed control (and, in check, for the tests) and runs beside them, because its whole-channel
 # transients leave most cores idle for their last minutes. Its log is printed when it ends.
 CORES := $(shell nproc)
 CHANNEL_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+FIRST_signoff := control
+FIRST_check := test
 
-signoff: $(LAYOUTS) control
+signoff check: setup $(LAYOUTS)
 	@mkdir -p build; status=0; \
-	signoff run -j $(CHANNEL_CORES) $(CONFIG) > build/signoff-channel.log 2>&1 & channel=$$!; \
+	($(MAKE) --no-print-directory $(FIRST_$@) && signoff run -j $(CHANNEL_CORES) $(CONFIG)) \
+		> build/signoff-channel.log 2>&1 & channel=$$!; \
 	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
 	wait $$channel || status=1; \
-	echo "--- signoff run $(CONFIG)"; cat build/signoff-channel.log; \
+	echo "--- $(FIRST_$@), then signoff run $(CONFIG)"; cat build/signoff-channel.log; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
-
-check: control test signoff
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control

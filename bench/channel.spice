@@ -36,7 +36,7 @@ save v(xchannel.rst_b) v(xchannel.z) v(vrst) i(vvrst) v(fire) v(vdd_source) v(va
 tran 20n 125u
 
 * Read COUNT in the middle of the first VALID pulse
-* One conversion keeps the run within 250 clocks, because the synthesised control costs about
+* One conversion keeps the run within 250 clocks, because the routed control costs about
 * 5 s of CPU a clock. The first conversion after RESET_N counts like every other.
 meas tran supply_level avg v(vdd_source)
 let half = supply_level / 2

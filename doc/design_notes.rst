@@ -226,6 +226,21 @@ Cost of a clock of the whole channel
    the reset path and the comparator deck's FIRE load use cells of that netlist. With the
    first latched netlist, which has no a21boi_0, both failed with "unknown subckt".
 
+The flow's netlist was not the simulated one
+   The benches ran the 112 cells that Yosys mapped for area (1,262 transistors), while the
+   stock flow synthesised the same RTL again and routed 140 cells (2,015 transistors): 11
+   clkbuf_16 of clock tree, two of them a latency-balancing delay chain on the root, and 19
+   clkdlybuf4s15_1 as hold and output buffers. The flow now routes the netlist that the benches
+   simulate, sized for the block. Area mapping, no port buffers, clkbuf_1 as the tree buffer
+   and the four cells whose layouts break the kit's rules kept out gave 145 cells and 1,624
+   transistors, with a bufinv_16 as the tree's dummy load, a delay chain on the root and a
+   clkbuf_16 on RESET_N. Without dummy loads and insertion delay, and with every cell above x2
+   kept out, the netlist has 160 cells and 1,588 transistors at the final hold margin of
+   0.03 ns (``flow/run.sh``). Hold repair still inserts 19 dlygate4sd3_1 (8 transistors
+   each), because the output latches close on the gated clock, which comes through the clock
+   gate and its tree, while the counter that feeds them moves on the plain clock. Before
+   repair the worst of those paths had -0.21 ns against a 0.1 ns margin.
+
 Loop above the range
 --------------------
 

@@ -8,7 +8,9 @@ was then reviewed with its netlists, benches and sign-off run, which added D1 to
 signed-off channel was reviewed with a clean-clone CI run, loop runs above the range and
 timed slices of the channel, which added E1 to E6 and five lesser points (L1 to L5). The plan
 for the loop, the modes and CI was read against the built circuit, which added P1 to P5. The
-table keeps each case that held, with the fix that the design carries and the test or run
+drawn channel was reviewed with its configurations, the flow's results and a simulation of the
+flow's netlist, which added F1 and two minor points, here FM1 and FM2 to keep them apart from
+M1 and M2 above. The table keeps each case that held, with the fix that the design carries and the test or run
 that covers it. No limit of the specification was changed.
 
 .. list-table::
@@ -260,3 +262,35 @@ that covers it. No limit of the specification was changed.
      - The CPU time of ``.ci/run`` is recorded and held within 180 minutes, and a clock of the
        whole channel costs at most 3 s of CPU.
      - ``.ci/run`` prints its CPU time and its children's at the end; the README records it.
+   * - F1
+     - The flow's final netlist (140 cells, among them 11 clkbuf_16 and 19 clkdlybuf4s15_1)
+       was not the 112-cell Yosys netlist that every transistor bench ran. Alone at typical it
+       drew 2.11 uA against 0.79 uA, so the supply row, the flow's slack and any later LVS
+       belonged to different netlists.
+     - serious
+     - One netlist from RTL to GDS. The flow is sized for a 2 MHz micro-power block (area
+       mapping, nothing above x2, clkbuf_1 clock tree without dummy loads or insertion delay, no
+       port buffers, hold margin of the corner difference plus the drift after global
+       routing), and its CDL, with the SPEF capacitance on each net and the ports mapped by
+       name, is the ``control`` cell of every transistor bench. The reset test runs the routed
+       Verilog. The Yosys script and the hand-written converter are retired.
+     - ``tests/test_control_netlist.py`` (every configuration's control netlist and the reset
+       test's netlist against the placed instances of the DEF), ``tests/test_cdl_to_control.py``
+       (port mapping by name, capacitance units, missing and extra ports), the ``supply`` row on
+       the routed netlist, ``make slice`` and the CI time in the README.
+   * - FM1
+     - The README's table of the repository listed ``layout/`` as the core's script alone and
+       ``signoff/`` as two configurations.
+     - minor
+     - The table follows the tree.
+     - The README.
+   * - FM2
+     - The ``agreement`` and ``decision`` benches time the reset with a hand-written copy of the
+       control's path from FIRE to RST_B in the bench fixture, so a change to that path in the
+       RTL does not reach them.
+     - minor
+     - Open. The path also runs through the counter's full-count term, so it cannot be cut from
+       the routed netlist by name. It needs the path as a module of its own kept through
+       synthesis and a proof that the cut equals it.
+     - Not covered. The hand-written path uses only cells that the routed netlist holds, and the
+       ``agreement`` bench at typical gave the model's count (205) with it.

@@ -11,18 +11,46 @@ export VERILOG_FILES = $(CONTROL_ROOT)/rtl/control.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(CONTROL_DIR)/constraint.sdc
 
+# Size for a 2 MHz micro-power block
+# Every cell of this netlist is simulated at every time point of a whole-channel transient and
+# switches at every clock, so the logic is mapped for area and nothing drives harder than x2.
+# A clock of 500 ns needs no x4 cell anywhere, and the ports drive short wires to the
+# channel's own blocks.
+export ABC_AREA = 1
+export DONT_BUFFER_PORTS = 1
+export DONT_USE_CELLS += sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_6 sky130_fd_sc_hd__*_8 \
+    sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
+
+# keep out the cells whose layouts break the kit's rules
+# The flow's copy of the library differs from the kit's in these four, whose poly around
+# contacts fails the kit's DRC.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a2111oi_0 sky130_fd_sc_hd__buf_16 \
+    sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s18_1
+
+# Clock tree of the smallest clock buffers
+# No dummy loads and no insertion delay: the tree serves 37 registers at 2 MHz, and a
+# latency-balancing delay chain on the root only adds current.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd_sc_hd__clkbuf_1 \
+    -root_buf sky130_fd_sc_hd__clkbuf_1 -dont_use_dummy_load -no_insertion_delay
+
 # Timing corners
 # The project's slow corner is ss at 1.62 V and 0 C. At 1.6 V these cells are slower cold than hot
 # (dfrtp_1 clock to output 0.86 ns at -40 C, 0.83 ns at 100 C), so ss at 1.60 V and -40 C is slower
 # than it in both supply and temperature. The fast corner is ff at 1.98 V and 70 C, and the kit's
 # Liberty stops at 1.95 V. At 1.95 V the gates are fastest hot, and ff at 100 C is about 1% faster
-# than the project's corner in gates but about 3% slower in register clock to output (9 ps). The
-# hold margin covers that difference.
+# than the project's corner in gates but about 3% slower in register clock to output (9 ps).
+#
+# The hold margin is that 9 ps plus what the hold slack loses between the last hold repair, on
+# the estimates of global routing, and the final extraction. run.sh prints both slacks. At this
+# margin the worst hold slack was 0.1475 ns after global routing and 0.1444 ns final, a loss of
+# 3 ps, so 12 ps is needed. A run at 0.02 ns moved by 17 ps (a gain), and 30 ps covers the
+# larger of the two swings.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.03
 
 # Floorplan
 export CORE_UTILIZATION = 30

@@ -25,6 +25,15 @@ if ! (cd "$work" && make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/
     echo "flow: the flow failed, see build/flow/flow.log" >&2
     exit 1
 fi
+
+# Write the routed netlist as CDL with the flow's own writer
+results=$work/results/$design
+if ! (cd "$work" && make --file="$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" "$results/6_final.cdl" >>"$work/flow.log" 2>&1); then
+    tail -n 30 "$work/flow.log" >&2
+    echo "flow: the CDL writer failed, see build/flow/flow.log" >&2
+    exit 1
+fi
 echo "flow: finished in $((SECONDS - start)) s"
 
 # Read the figures from the flow's reports and metrics

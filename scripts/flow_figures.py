@@ -5,7 +5,7 @@ import os
 import sys
 
 from measure import MeasurementError
-from measure.flow import check_against_metrics, read_corner_slacks, route_violations, worst_slacks
+from measure.flow import check_against_metrics, hold_change, read_corner_slacks, route_violations, worst_slacks
 
 CORNERS = ("slow", "fast")
 
@@ -20,6 +20,11 @@ def measure(reports, logs):
 
     # Count what the detailed router left
     violations = route_violations(os.path.join(logs, "5_2_route.json"))
+
+    # Show what the hold slack lost after the last hold repair
+    routed, final = hold_change(logs)
+    print(f"flow: hold slack {routed:.4f} ns after global routing, {final:.4f} ns final, "
+          f"change {final - routed:+.4f} ns")
     return [
         ("route_violations", violations),
         ("setup_slack_ns", worst["setup"][0]),

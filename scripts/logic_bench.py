@@ -13,6 +13,7 @@ from measure.simlog import read_figure  # noqa: E402
 
 CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 LIBRARY = [str(CELLS / "primitives.v"), str(CELLS / "sky130_fd_sc_hd.v")]
+ROUTED = pathlib.Path("build/control/6_final.v")
 TIMEOUT_S = 600
 
 
@@ -56,16 +57,13 @@ def logic(work):
 
 
 def reset(work):
-    # synthesise the control into the run folder
-    environment = dict(os.environ, CONTROL_OUT=str(work))
-    run(["yosys", "-q", "-c", "scripts/synth_control.tcl"], work / "yosys.log", env=environment)
-    netlist = work / "control.v"
-    if not netlist.exists():
-        raise BenchError(f"yosys wrote no {netlist}")
+    # take the routed netlist that make control copied out of the flow
+    if not ROUTED.exists():
+        raise BenchError(f"{ROUTED} is missing; run make control first")
 
-    # run the test on the RTL and on the mapped netlist
+    # run the test on the RTL and on the routed netlist
     total = 0
-    for label, source in (("rtl", "rtl/control.sv"), ("netlist", str(netlist))):
+    for label, source in (("rtl", "rtl/control.sv"), ("routed", str(ROUTED))):
         output = simulate(work, f"reset_{label}", ["bench/reset_tb.sv", source])
         unknown = read_figure(output, "unknown_outputs")
         for line in output.splitlines():

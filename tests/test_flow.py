@@ -14,7 +14,7 @@ SCRIPTS = pathlib.Path(__file__).resolve().parent.parent / "scripts"
 CORNERS = ("slow", "fast")
 
 
-def lay_out(folder, lines, setup_ws, hold_ws, route=None):
+def lay_out(folder, lines, setup_ws, hold_ws, route=None, routed_hold_ws=0.15):
     reports = folder / "reports"
     logs = folder / "logs"
     reports.mkdir()
@@ -27,6 +27,8 @@ def lay_out(folder, lines, setup_ws, hold_ws, route=None):
     if route is None:
         route = {"detailedroute__route__drc_errors__iter:0": 59, "detailedroute__route__drc_errors": 0}
     (logs / "5_2_route.json").write_text(json.dumps(route))
+    if routed_hold_ws is not None:
+        (logs / "5_1_grt.json").write_text(json.dumps({"globalroute__timing__hold__ws": routed_hold_ws}))
     return reports, logs
 
 
@@ -35,6 +37,8 @@ def run(reports, logs):
                             capture_output=True, text=True, check=False)
     figures = {}
     for line in result.stdout.splitlines():
+        if line.startswith("flow: hold slack"):
+            figures["hold_change"] = float(line.split("change ")[1].split()[0])
         name, equals, value = line.partition(" = ")
         if equals:
             figures[name] = float(value)
@@ -52,7 +56,20 @@ SLOW_FIRST = [
 def test_known_run_gives_its_figures(tmp_path):
     code, figures, error = run(*lay_out(tmp_path, SLOW_FIRST, 8.86145, 0.135259))
     assert code == 0, error
-    assert figures == {"route_violations": 0, "setup_slack_ns": 8.8615, "hold_slack_ns": 0.1353}
+    assert figures == {"route_violations": 0, "setup_slack_ns": 8.8615, "hold_slack_ns": 0.1353,
+                       "hold_change": pytest.approx(-0.0147, abs=1e-4)}
+
+
+def test_hold_gained_after_routing_is_positive(tmp_path):
+    code, figures, error = run(*lay_out(tmp_path, SLOW_FIRST, 8.86145, 0.135259, routed_hold_ws=0.1053))
+    assert code == 0, error
+    assert figures["hold_change"] == pytest.approx(0.03, abs=1e-4)
+
+
+def test_missing_global_route_metrics_fail(tmp_path):
+    code, _, error = run(*lay_out(tmp_path, SLOW_FIRST, 8.86145, 0.135259, routed_hold_ws=None))
+    assert code == 1
+    assert "5_1_grt.json" in error
 
 
 @pytest.mark.parametrize("order", [1, -1])

@@ -244,7 +244,7 @@ echo "trip_v = $&trip"
 """
 
 # The interval needs only the path from FIRE to RST_B of the control, so its kit cells stand in
-# for the synthesised control, which costs seconds of CPU a clock. The blocks are wired and
+# for the routed control, which costs seconds of CPU a clock. The blocks are wired and
 # loaded as in the channel.
 CHANNEL = """oripstat channel, one conversion after RESET_N
 .include {header}

@@ -94,3 +94,17 @@ def check_against_metrics(worst, path, tolerance_ns=1e-3):
         if abs(slack - expected) > tolerance_ns:
             raise MeasurementError(
                 f"worst {check} slack {slack:.4f} ns ({corner}) differs from {name} = {expected:.4f} ns")
+
+
+def hold_change(logs):
+    """Worst hold slack after global routing and at the end, in ns.
+
+    The hold repair runs on the estimated parasitics of global routing, so the hold margin of
+    the flow must cover what the slack loses from there to the final extraction.
+    """
+    slacks = []
+    for stage, name in (("5_1_grt.json", "globalroute__timing__hold__ws"),
+                        ("6_report.json", "finish__timing__hold__ws")):
+        path = f"{logs}/{stage}"
+        slacks.append(metric(read_metrics(path), name, path))
+    return tuple(slacks)

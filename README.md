@@ -45,7 +45,7 @@ arcs, reference, rebuilt, goals" (20 of 20 spec items, 3 of 3 planted faults cau
 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
 blocks" means that the drawn core, bias and comparator were simulated from their
-capacitance-only extractions, and "control netlist" the synthesised control as kit cells.
+capacitance-only extractions, and "control netlist" the routed control as kit cells with its extracted wire capacitance.
 signoff's own table labels some of these rows "schematic", because the control and the
 benches' kit cells are not drawn.
 
@@ -70,7 +70,7 @@ benches' kit cells are not drawn.
 | Bias start-up into a cascoded sink (`bias.toml`) | at most 5 mV | 0.014 mV | 0.044 mV | 0.083 mV | `startup` | extracted bias |
 | Comparator trip offset, 3 sigma of 30 samples (`comparator.toml`) | within 10 mV | 8.79 mV |  |  | `comparator` | extracted comparator |
 | Logic testbench failures | 0 | 0 |  |  | `logic` | RTL with the model |
-| Unknown outputs after RESET_N | 0 | 0 |  |  | `reset` | RTL and mapped netlist |
+| Unknown outputs after RESET_N | 0 | 0 |  |  | `reset` | RTL and routed netlist |
 | Routing violations of the control | 0 | 0 |  |  | `flow` | routed control |
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 8.99 ns |  |  | `flow` | routed control |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
@@ -195,28 +195,29 @@ Set up the Python tools, then run the tests and the whole sign-off:
     make setup
     make check
 
-`make check` draws the core and synthesises the control first, because every bench of
-`signoff/oripstat.toml` simulates the core's extraction and the control's mapped netlist. `make channel` runs the main job alone: the whole channel converting 100 nA at the
-typical corner. `make test` runs the measurement tests only, `make flow` places and routes the
-control, and `make plots` runs the loop and model benches at every corner and redraws the
-datasheet's curves. `.ci/run` installs what it needs
-and calls the same two commands. KLayout's Python module and matplotlib come from PyPI through
+`make check` draws the blocks and routes the control first, because every bench of
+`signoff/oripstat.toml` simulates the blocks' extractions and the routed control. The drawn
+blocks' configurations start at once, and the channel's configuration follows the tests.
+`make channel` runs the main job alone: the whole channel converting 100 nA at the typical
+corner. `make test` runs the tests only, `make control` routes the control and writes its
+SPICE, and `make plots` runs the loop and model benches at every corner and redraws the
+datasheet's curves. `.ci/run` installs what it needs and calls the same two commands. KLayout's Python module and matplotlib come from PyPI through
 `requirements.txt`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, and `channel`, which wires them with the synthesised `control` |
+| `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, and `channel`, which wires them with the routed `control` |
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
-| `layout/` | `core.py`, which draws the core, and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `crossings.toml` for `make crossings`, and the Icarus benches of the control |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the control's synthesis script, its SPICE converter and its Icarus bench runner (`logic_bench.py`) |
-| `signoff/` | The sign-off configurations (`oripstat.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | Tests of the measurement code; `tests/cases/` holds inputs written for them and the planted faults |
+| `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), and `render.py`, which renders a GDS to PNG |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer and the Icarus bench runner (`logic_bench.py`) |
+| `signoff/` | The four sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks), the locked limits and the pending list |
+| `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
 | `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints |
-| `doc/` | The datasheet with its curves, the design review, the design notes and the pictures of the core and the routed control |
+| `doc/` | The datasheet with its curves, the design review, the design notes and the pictures of the drawn blocks and the routed control |
 
 ## Ports of `channel`
 
@@ -239,12 +240,23 @@ and calls the same two commands. KLayout's Python module and matplotlib come fro
 
 ## Conversion control
 
-The control in `rtl/control.sv` is SystemVerilog. Yosys maps it to sky130_fd_sc_hd with the
-typical Liberty (`make control`), and `scripts/netlist_to_spice.py` turns the mapped netlist
-into `build/control/control.spice`, which is the `control` cell of every transistor bench. The
-netlist has 112 cells (20 flip-flops and 17 latches) and 1,124 um2 of cell area. It is mapped
-for area, because every transistor of it is evaluated at every time point of a whole-channel
-transient.
+The control in `rtl/control.sv` is SystemVerilog. `make control` places and routes it with the
+kit's stock OpenROAD flow (`flow/run.sh`), copies the flow's results to `build/control`, and
+`scripts/cdl_to_control.py` turns the flow's own CDL into `build/control/control.spice`, which
+is the `control` cell of every transistor bench. That step maps the ports by name into the
+channel's order and puts each net's extracted capacitance from the flow's SPEF on it. It also
+writes `control_lvs.spice`, the same netlist without capacitors. The control that is routed is
+therefore the control that is simulated, and `tests/test_control_netlist.py` fails when the
+cells of any netlist that a configuration names, or of the one that the reset test runs,
+differ from the placed instances of the flow's DEF (fill cells aside).
+
+The flow is sized for a 2 MHz micro-power block (`flow/config.mk`). The logic is mapped for
+area, no cell drives harder than x2, the clock tree uses the kit's smallest clock buffer with
+no dummy loads and no insertion delay, and the ports get no buffers. The routed netlist has 160
+cells besides 50 tap cells (1,588 transistors, 1,534 um2 of cell area): 20 flip-flops, 17
+latches, the clock gate, 6 clkbuf_1 of clock tree and 19 dlygate4sd3_1 of hold repair. The hold
+buffers sit between the counter and the output latches, whose closing edge comes through the
+clock gate and its tree, later than the counter's own clock.
 
 | Event | Edge of CLK | Effect |
 |---|---|---|
@@ -267,7 +279,7 @@ You run the two Icarus benches with `signoff sim signoff/oripstat.toml logic --c
 and `... reset ...`. `bench/logic_tb.sv` runs the control around the real-number model and
 checks every count against the model's own equation and parameters. `bench/reset_tb.sv`
 counts the unknown output bits after RESET_N is asserted from power-up, on the RTL and on the
-mapped netlist. `tests/cases/fault_counter_restart.patch` restarts the counter at 0, which the
+routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter at 0, which the
 `logic_bench` row catches.
 
 ## Blocks
