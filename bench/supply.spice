@@ -38,7 +38,7 @@ tran 20n 44u
 
 * Mean current over 64 clocks of the ramp
 * 64 clocks take every counter bit up to the sixth through whole cycles. The bits above
-* toggle at most once, and the synthesised control costs about 4 s of CPU per clock.
+* toggle at most once, and the routed control costs about 5 s of CPU a clock.
 meas tran ramp_current avg i(vvdd) from=6u to=38u
 meas tran z_start find v(xchannel.z) at=6u
 meas tran z_end find v(xchannel.z) at=38u

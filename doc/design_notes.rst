@@ -241,6 +241,15 @@ The flow's netlist was not the simulated one
    gate and its tree, while the counter that feeds them moves on the plain clock. Before
    repair the worst of those paths had -0.21 ns against a 0.1 ns margin.
 
+Switch driver without supply in the routed netlist
+   In the first routed control the kept buf_2 that drives RST_B had its VPWR, VGND, VPB and VNB
+   on nets of their own in the flow's CDL, and the whole channel stayed in reset (``supply``
+   bench, typical: Z held at 1.3 V, no RST_B edge after the forced decision). The flow's
+   global_connect passes over an instance marked dont_touch, and ``flow/keep.tcl`` marks the
+   driver before the floorplan so that no step removes or resizes it. ``flow/supply.tcl`` now
+   releases the driver after the power grid, connects it and marks it again, and
+   ``scripts/cdl_to_control.py`` fails on any cell whose supply pin is not on VDD or VSS.
+
 Loop above the range
 --------------------
 

@@ -58,8 +58,9 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
-# Keep the instanced switch driver
+# Keep the instanced switch driver, then give it its supply
 export PRE_FLOORPLAN_TCL = $(CONTROL_DIR)/keep.tcl
+export POST_PDN_TCL = $(CONTROL_DIR)/supply.tcl
 
 # Machine share
 export NUM_CORES ?= 2

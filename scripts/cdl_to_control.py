@@ -8,6 +8,7 @@ import re
 import sys
 
 CAP_UNITS = {"FF": 1e-15, "PF": 1e-12}
+SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 BUS_BIT = re.compile(r"^(.+)\[(\d+)\]$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -205,6 +206,9 @@ def convert(cdl_text, spef_text, cell_text, order, cdl_source="CDL", spef_source
             raise ConversionError(f"{label}: unknown cell {cell}")
         if len(nodes) != len(cell_pins[cell]):
             raise ConversionError(f"{label}: {len(nodes)} nodes on {cell}, which has {len(cell_pins[cell])} pins")
+        for pin, net in zip(cell_pins[cell], nodes):
+            if pin in SUPPLY_PINS and node.get(net) != SUPPLY_PINS[pin]:
+                raise ConversionError(f"{label}: supply pin {pin} of {cell} is on {net}, not {SUPPLY_PINS[pin]}")
         instance = plain_name(label)
         if instance.lower() in labels:
             raise ConversionError(f"instances {label} and {labels[instance.lower()]} both become {instance}")

@@ -101,6 +101,16 @@ def test_unknown_cell_or_wrong_pin_count_fails(kit):
         convert(kit, cdl=text.replace("reset_n VSS VSS VDD VDD _0_", "reset_n VSS VDD VDD _0_"))
 
 
+def test_supply_pin_off_its_rail_fails(kit):
+    text = CDL.read_text()
+    unconnected = text.replace("X_3_ _0_ VSS VSS VDD VDD q[1]", "X_3_ _0_ _unconnected_0 VSS VDD VDD q[1]")
+    with pytest.raises(converter.ConversionError, match="supply pin VGND"):
+        convert(kit, cdl=unconnected)
+    swapped = text.replace("X_3_ _0_ VSS VSS VDD VDD q[1]", "X_3_ _0_ VSS VSS VSS VDD q[1]")
+    with pytest.raises(converter.ConversionError, match="supply pin VPB"):
+        convert(kit, cdl=swapped)
+
+
 def test_net_name_collisions_fail(kit):
     text = CDL.read_text()
     with pytest.raises(converter.ConversionError, match="both become"):
