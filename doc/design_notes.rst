@@ -235,9 +235,10 @@ The flow's netlist was not the simulated one
    and the four cells whose layouts break the kit's rules kept out gave 145 cells and 1,624
    transistors, with a bufinv_16 as the tree's dummy load, a delay chain on the root and a
    clkbuf_16 on RESET_N. Without dummy loads and insertion delay, and with every cell above x2
-   kept out, the netlist has 160 cells and 1,588 transistors at the final hold margin of
-   0.03 ns (``flow/run.sh``). Hold repair still inserts 19 dlygate4sd3_1 (8 transistors
-   each), because the output latches close on the gated clock, which comes through the clock
+   kept out, the netlist had 160 cells and 1,588 transistors at the final hold margin of
+   0.03 ns. The resizer had upsized 16 gates to x2, and with those kept out as well the
+   netlist has 155 cells and 1,480 transistors (``flow/run.sh``), with 7.8 ns of setup slack at
+   the slow corner. Hold repair still inserts 16 dlygate4sd3_1 (8 transistors each), because the output latches close on the gated clock, which comes through the clock
    gate and its tree, while the counter that feeds them moves on the plain clock. Before
    repair the worst of those paths had -0.21 ns against a 0.1 ns margin.
 
@@ -382,13 +383,52 @@ the rows of the signed-off configurations. CI does not run it. The first table c
 ``signoff sim -j 2 --out build/crossings-rest bench/crossings.toml loop transfer leakage offset
 comparator startup`` on commit f96641a. Every row in it was met at every crossing.
 
-The ``channel`` bench has no figure at the crossings. Its first crossing run had no time-out
-of its own and was stopped by signoff's default of 30 minutes. The second run (``signoff sim
--j 6 --out build/crossings-channel bench/crossings.toml channel``, commit f96641a, with the
-time-out of the channel's configuration) ran at low priority beside a CI run and was stopped
-unfinished after about 45 minutes, when the session's time ran out. The conversion count, the
-reset pulse and Z at its end are therefore shown at the three sign-off corners only, and the
-crossings of the channel bench stay to be run with ``make crossings``.
+The ``channel`` bench's crossings come from ``signoff sim -j 3 --out build/crossings-channel
+bench/crossings.toml channel`` on a clean clone of commit 9f0bc0e, with the drawn core, bias and
+comparator and the Yosys-mapped control of that commit. Every crossing met the rows of the
+channel's configuration (second table). Two earlier runs of commit f96641a did not finish: the
+first was stopped by signoff's default time-out of 30 minutes, the second when the session's
+time ran out. The routed control that replaced the Yosys netlist afterwards has not run at the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Count at 100 nA
+     - First reset (clocks)
+     - Z against VRST at its end (mV)
+     - VRST peak (mA)
+   * - ff, 70 C, 1.62 V
+     - 206
+     - 1.0008
+     - 0.52
+     - 0.40
+   * - ss, 0 C, 1.98 V
+     - 205
+     - 1.0004
+     - -0.62
+     - 0.25
+   * - tt, 0 C, 1.8 V
+     - 205
+     - 1.0006
+     - -0.50
+     - 0.34
+   * - tt, 70 C, 1.8 V
+     - 205
+     - 1.0006
+     - 0.54
+     - 0.33
+   * - ss, 0 C, 1.62 V, low R and C
+     - 182
+     - 1.0011
+     - 0.40
+     - 0.28
+   * - ff, 70 C, 1.98 V, high R and C
+     - 230
+     - 1.0006
+     - 0.68
+     - 0.38
 
 .. list-table::
    :header-rows: 1

@@ -219,9 +219,9 @@ that covers it. No limit of the specification was changed.
      - minor
      - ``make crossings`` reruns every crossing with the synthesised control and the drawn core,
        bias and comparator.
-     - The crossing table in the design notes, which names its commit. Every block bench was
-       run there and met its rows. The ``channel`` bench's crossing runs did not finish and
-       are listed there as not run.
+     - The crossing tables in the design notes, which name their commits. Every block bench
+       and the ``channel`` bench met their rows at every crossing (commits f96641a and 9f0bc0e,
+       with the Yosys-mapped control). The routed control has not run at the crossings.
    * - E5
      - The transfer fit's offset takes in any constant leak, so the planted pass-device dummies
        (about 50 pA at fast) still read 0.0001% on the ``transfer`` row.

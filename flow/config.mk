@@ -13,13 +13,13 @@ export SDC_FILE = $(CONTROL_DIR)/constraint.sdc
 
 # Size for a 2 MHz micro-power block
 # Every cell of this netlist is simulated at every time point of a whole-channel transient and
-# switches at every clock, so the logic is mapped for area and nothing drives harder than x2.
-# A clock of 500 ns needs no x4 cell anywhere, and the ports drive short wires to the
-# channel's own blocks.
+# switches at every clock, so the logic is mapped for area and no cell drives harder than x1.
+# A clock of 500 ns needs no stronger cell, and the ports drive short wires to the channel's
+# own blocks. The RST_B driver is the RTL's own buf_2, kept by keep.tcl.
 export ABC_AREA = 1
 export DONT_BUFFER_PORTS = 1
-export DONT_USE_CELLS += sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_6 sky130_fd_sc_hd__*_8 \
-    sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
+export DONT_USE_CELLS += sky130_fd_sc_hd__*_2 sky130_fd_sc_hd__*_4 sky130_fd_sc_hd__*_6 \
+    sky130_fd_sc_hd__*_8 sky130_fd_sc_hd__*_12 sky130_fd_sc_hd__*_16
 
 # keep out the cells whose layouts break the kit's rules
 # The flow's copy of the library differs from the kit's in these four, whose poly around
@@ -43,9 +43,9 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list sky130_fd
 #
 # The hold margin is that 9 ps plus what the hold slack loses between the last hold repair, on
 # the estimates of global routing, and the final extraction. run.sh prints both slacks. At this
-# margin the worst hold slack was 0.1475 ns after global routing and 0.1444 ns final, a loss of
-# 3 ps, so 12 ps is needed. A run at 0.02 ns moved by 17 ps (a gain), and 30 ps covers the
-# larger of the two swings.
+# margin the worst hold slack rose from 0.036 ns after global routing to 0.074 ns final, so
+# nothing was lost after the last repair. Earlier netlists of this block lost up to 3 ps and
+# gained up to 17 ps between the two, and 30 ps covers 9 ps plus the largest of these swings.
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib

@@ -251,10 +251,11 @@ cells of any netlist that a configuration names, or of the one that the reset te
 differ from the placed instances of the flow's DEF (fill cells aside).
 
 The flow is sized for a 2 MHz micro-power block (`flow/config.mk`). The logic is mapped for
-area, no cell drives harder than x2, the clock tree uses the kit's smallest clock buffer with
-no dummy loads and no insertion delay, and the ports get no buffers. The routed netlist has 160
-cells besides 50 tap cells (1,588 transistors, 1,534 um2 of cell area): 20 flip-flops, 17
-latches, the clock gate, 6 clkbuf_1 of clock tree and 19 dlygate4sd3_1 of hold repair. The hold
+area, no cell but the RST_B driver drives harder than x1, the clock tree uses the kit's
+smallest clock buffer with no dummy loads and no insertion delay, and the ports get no buffers.
+The routed netlist has 155 cells besides 50 tap cells (1,480 transistors, 1,441 um2 of cell
+area): 20 flip-flops, 17 latches, the clock gate, 6 clkbuf_1 of clock tree and 16
+dlygate4sd3_1 of hold repair. The hold
 buffers sit between the counter and the output latches, whose closing edge comes through the
 clock gate and its tree, later than the counter's own clock.
 
