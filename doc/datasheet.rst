@@ -21,9 +21,10 @@ read the current as I = fclk Q / (N - d), with Q and d from a calibration line.
 
 Figures in this document name the run that made them. "Model" is the real-number model with
 parameters extracted at that corner, "extracted" is a run in ngspice with the drawn core, bias
-and comparator taken from their capacitance-only extractions and the control as its
-synthesised netlist of kit cells, and "schematic" is a run of the blocks' schematics. The corners are typical (tt, 1.8 V, 27 C), slow
-(ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+and comparator taken from their capacitance-only extractions and the control as its routed
+netlist of kit cells with each net's extracted capacitance, and "schematic" is a run of the
+blocks' schematics. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 Operation
 ---------
@@ -357,9 +358,11 @@ The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC d
    :alt: Drawn comparator
 
 The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) with no routing
-violation, 8.99 ns of setup slack and 0.140 ns of hold slack at worst over the slow and fast
-corners with a 5% derate. The picture below is of the earlier control with an output register
-of flip-flops, and ``make flow-picture`` redraws it.
+violation, 7.83 ns of setup slack and 0.074 ns of hold slack at worst over the slow and fast
+corners with a 5% derate (``make control``, commit of the Results section). Its routed
+netlist, 155 cells and 50 tap cells on 1,441 um2 of cell area, is the control that every
+transistor bench simulates, with the extracted capacitance of each net. ``make flow-picture``
+redraws the picture below.
 
 .. image:: control_layout.png
    :alt: Routed control

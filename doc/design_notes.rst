@@ -226,6 +226,19 @@ Cost of a clock of the whole channel
    the reset path and the comparator deck's FIRE load use cells of that netlist. With the
    first latched netlist, which has no a21boi_0, both failed with "unknown subckt".
 
+   The routed control costs more than the Yosys netlist did. Slices side by side on a quiet
+   machine (``make slice``, typical) gave 9.0 s of CPU a clock with the routed netlist of 1,480
+   transistors, against 5.1 s with the 1,262 of the Yosys netlist. A clock now takes 493 time
+   points (137 of them rejected) and 1,861 Newton iterations, against about 375 and 1,460. The
+   extra transistors explain a sixth of it. The rest follows the time points: the clock now
+   reaches the registers through a tree of clkbuf_1 at several instants, and the 16 hold
+   buffers are delay cells with slow internal edges on every counter bit that toggles.
+   Keeping every cell above x2 and then every cell above x1 out of the routed logic took the
+   netlist from 2,015 to 1,588 and then 1,480 transistors. The 1,588-transistor netlist was
+   sliced beside two other simulations (10.25 s a clock), so that figure and the 9.0 s do not
+   compare the netlists alone. The 3 s a clock is not reached and stands in
+   ``signoff/pending``.
+
 The flow's netlist was not the simulated one
    The benches ran the 112 cells that Yosys mapped for area (1,262 transistors), while the
    stock flow synthesised the same RTL again and routed 140 cells (2,015 transistors): 11
