@@ -3,7 +3,7 @@ oripstat potentiostat channel
 
 oripstat holds a working electrode at a set potential and turns its anodic current of 1 to
 100 nA into a count of 2 MHz clock periods. It is built on SKY130 for an implantable
-electrochemical sensor chip and draws about 2.0 uA from 1.8 V.
+electrochemical sensor chip and draws about 2.1 uA from 1.8 V.
 
 A current conveyor (CCII) holds the electrode WE at VSET and passes the electrode current,
 through a common-gate NMOS pass device, out of a 20 pF MIM capacitor that starts each
@@ -105,7 +105,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
-a clean clone in CI (commit 0096d6e), from the bench named in the last column. Blank cells are
+a clean clone in CI (commit 5b01a06), from the bench named in the last column. Blank cells are
 corners at which the row is not judged.
 
 .. list-table::
@@ -191,7 +191,7 @@ corners at which the row is not judged.
      - extracted
      - ``comparator``
    * - Supply current at 10 nA (limit 4 uA)
-     - 2.00 uA
+     - 2.09 uA
      -
      -
      - extracted
@@ -262,13 +262,13 @@ Supply current
      - 0.41 uA
      - ``comparator`` (``comparator.toml``)
    * - Control at 2 MHz
-     - 0.88 uA
+     - 0.97 uA
      - ``supply`` less the two rows above
    * - Channel at 10 nA
-     - 2.00 uA
+     - 2.09 uA
      - ``supply``
    * - CLK pins, drawn from your clock driver
-     - 0.45 uA
+     - 0.24 uA
      - ``supply`` (``clock_ua``), not in the row above
 
 The control's output register, OVF and OVR are 17 latches behind the kit's clock gate, so
@@ -359,7 +359,7 @@ The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC d
 
 The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) with no routing
 violation, 7.83 ns of setup slack and 0.074 ns of hold slack at worst over the slow and fast
-corners with a 5% derate (``make control``, commit of the Results section). Its routed
+corners with a 5% derate (``flow`` bench of the CI run above). Its routed
 netlist, 155 cells and 50 tap cells on 1,441 um2 of cell area, is the control that every
 transistor bench simulates, with the extracted capacitance of each net. ``make flow-picture``
 redraws the picture below.

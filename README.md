@@ -36,7 +36,7 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 0096d6e (empty HOME, 8 cores). `signoff
+Figures from `.ci/run` on a clean clone of commit 5b01a06 (empty HOME, 8 cores). `signoff
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
@@ -52,8 +52,8 @@ benches' kit cells are not drawn.
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 230 | 183 | `channel` | extracted blocks, control netlist |
-| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0006 | 1.0010 | 1.0006 | `channel` | extracted blocks, control netlist |
-| Z against VRST at the end of that reset | within 5 mV | 0.30 mV | -0.38 mV | 0.70 mV | `channel` | extracted blocks, control netlist |
+| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0006 | 1.0008 | 1.0004 | `channel` | extracted blocks, control netlist |
+| Z against VRST at the end of that reset | within 5 mV | -0.33 mV | -0.39 mV | 0.66 mV | `channel` | extracted blocks, control netlist |
 | Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core and bias |
 | Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core, bias schematic |
 | Transfer offset current, Z at 0.8 and 1.3 V | within 10 pA | 2.61 pA | 2.96 pA | 3.11 pA | `transfer` | extracted core and bias |
@@ -63,7 +63,7 @@ benches' kit cells are not drawn.
 | Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 68.6 deg | 65.9 deg | 71.7 deg | `loop` | extracted core and bias |
 | OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core and bias |
 | IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | extracted core and bias |
-| Supply current at 10 nA | at most 4 uA | 2.00 uA |  |  | `supply` | extracted blocks, control netlist |
+| Supply current at 10 nA | at most 4 uA | 2.09 uA |  |  | `supply` | extracted blocks, control netlist |
 | Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.210% | 0.175% | 0.141% | `model` | model from extracted blocks |
 | Model against transistors at 100 nA | at most 2% | 0.00% | 0.43% | 0.55% | `agreement` | model, extracted blocks with the reset path |
 | Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.078% | 0.097% | 0.133% | `model` | model from extracted blocks |
@@ -72,8 +72,8 @@ benches' kit cells are not drawn.
 | Logic testbench failures | 0 | 0 |  |  | `logic` | RTL with the model |
 | Unknown outputs after RESET_N | 0 | 0 |  |  | `reset` | RTL and routed netlist |
 | Routing violations of the control | 0 | 0 |  |  | `flow` | routed control |
-| Setup slack, slow and fast with 5% derate | at least 0 ns | 8.99 ns |  |  | `flow` | routed control |
-| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
+| Setup slack, slow and fast with 5% derate | at least 0 ns | 7.83 ns |  |  | `flow` | routed control |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.074 ns |  |  | `flow` | routed control |
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `transfer_offset`, `reset_clocks`, `reset_level`,
 `startup` and `comparator_offset` are project rows. The flow's slack is the worst over its own
@@ -82,20 +82,22 @@ way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 
 gain error of each channel of about 0.5%, which its calibration absorbs as well.
 `doc/datasheet.rst` gives these figures as a user guide.
 
-A clock of the whole channel costs 5.1 s of CPU at typical (side-by-side slices of `make
-slice` on a quiet machine, commit 114f8a1's control) and up to about 10 s with the machine
-full (10.25 s in `make slice` on commit 114f8a1 beside eight other simulations). The 3 s that
-CI's budget aims at is not reached (design notes, Cost of a clock of the whole channel). The
-`channel` bench reads the first conversion after RESET_N (250 clocks), the `supply` bench 88
-clocks, and the `agreement` bench times its interval with the control's reset path alone.
-`.ci/run` on that clone returned 0 after 1,981 s (33 minutes) of wall time, over the
-30 minutes aimed at, because a low-priority crossing run shared the 8 cores for most of it.
-It used 128.8 minutes of user and 1.0 minute of system CPU (its own `times` line), within the
-180 minutes that a 2-core machine can finish inside CI's two hours.
+A clock of the whole channel costs 9.0 s of CPU at typical with the routed control
+(side-by-side slices of `make slice` on a quiet machine, commit a065a10, whose control equals
+that of 5b01a06). The Yosys netlist that the benches ran before cost 5.1 s. The 3 s that CI's
+budget aims at is not reached and stands in `signoff/pending` (design notes, Cost of a clock of
+the whole channel). The `channel` bench reads the first conversion after RESET_N (250 clocks),
+the `supply` bench 88 clocks, and the `agreement` bench times its interval with the control's
+reset path alone. `.ci/run` on that clone returned 0 after 2,593 s (43 minutes) of wall time
+on an otherwise idle machine, over the 30 minutes aimed at, because the three `channel`
+transients took about 40 minutes each (2,365 to 2,422 s). That miss stands in `signoff/pending`. The run used
+155.9 minutes of user and 1.3 minutes of system CPU (its own `times` line), within the 180
+minutes that a 2-core machine can finish inside CI's two hours.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
-rows at every crossing (commit f96641a). The `channel` bench's crossing runs did not finish and
-are not recorded. The tables are in `doc/design_notes.rst`.
+rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
+with the Yosys netlist of commit 9f0bc0e. The routed control has not run at the crossings. The
+tables are in `doc/design_notes.rst`.
 
 ## Layout of the blocks
 
@@ -173,11 +175,11 @@ The figures below are from the CI run of the Results section.
 
 | Bench | Figure | typical | slow | fast |
 |---|---|---|---|---|
-| `model` | `linearity_pct` | 0.140% | 0.114% | 0.138% |
-| `model` | `ac_error_pct` | 0.136% | 0.083% | 0.001% |
-| `model` | count at 100 nA | 207 | 231 | 184 |
-| `agreement` | transistor count, first conversion | 206 | 231 | 184 |
-| `agreement` | `error_pct` | 0.485% | 0% | 0% |
+| `model` | `linearity_pct` | 0.210% | 0.175% | 0.141% |
+| `model` | `ac_error_pct` | 0.078% | 0.097% | 0.133% |
+| `model` | count at 100 nA | 205 | 229 | 182 |
+| `agreement` | transistor count, first conversion | 205 | 230 | 183 |
+| `agreement` | `error_pct` | 0% | 0.435% | 0.546% |
 
 The planted fault `fault_pass_dummies.patch` gives the pass device an end dummy on each side
 of its own diffusion. The off nfet_01v8_lvt dummies draw about 50 pA out of Z at the fast
@@ -290,14 +292,14 @@ routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm. Drawn and extracted | (with `bias`) |
 | `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current. Drawn and extracted | 0.41 uA |
-| `control` | Synthesised from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output latches and VALID strobe | 0.88 uA |
+| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output latches and VALID strobe | 0.97 uA |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
 the extracted core and bias (`signoff sim signoff/oripstat.toml offset --corner typical
 --samples 0`). The comparator figure is the mean supply of the drawn comparator in its own
 `comparator` bench at typical, over the 30 samples of `signoff run signoff/comparator.toml`. The
-control's figure is what remains of the `supply` bench at typical (2.00 uA for the whole
-channel at 10 nA, `signoff sim signoff/oripstat.toml supply --corner typical`, commit 114f8a1)
-after the other two rows. The bench clock also charges the CLK pins of the comparator and the
-control, 0.45 uA at 2 MHz (`clock_ua` of the same run), which your clock driver supplies
-and the supply row does not include.
+control's figure is what remains of the `supply` bench at typical (2.09 uA for the whole
+channel at 10 nA with the routed control, CI run of the Results section, commit 5b01a06) after
+the other two rows. The Yosys netlist that the benches ran before left 0.88 uA. The bench clock
+also charges the CLK pins of the comparator and the control, 0.24 uA at 2 MHz (`clock_ua` of
+the same run), which your clock driver supplies and the supply row does not include.
