@@ -401,8 +401,8 @@ bench/crossings.toml channel`` on a clean clone of commit 9f0bc0e, with the draw
 comparator and the Yosys-mapped control of that commit. Every crossing met the rows of the
 channel's configuration (second table). Two earlier runs of commit f96641a did not finish: the
 first was stopped by signoff's default time-out of 30 minutes, the second when the session's
-time ran out. The routed control that replaced the Yosys netlist afterwards has not run at the
-crossings.
+time ran out. The same command on a clean clone of commit 5b01a06, with the routed control
+(``-j 6``), met every row as well (third table).
 
 .. list-table::
    :header-rows: 1
@@ -440,6 +440,45 @@ crossings.
    * - ff, 70 C, 1.98 V, high R and C
      - 230
      - 1.0006
+     - 0.68
+     - 0.38
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, routed control
+     - Count at 100 nA
+     - First reset (clocks)
+     - Z against VRST at its end (mV)
+     - VRST peak (mA)
+   * - ff, 70 C, 1.62 V
+     - 206
+     - 1.0006
+     - 0.44
+     - 0.40
+   * - ss, 0 C, 1.98 V
+     - 205
+     - 1.0002
+     - -0.83
+     - 0.25
+   * - tt, 0 C, 1.8 V
+     - 205
+     - 1.0004
+     - -0.73
+     - 0.34
+   * - tt, 70 C, 1.8 V
+     - 205
+     - 1.0004
+     - 0.49
+     - 0.33
+   * - ss, 0 C, 1.62 V, low R and C
+     - 182
+     - 1.0008
+     - 0.49
+     - 0.28
+   * - ff, 70 C, 1.98 V, high R and C
+     - 230
+     - 1.0004
      - 0.68
      - 0.38
 

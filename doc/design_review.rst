@@ -221,7 +221,8 @@ that covers it. No limit of the specification was changed.
        bias and comparator.
      - The crossing tables in the design notes, which name their commits. Every block bench
        and the ``channel`` bench met their rows at every crossing (commits f96641a and 9f0bc0e,
-       with the Yosys-mapped control). The routed control has not run at the crossings.
+       with the Yosys-mapped control). The ``channel`` bench met them again with the routed
+       control (commit 5b01a06).
    * - E5
      - The transfer fit's offset takes in any constant leak, so the planted pass-device dummies
        (about 50 pA at fast) still read 0.0001% on the ``transfer`` row.

@@ -96,8 +96,8 @@ minutes that a 2-core machine can finish inside CI's two hours.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
-with the Yosys netlist of commit 9f0bc0e. The routed control has not run at the crossings. The
-tables are in `doc/design_notes.rst`.
+with the Yosys netlist of commit 9f0bc0e and again with the routed control of commit 5b01a06
+(counts 182 to 230). The tables are in `doc/design_notes.rst`.
 
 ## Layout of the blocks
 
