@@ -391,18 +391,18 @@ Crossings run outside CI
 You run the crossings of the specification's ranges with ``make crossings`` (``JOBS=8`` on
 eight cores). It runs ``loop``, ``transfer``, ``leakage``, ``offset`` (no mismatch),
 ``comparator``, ``startup`` and ``channel`` once at each crossing of ``bench/crossings.toml``,
-on the extracted core, bias and comparator with the synthesised control, and holds them to
-the rows of the signed-off configurations. CI does not run it. The first table comes from
+on the extracted core, bias and comparator with the routed control, and holds them to the
+rows of the signed-off configurations. CI does not run it. The last table comes from
 ``signoff sim -j 2 --out build/crossings-rest bench/crossings.toml loop transfer leakage offset
 comparator startup`` on commit f96641a. Every row in it was met at every crossing.
 
 The ``channel`` bench's crossings come from ``signoff sim -j 3 --out build/crossings-channel
 bench/crossings.toml channel`` on a clean clone of commit 9f0bc0e, with the drawn core, bias and
 comparator and the Yosys-mapped control of that commit. Every crossing met the rows of the
-channel's configuration (second table). Two earlier runs of commit f96641a did not finish: the
+channel's configuration (first table). Two earlier runs of commit f96641a did not finish: the
 first was stopped by signoff's default time-out of 30 minutes, the second when the session's
 time ran out. The same command on a clean clone of commit 5b01a06, with the routed control
-(``-j 6``), met every row as well (third table).
+(``-j 6``), met every row as well (second table).
 
 .. list-table::
    :header-rows: 1
@@ -556,7 +556,7 @@ time ran out. The same command on a clean clone of commit 5b01a06, with the rout
      - 1.50
      - 0.08
 
-Each cell of the first table is the worst of the bench's points (1 and 100 nA and VSET 0.4 and
+Each cell of the last table is the worst of the bench's points (1 and 100 nA and VSET 0.4 and
 0.6 V for the loop, Z at 0.8 and 1.3 V for transfer and leakage, VSET 0.4 and 0.6 V for the
 offset). The comparator offset is the nominal trip of the drawn comparator, without mismatch.
 The highest leakage, 1.93 pA at Z = 0.8 V, is at fast process, 70 C and 1.62 V, where the reset
