@@ -52,7 +52,7 @@ def parse_cdl(text, source="CDL"):
                 raise ConversionError(f"{source} line {number}: .SUBCKT inside {current['name']}")
             if len(fields) < 3:
                 raise ConversionError(f"{source} line {number}: garbled .SUBCKT line")
-            current = {"name": fields[1], "ports": fields[2:], "instances": [], "line": number}
+            current = {"name": fields[1], "ports": fields[2:], "instances": []}
             subcircuits.append(current)
         elif keyword == ".ends":
             if current is None:
