@@ -30,7 +30,7 @@ rramp ramp_source vin 1k
 xhold vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
 * connect the comparator, FIRE loaded by one gate input
-xcomparator vdd_comparator 0 clk vin vref fire comparator
+xcomparator vdd_comparator 0 clk vin vref 0 fire comparator
 xload fire vdd vdd 0 0 vdd vdd load_out sky130_fd_sc_hd__a21boi_0
 
 .save v(fire) v(ramp_source) v(reference_source) v(vref) i(vcomparator_current)

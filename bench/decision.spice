@@ -37,7 +37,7 @@ rrst rst_source vrst 10
 xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * connect the blocks under test
-xcomparator vdd_comparator 0 clk z vcmp fire comparator
+xcomparator vdd_comparator 0 clk z vcmp 0 fire comparator
 * The switch is closed by the control's reset path alone, from the fixture.
 xreset vdd_control 0 clk reset_n fire rst_b reset_path
 
@@ -47,7 +47,7 @@ xreset vdd_control 0 clk reset_n fire rst_b reset_path
 vprobe probe_source 0 pwl(0 0.77 {ramp_start} 0.77 {ramp_peak} 0.83 {ramp_end} 0.77)
 rprobe probe_source probe_in 1k
 rprobe_ref cmp_source probe_ref 1k
-xprobe vdd 0 clk probe_in probe_ref probe_fire comparator
+xprobe vdd 0 clk probe_in probe_ref 0 probe_fire comparator
 
 .tran 20n 250u
 

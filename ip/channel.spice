@@ -5,7 +5,7 @@
 
 xbias VDD VSS IBIAS pbias pcas ncas nbias bias
 xcore VDD VSS VSET WE VRST rst_b z x x pbias pcas ncas nbias core
-xcomparator VDD VSS CLK z VCMP FIRE comparator
+xcomparator VDD VSS CLK z VCMP VSS FIRE comparator
 xcontrol VDD VSS CLK RESET_N FIRE rst_b
 + COUNT_0 COUNT_1 COUNT_2 COUNT_3 COUNT_4 COUNT_5 COUNT_6 COUNT_7 COUNT_8 COUNT_9 COUNT_10 COUNT_11 COUNT_12 COUNT_13 COUNT_14 OVF OVR VALID control
 

@@ -1,6 +1,6 @@
 * StrongARM comparator
 
-.subckt comparator VDD VSS CLK VIN VREF FIRE
+.subckt comparator VDD VSS CLK VIN VREF RESET FIRE
 
 * switch the tail with CLK
 * Long and narrow, so the tail node falls over tens of ns. Its fall drives the kickback through
@@ -47,7 +47,9 @@ XCLEARP clear latch_in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 
 * hold the decision through the low phase
 * set rises when VIN < VREF and clear when VIN > VREF. Both are low during precharge.
-XSET set FIRE VSS VSS VDD VDD fire_b sky130_fd_sc_hd__nor2_1
-XCLEAR clear fire_b VSS VSS VDD VDD FIRE sky130_fd_sc_hd__nor2_1
+* RESET forces FIRE low while the clock is stopped, because a latch that is never clocked can
+* hold a middle level. Both gates are NOR3, so set and clear still see the same load.
+XSET set FIRE VSS VSS VSS VDD VDD fire_b sky130_fd_sc_hd__nor3_1
+XCLEAR clear fire_b RESET VSS VSS VDD VDD FIRE sky130_fd_sc_hd__nor3_1
 
 .ends comparator

@@ -160,7 +160,7 @@ VCLOCK clock_source 0 pulse(0 {{vdd}} 250n 5n 5n 245n 500n)
 RCLOCK clock_source clk 50
 VCMP cmp_source 0 0.8
 RCMP cmp_source vcmp 1k
-XCOMPARATOR vdd 0 clk z vcmp fire comparator
+XCOMPARATOR vdd 0 clk z vcmp 0 fire comparator
 CWZ z 0 {wire_f}
 
 * Open the switch, close it for one clock, open it again
@@ -224,7 +224,7 @@ RRAMP ramp_source vin 1k
 XHOLD vin 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=11
 
 * Comparator, FIRE loaded by one gate input of a cell that the control's netlist brings
-XCOMPARATOR vdd 0 clk vin vcmp fire comparator
+XCOMPARATOR vdd 0 clk vin vcmp 0 fire comparator
 XLOAD fire 0 0 0 vdd vdd load_out sky130_fd_sc_hd__nor2_1
 
 .control
@@ -276,7 +276,7 @@ rreset reset_source reset_n 50
 * blocks as the channel wires them, with its wire estimates
 xbias vdd 0 ibias pbias pcas ncas nbias bias
 xcore vdd 0 vset we vrst rst_b z x x pbias pcas ncas nbias core
-xcomparator vdd 0 clk z vcmp fire comparator
+xcomparator vdd 0 clk z vcmp 0 fire comparator
 xreset vdd 0 clk reset_n fire rst_b reset_path
 cw_z z 0 16f
 cw_rst_b rst_b 0 16f
