@@ -8,17 +8,18 @@ import klayout.db as db
 from devices import Block, Group, Sheet, TRUNK, um, write_cell
 
 KIT_CELLS = os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds")
-NOR = "sky130_fd_sc_hd__nor2_1"
+NOR = "sky130_fd_sc_hd__nor3_1"
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-NOR_WIDTH = 1.38
+NOR_WIDTH = 1.84
 TAP_WIDTH = 0.46
 ROW_GAP = 1.5
 
 # Pin centres of the NOR cell
 # Y's via sits below its pin, because a pad centred on the pin comes within 0.14 um of the
 # VPWR rail.
-PIN_A = (1.15, 1.19)
-PIN_B = (0.23, 1.19)
+PIN_A = (1.615, 1.19)
+PIN_B = (0.695, 1.53)
+PIN_C = (0.235, 1.19)
 PIN_Y = (0.235, 2.21)
 Y_DROP = 0.14
 
@@ -106,38 +107,59 @@ def main():
                     gate_order=("CLK", "latch_ref", "latch_in"))
 
     # Place the SR latch, two NOR cells with a tap cell between them
+    # The set cell is mirrored, so both A pins sit beside the axis at mirrored places and set
+    # and clear carry the same wiring down to their lane.
     cells = kit_cells(layout, [NOR, TAP])
     base = top + 2.2
     clear_x = axis - (2 * NOR_WIDTH + TAP_WIDTH) / 2
-    set_x = clear_x + NOR_WIDTH + TAP_WIDTH
-    for cell, x in ((cells[NOR], clear_x), (cells[TAP], clear_x + NOR_WIDTH), (cells[NOR], set_x)):
-        sheet.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(base))))
+    set_x = 2 * axis - clear_x
+    placements = ((cells[NOR], db.Trans(um(clear_x), um(base))),
+                  (cells[TAP], db.Trans(um(clear_x + NOR_WIDTH), um(base))),
+                  (cells[NOR], db.Trans(db.Trans.M90, um(set_x), um(base))))
+    for cell, trans in placements:
+        sheet.cell.insert(db.CellInstArray(cell.cell_index(), trans))
 
-    # Join fire_b on metal 1 inside the cells, from the set cell's Y to the clear cell's B
+    def clear_pin(pin):
+        return clear_x + pin[0], base + pin[1]
+
+    def set_pin(pin):
+        return set_x - pin[0], base + pin[1]
+
+    # Join fire_b on metal 1, from the set cell's Y to the clear cell's B
     y_level = base + PIN_Y[1] - Y_DROP
-    pin_pad(sheet, set_x + PIN_Y[0], base + PIN_Y[1], Y_DROP, via=False)
-    pin_pad(sheet, clear_x + PIN_B[0], base + PIN_B[1], via=False)
-    bend = clear_x + 0.73
-    sheet.box("met1", bend - 0.1, y_level - 0.05, set_x + PIN_Y[0], y_level + 0.15)
-    sheet.box("met1", bend - 0.1, base + PIN_B[1] - 0.1, bend + 0.1, y_level + 0.15)
-    sheet.box("met1", clear_x + PIN_B[0], base + PIN_B[1] - 0.1, bend + 0.1, base + PIN_B[1] + 0.1)
+    set_y, clear_b = set_pin(PIN_Y), clear_pin(PIN_B)
+    pin_pad(sheet, *set_y, Y_DROP, via=False)
+    pin_pad(sheet, *clear_b, via=False)
+    sheet.box("met1", clear_b[0] - 0.1, y_level - 0.05, set_y[0], y_level + 0.15)
+    sheet.box("met1", clear_b[0] - 0.1, clear_b[1], clear_b[0] + 0.1, y_level + 0.15)
 
     # Join FIRE on metal 3, from the clear cell's Y to the set cell's B
-    pin_pad(sheet, clear_x + PIN_Y[0], base + PIN_Y[1], Y_DROP)
-    pin_pad(sheet, set_x + PIN_B[0], base + PIN_B[1])
-    fire_west = (clear_x + PIN_Y[0], y_level)
-    fire_east = (set_x + PIN_B[0], base + PIN_B[1])
+    clear_y, set_b = clear_pin(PIN_Y), set_pin(PIN_B)
+    pin_pad(sheet, *clear_y, Y_DROP)
+    pin_pad(sheet, *set_b)
+    fire_west = (clear_y[0], y_level)
+    fire_east = set_b
     for x, y_via in (fire_west, fire_east):
         sheet.via2(x, y_via)
     sheet.box("met3", fire_west[0] - 0.2, fire_west[1] - 0.2, fire_east[0] + 0.2, fire_west[1] + 0.2)
     sheet.box("met3", fire_east[0] - 0.2, fire_east[1] - 0.2, fire_east[0] + 0.2, fire_west[1] + 0.2)
     sheet.label("met3", (fire_west[0] + fire_east[0]) / 2, fire_west[1], "FIRE")
 
+    # Tie the set cell's spare input to its VGND rail
+    spare = set_pin(PIN_C)
+    pin_pad(sheet, *spare, via=False)
+    sheet.box("met1", spare[0] - 0.16, base, spare[0] + 0.16, spare[1])
+
+    # Bring RESET out of the clear cell's C on its own track
+    reset = clear_pin(PIN_C)
+    pin_pad(sheet, *reset)
+    block.tracks.append(["RESET", reset[1], reset[0] - 0.3, reset[0] + 0.3])
+
     # Bring clear and set down to one shared lane below the cells
     lane = base - 0.9
-    for net, x in (("clear", clear_x + PIN_A[0]), ("set", set_x + PIN_A[0])):
-        pin_pad(sheet, x, base + PIN_A[1])
-        sheet.box("met2", x - 0.14, lane, x + 0.14, base + PIN_A[1])
+    for net, (x, y_pin) in (("clear", clear_pin(PIN_A)), ("set", set_pin(PIN_A))):
+        pin_pad(sheet, x, y_pin)
+        sheet.box("met2", x - 0.14, lane, x + 0.14, y_pin)
         block.tracks.append([net, lane, x - 0.3, x + 0.3])
 
     # Tap the cells' rails from the west end
@@ -151,7 +173,7 @@ def main():
     for k, (left, right) in enumerate(sides):
         trunks[left] = west - 0.6 - k * TRUNK
         trunks[right] = east + 0.6 + k * TRUNK
-    ports = {"VDD", "VSS", "CLK", "VIN", "VREF"}
+    ports = {"VDD", "VSS", "CLK", "VIN", "VREF", "RESET"}
     margin = len(sides) * TRUNK
     block.finish(west - margin, east + margin, -0.5, {"VREF"}, ports, trunk_at=trunks)
 
