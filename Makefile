@@ -8,7 +8,7 @@ BLOCKS := core bias comparator
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 
-.PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings clean
+.PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings powerup clean
 
 setup: $(VENV)/.installed
 
@@ -100,6 +100,10 @@ signoff check: setup $(LAYOUTS)
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control
 	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset comparator startup channel
+
+# Step VSET to 0.4 and 0.6 V with the reset switch closed at every corner, outside CI
+powerup: build/layout/core.gds build/layout/bias.gds
+	signoff sim -j 2 --out build/powerup bench/powerup.toml powerup --at vset=0.4,0.6
 
 clean:
 	rm -rf build
