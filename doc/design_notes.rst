@@ -137,6 +137,50 @@ Supply and delay of the drawn comparator
    against 8 ns. The extraction adds about 6 fF on CLK and the wiring of the latch nodes. Both
    figures stay well inside the supply row and the 250 ns high phase.
 
+Layout without the reset input
+   The schematic's SR latch gained RESET on two sky130_fd_sc_hd__nor3_1 gates, and the drawn
+   comparator of commit 6b0bd51 still placed two nor2_1 cells. LVS of ``comparator.toml``
+   failed with "the port RESET has no label on a drawn shape of the top cell" (``signoff run
+   --only lvs`` on that layout). The layout now places two nor3_1 cells from the kit's GDS with
+   the set cell mirrored, so set and clear reach their lane by mirrored wiring. The set cell's
+   spare input is tied to its VGND rail, and RESET leaves the clear cell's C input on a metal 2
+   track labelled at the west edge. The outline did not change (1,390.5 um2).
+
+   ``signoff run signoff/comparator.toml`` on commit 0457bff ended in SIGNOFF PASS with a trip
+   offset of 9.40 mV at 3 sigma (30 samples, 2.48 mV sigma about a mean of +1.98 mV), against
+   8.79 mV (2.47 mV sigma about a mean of about +1.4 mV) before. The sigma did not move, and the mean of 30 samples has a
+   spread of its own of about 0.45 mV. The nominal figures of the ``comparator`` bench did not
+   move either (``signoff sim signoff/comparator.toml comparator --corner typical --samples
+   0``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure, typical
+        - nor2_1 latch
+        - nor3_1 latch
+      * - Trip offset, no mismatch
+        - +1.5 mV
+        - +1.50 mV
+      * - Trip offset, 3 sigma of 30 samples
+        - 8.79 mV
+        - 9.40 mV
+      * - Delay from CLK to FIRE
+        - about 15 ns
+        - 14.4 and 14.7 ns
+      * - Supply
+        - 0.41 uA
+        - 0.41 uA
+
+   The same run gave 0.32 mV of hysteresis and 14.5 mV of kickback, which were not recorded
+   for the nor2_1 latch.
+
+   The ``decision`` bench on the extracted comparator (``signoff sim signoff/oripstat.toml
+   decision --corner typical``, one run without mismatch) gave 203 counts at 100 nA, a first
+   reset of 1.0002 clocks, 13.8 mV of kickback on VCMP, 12.9 ns from CLK to FIRE, 0.32 mV of
+   hysteresis and 0.46 uA for the comparator. The earlier figures of that bench (14.2 mV of
+   kickback, 0.32 uA, 202 to 206 counts) were taken on the comparator's schematic.
+
 Conversion control
 ------------------
 

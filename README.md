@@ -139,8 +139,11 @@ pairs in ABBA beside the PCAS diode. XRPBIAS sits east of the IBIAS and PBIAS tr
 In the comparator the rows run from the tail (bottom) through the input pair, each side split
 into two halves drawn ABBA in two mirrored diffusions between dummies, the NMOS latch with the
 buffer NMOS, and the PMOS latch with the precharge and buffer PMOS, each mirrored about the
-block's axis. The two NOR gates of the SR latch are the kit's own sky130_fd_sc_hd__nor2_1
-layouts, placed as instances with a kit tap cell between them (top). The trunks of the two
+block's axis. The two NOR gates of the SR latch are the kit's own sky130_fd_sc_hd__nor3_1
+layouts, placed as instances with a kit tap cell between them (top). The set gate is mirrored,
+so the A inputs of both gates sit beside the axis and set and clear reach their lane by
+mirrored wiring. The spare input of the set gate is tied to its VGND rail, and RESET leaves the
+clear gate's C input on a metal 2 track labelled at the west edge. The trunks of the two
 latch sides sit at mirrored places, so both latch nodes carry the same wiring.
 
 Two faults are planted as patches in `tests/cases/` for the drawn blocks.
@@ -214,8 +217,8 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
 | `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer and the Icarus bench runner (`logic_bench.py`) |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control, and the power-up deck with its `powerup.toml` for `make powerup` |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`) and the power-up measurement (`powerup_settle.py`) |
 | `signoff/` | The four sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
 | `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints |
