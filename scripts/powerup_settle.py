@@ -5,7 +5,7 @@ import sys
 
 from measure import MeasurementError
 from measure.settle import (check_series, last_stretch, mean_over, overshoot, peak_to_peak,
-                            quiet_after, settle_time, step_time)
+                            quiet_after, settle_time, step_time, value_at)
 from measure.cli import run
 from measure.wrdata import column, read_columns
 
@@ -32,7 +32,7 @@ def measure(path):
     first = last_stretch(time, STRETCH, start)
     we = waves["we_v"]
     final = mean_over(time, we, first)
-    figures = [("we_final_v", final)]
+    figures = [("we_start_mv", 1000 * value_at(time, we, start)), ("we_final_v", final)]
     for name in ("we", "g", "z"):
         ripple = 1000 * peak_to_peak(waves[f"{name}_v"], first)
         print(f"powerup: {name.upper()} moves {ripple:.4g} mV peak to peak over the last "

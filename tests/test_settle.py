@@ -9,7 +9,7 @@ import pytest
 from measure import MeasurementError
 import math
 
-from measure.settle import overshoot, quiet_after, settle_time, step_time
+from measure.settle import overshoot, quiet_after, settle_time, step_time, value_at
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "powerup_settle.py"
 STEP = 10e-6
@@ -69,6 +69,13 @@ def test_step_time_at_half_the_change():
     time = [0.0, 1.0, 2.0, 3.0, 4.0]
     assert step_time(time, [0.0, 0.0, 0.2, 0.6, 0.6]) == pytest.approx(2.25)
     assert step_time(time, [0.6, 0.6, 0.5, 0.0, 0.0]) == pytest.approx(2.4)
+
+
+def test_value_between_points():
+    time = [0.0, 1.0, 2.0]
+    assert value_at(time, [0.0, 0.4, 0.6], 1.5) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError):
+        value_at(time, [0.0, 0.4, 0.6], 2.5)
 
 
 def test_known_overshoot_and_settling():
@@ -170,6 +177,8 @@ def test_script_figures(tmp_path):
     path = powerup_run(tmp_path / "powerup.dat", [(STEP, 0.0), (200e-6, 0.604), (500e-6, 0.599)])
     status, figures, error = run_script(path)
     assert status == 0, error
+    # VSET crosses half its step at 10.5 us on this grid, 0.5 us into the rise of WE
+    assert figures["we_start_mv"] == pytest.approx(604.0 * 0.5 / 190.0, rel=1e-5)
     assert figures["we_final_v"] == pytest.approx(0.599, abs=1e-9)
     assert figures["we_overshoot_mv"] == pytest.approx(5.0, rel=1e-4)
     assert figures["we_settle_us"] == pytest.approx(200.0 + 0.8 * 300.0 - 10.5, rel=1e-6)

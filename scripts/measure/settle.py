@@ -24,6 +24,18 @@ def step_time(time, drive):
     raise MeasurementError("the drive never reaches half of its change")
 
 
+def value_at(time, values, moment):
+    """Linear interpolation of values at moment."""
+    check_series(time, values)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasurementError(f"{moment:.3g} s lies outside the run")
+    for k in range(1, len(time)):
+        if time[k] >= moment:
+            fraction = (moment - time[k - 1]) / (time[k] - time[k - 1])
+            return values[k - 1] + fraction * (values[k] - values[k - 1])
+    return values[-1]
+
+
 def last_stretch(time, fraction, start):
     """Index of the first point of the last fraction of the run after start."""
     begin = time[-1] - fraction * (time[-1] - start)
