@@ -4,17 +4,19 @@
 import sys
 
 from measure import MeasurementError
-from measure.settle import (check_series, last_stretch, mean_over, overshoot, peak_to_peak,
-                            quiet_after, settle_time, step_time, value_at)
+from measure.settle import (check_series, largest_ripple, last_stretch, mean_over, overshoot,
+                            peak_to_peak, quiet_after, settle_time, step_time, value_at)
 from measure.cli import run
 from measure.wrdata import column, read_columns
 
 BAND = 1e-3
 STRETCH = 0.1
 
-# The loop rings near 1 to 2 MHz at large currents, so a 2 us window holds a few periods
+# The loop rings at 1 to 3 MHz at large currents, so a 2 us window holds a few periods. The
+# ripple skips the first 5 us, where G slews up and the step itself would read as ringing.
 RING_WINDOW = 2e-6
 RING_SWING = 10e-3
+RING_SKIP = 5e-6
 
 
 def measure(path):
@@ -47,7 +49,10 @@ def measure(path):
                                "stretch, so the run is too short to give its final value")
     figures.append(("we_settle_us", 1e6 * settle))
 
-    # Time the end of any ringing on G
+    # Size any ringing while Ci charges and time its end on G
+    for name in ("we", "g", "z"):
+        ripple = largest_ripple(time, waves[f"{name}_v"], start + RING_SKIP, RING_WINDOW)
+        figures.append((f"{name}_ring_mv", 1000 * ripple))
     figures.append(("ring_end_us", 1e6 * quiet_after(time, waves["g_v"], start, RING_WINDOW, RING_SWING)))
     return figures
 

@@ -9,7 +9,7 @@ import pytest
 from measure import MeasurementError
 import math
 
-from measure.settle import overshoot, quiet_after, settle_time, step_time, value_at
+from measure.settle import largest_ripple, overshoot, quiet_after, settle_time, step_time, value_at
 
 SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "powerup_settle.py"
 STEP = 10e-6
@@ -134,14 +134,19 @@ def test_unsettled_end_fails():
         settle_time(time, we, STEP, 0.6, 1e-3)
 
 
-def burst(time, stops, amplitude=0.5, frequency=1.5e6):
-    """G at 0.9 V with a sine burst between each (begin, end) pair, or (begin, end, amplitude)."""
+def burst(time, stops, amplitude=0.5, frequency=1.5e6, peak=0.0):
+    """G at 0.9 V with a cosine burst between each (begin, end) pair, or (begin, end, amplitude).
+
+    The cosine peaks at peak and every period after it. A 2 us window holds exactly three
+    periods at 1.5 MHz, so a burst that peaks at the windows' centres has no slope to take out.
+    """
     values = []
     for moment in time:
         value = 0.9
         for begin, end, *size in stops:
             if begin <= moment < end:
-                value += (size[0] if size else amplitude) * math.sin(2 * math.pi * frequency * moment)
+                wave = math.cos(2 * math.pi * frequency * (moment - peak))
+                value += (size[0] if size else amplitude) * wave
         values.append(value)
     return values
 
@@ -168,6 +173,26 @@ def test_small_ripple_is_quiet():
     assert quiet_after(time, g, STEP, 2e-6, 10e-3) == 0.0
 
 
+def test_ripple_on_a_ramp():
+    # 20 mV peak to peak at 1.5 MHz on WE rising 5 mV a microsecond
+    time = grid(points=20001)
+    ramp = [5e3 * moment for moment in time]
+    ring = burst(time, [(STEP, 300e-6, 0.01)], peak=2 * STEP + 1e-6)
+    we = [r + g - 0.9 for r, g in zip(ramp, ring)]
+    assert largest_ripple(time, we, 2 * STEP, 2e-6) == pytest.approx(0.02, rel=0.05)
+    assert largest_ripple(time, ramp, 2 * STEP, 2e-6) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("stops", [
+    [(STEP, 100e-6, 0.2), (500e-6, 600e-6, 0.05)],
+    [(STEP, 100e-6, 0.05), (500e-6, 600e-6, 0.2)],
+])
+def test_ripple_takes_the_larger_burst_in_either_order(stops):
+    time = grid(points=20001)
+    ring = burst(time, stops, peak=STEP + 1e-6)
+    assert largest_ripple(time, ring, STEP, 2e-6) == pytest.approx(0.4, rel=0.05)
+
+
 def test_flat_drive_fails():
     with pytest.raises(MeasurementError):
         step_time([0.0, 1.0, 2.0], [0.5, 0.5, 0.5])
@@ -185,6 +210,7 @@ def test_script_figures(tmp_path):
     assert figures["we_ptp_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["g_ptp_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["ring_end_us"] == 0.0
+    assert figures["g_ring_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_script_ripple_in_the_last_stretch(tmp_path):

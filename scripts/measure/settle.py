@@ -104,3 +104,33 @@ def quiet_after(time, values, start, window, swing):
         high[index] = max(high.get(index, value), value)
     loud = [index for index in low if high[index] - low[index] >= swing]
     return (max(loud) + 1) * window if loud else 0.0
+
+
+def windows(time, start, window):
+    """Index ranges of consecutive windows of the run after start."""
+    groups = {}
+    for k, moment in enumerate(time):
+        if moment >= start:
+            groups.setdefault(int((moment - start) / window), []).append(k)
+    return [(members[0], members[-1] + 1) for _, members in sorted(groups.items())]
+
+
+def largest_ripple(time, values, start, window):
+    """Largest peak-to-peak about a straight line fitted in each window after start.
+
+    The line takes out the slow approach, so the figure is the ringing on top of it.
+    """
+    check_series(time, values)
+    largest = 0.0
+    for first, end in windows(time, start, window):
+        if end - first < 3:
+            continue
+        span, part = time[first:end], values[first:end]
+        mean_time = sum(span) / len(span)
+        mean_value = sum(part) / len(part)
+        spread = sum((moment - mean_time) ** 2 for moment in span)
+        slope = sum((moment - mean_time) * (value - mean_value)
+                    for moment, value in zip(span, part)) / spread
+        residual = [value - mean_value - slope * (moment - mean_time) for moment, value in zip(span, part)]
+        largest = max(largest, max(residual) - min(residual))
+    return largest
