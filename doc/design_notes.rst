@@ -148,10 +148,10 @@ Layout without the reset input
 
    ``signoff run signoff/comparator.toml`` on commit 0457bff ended in SIGNOFF PASS with a trip
    offset of 9.40 mV at 3 sigma (30 samples, 2.48 mV sigma about a mean of +1.98 mV), against
-   8.79 mV (2.47 mV sigma about a mean of about +1.4 mV) before. The sigma did not move, and the mean of 30 samples has a
-   spread of its own of about 0.45 mV. The nominal figures of the ``comparator`` bench did not
-   move either (``signoff sim signoff/comparator.toml comparator --corner typical --samples
-   0``).
+   8.79 mV (2.47 mV sigma about a mean of about +1.4 mV) before. The sigma did not move, and
+   the mean of 30 samples has a spread of its own of about 0.45 mV. The nominal figures of the
+   ``comparator`` bench did not move either (``signoff sim signoff/comparator.toml comparator
+   --corner typical --samples 0``).
 
    .. list-table::
       :header-rows: 1
@@ -605,3 +605,108 @@ Each cell of the last table is the worst of the bench's points (1 and 100 nA and
 offset). The comparator offset is the nominal trip of the drawn comparator, without mismatch.
 The highest leakage, 1.93 pA at Z = 0.8 V, is at fast process, 70 C and 1.62 V, where the reset
 switch has the least reverse gate drive, so the 0.5 um switch needs no stacking.
+
+Power-up
+--------
+
+You run the power-up of the electrode with ``make powerup``, outside CI. It runs
+``bench/powerup.spice`` on the extracted core and bias at the typical, slow and fast corners
+with VSET at 0.4 and 0.6 V (``signoff sim -j 2 --out build/powerup bench/powerup.toml powerup
+--at vset=0.4,0.6``). The deck wires the bias and core as the channel does, with X joined to XS.
+RST_B is held low as in standby, so Z sits at VRST through the closed switch. WE drives the
+Randles cell at rest with 100 nA of analyte current (``iin``).
+
+The operating point is taken with VSET at 0 V, so the loop and the bias start at rest, and an
+initial condition holds WE at 0 V, so Ci starts discharged. Without it Ci started at 54 mV at
+fast, because the pass device there leaks more than 100 nA with G at the OTA's lowest level.
+VSET then steps to its level through 1 kOhm at 100 ns, and the run lasts 3 ms.
+``scripts/powerup_settle.py`` reads the deck's ``powerup.dat`` and prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``we_start_mv``
+     - WE when VSET crosses half its step
+   * - ``we_final_v``
+     - Mean of WE over the last 10% of the run after the step
+   * - ``we_overshoot_mv``
+     - Worst excursion of WE past its final value after the step, positive beyond it in the
+       step's direction
+   * - ``we_settle_us``
+     - Time from the step until WE stays within 1 mV of its final value
+   * - ``we_ptp_mv``, ``g_ptp_mv``, ``z_ptp_mv``
+     - Peak-to-peak over the last 10% of the run
+   * - ``we_ring_mv``, ``g_ring_mv``, ``z_ring_mv``
+     - Largest peak-to-peak about a fitted line in 2 us windows, from 5 us after the step
+   * - ``ring_end_us``
+     - Time from the step after which G moves by less than 10 mV in every 2 us window
+   * - ``pass_peak_ua``
+     - Largest current drawn from VRST, which feeds the pass device through the switch
+
+The table below comes from ``make powerup`` on commit 2fa93c9. Over the last 0.3 ms every node
+moved by less than 1 uV at every corner (``we_ptp_mv``, ``g_ptp_mv`` and ``z_ptp_mv``), so no
+oscillation is sustained. WE approaches its final value from below without overshoot (under
+1 nV). It follows (RD + Rs) Ci of about 0.1 ms, because RD limits the charging current to
+VSET / (RD + Rs), and WE ends about 1 mV below VSET, the drop of 100 nA across RD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VSET
+     - Final WE (V)
+     - Settling (us)
+     - Ringing on WE, G, Z (mV p-p)
+     - Ringing ends (us)
+     - Pass peak (uA)
+   * - typical, 0.4 V
+     - 0.39899
+     - 606
+     - 4.0, 1310, 81
+     - 236
+     - 80
+   * - typical, 0.6 V
+     - 0.59897
+     - 682
+     - 3.4, 1127, 74
+     - 308
+     - 85
+   * - slow, 0.4 V
+     - 0.39886
+     - 692
+     - 2.8, 1044, 64
+     - 262
+     - 63
+   * - slow, 0.6 V
+     - 0.59883
+     - 745
+     - 0.03, 0.003, 0.003
+     - none
+     - 64
+   * - fast, 0.4 V
+     - 0.39914
+     - 542
+     - 5.0, 1498, 93
+     - 230
+     - 91
+   * - fast, 0.6 V
+     - 0.59911
+     - 594
+     - 6.0, 1611, 110
+     - 278
+     - 103
+
+A run costs 70 to 92 s of wall time beside one other simulation on a shared machine, and
+``make powerup`` took 4.1 minutes with ``-j 2`` (478 s of CPU). The bench's time-out is
+6 minutes.
+
+Ringing while Ci charges
+   The present core rings during the power-up. While Ci draws tens of uA, G swings by up to
+   1.6 V, Z by up to 110 mV and WE by up to 6 mV peak to peak (fast, VSET 0.6 V). G rings at
+   1.2 to 3.4 MHz, counted from its crossings of its own mean in 5 us windows of the same
+   ``powerup.dat`` files. The loop has no phase margin above a few uA (Loop above the range), and the
+   ringing stops 230 to 308 us after the step, when the current has fallen to a few uA. At
+   slow with VSET 0.6 V, G stays near the top of the OTA's range while Ci charges, and the
+   loop does not ring. No fix is in this commit. The loop is being redesigned for large
+   currents, and ``make powerup`` is the run that will show whether the ringing is gone.

@@ -99,6 +99,10 @@ rows at every crossing (commit f96641a), and the `channel` bench met its rows at
 with the Yosys netlist of commit 9f0bc0e and again with the routed control of commit 5b01a06
 (counts 182 to 230). The tables are in `doc/design_notes.rst`.
 
+The power-up of the electrode, VSET stepped with the reset switch closed and Ci discharged, is
+run by `make powerup` outside CI. WE settles without overshoot at every corner, but the present
+loop rings for up to 0.3 ms while Ci charges (design notes, Power-up).
+
 ## Layout of the blocks
 
 Every analog block is drawn by a short klayout.db script in `layout/`, which writes
