@@ -146,6 +146,12 @@ Layout without the reset input
    spare input is tied to its VGND rail, and RESET leaves the clear cell's C input on a metal 2
    track labelled at the west edge. The outline did not change (1,390.5 um2).
 
+   The extracted latch nodes did not move (11.36 and 11.49 fF in all). set and clear now
+   differ by 0.99 fF against 1.17 fF with the nor2_1 latch. That extraction came from
+   ``signoff run --only pex`` on an uncommitted copy of ``comparator.toml`` with the layout of
+   commit 6b0bd51 and the schematic of its parent 87075ba. In both, clear has 0.65 fF more to
+   VDD and 0.33 fF more to CLK than set.
+
    ``signoff run signoff/comparator.toml`` on commit 0457bff ended in SIGNOFF PASS with a trip
    offset of 9.40 mV at 3 sigma (30 samples, 2.48 mV sigma about a mean of +1.98 mV), against
    8.79 mV (2.47 mV sigma about a mean of about +1.4 mV) before. The sigma did not move, and
