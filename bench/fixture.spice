@@ -2,11 +2,11 @@
 
 * Randles cell with AC probe
 * The analyte current flows from WE to SOL, so it leaves the chip at WE (anodic).
-.subckt randles WE CE iana=100n rct=100G vprobe=0 fprobe=10
-ci we sol 10n
+.subckt randles WE CE iana=100n rct=100G vprobe=0 fprobe=10 ci=10n rs=500
+ci we sol {ci}
 rct we sol {rct}
 iana we sol {iana}
-rs sol ce 500
+rs sol ce {rs}
 cac sol gen 100n
 rgen gen src 50
 vgen src ce dc 0 ac 0 sin(0 {vprobe} {fprobe})

@@ -1,5 +1,6 @@
 Conveyor loop gain by Tian's method
 .option num_threads=1
+.param ci=10n rs=500
 .include $ROOT/bench/fixture.spice
 
 * Supply, levels, bias and comparator load
@@ -17,7 +18,7 @@ VINJ xs x dc 0 ac 1
 IINJ 0 x dc 0 ac 0
 
 * Randles cell with its AC coupling, generator at rest
-XCELL we 0 randles iana={iin}
+XCELL we 0 randles iana={iin} ci={ci} rs={rs}
 
 .control
 op
