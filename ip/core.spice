@@ -46,8 +46,20 @@ XMP2 CR DL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 
 * Short and narrow to keep the gate load small for the OTA bandwidth.
 XMN Z G X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Electrode resistor RD, 29 squares of high-resistance poly
-XRD X WE VSS sky130_fd_pr__res_high_po w=0.69 l=20
+* Electrode resistor RD, 58 squares of high-resistance poly, about 20 kOhm
+* 20 kOhm rather than 10 kOhm puts the crossover at 10 nA above the zero of RD with a 1 nF cell.
+* Its drop, 2 mV at 100 nA, is part of the electrode offset.
+XRD X WE VSS sky130_fd_pr__res_high_po w=0.69 l=40
+
+* Lead network at G, about 0.13 pF and 0.74 MOhm
+* The capacitor sets the loop's crossover at low currents. Above the zero near 1.6 MHz the OTA
+* drives the resistor instead, so the loop gain stays flat when the pass device's gm grows and
+* the crossover at 10 uA stays below the folding and mirror poles. Extra-high-resistance poly at
+* w=0.35 keeps the resistor's own capacitance at a few fF, because a wider or lower-ohmic strip
+* puts a distributed pole near the crossover. The resistor is on the VSS side, so it carries no
+* DC voltage.
+XCC G COMP sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRC COMP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
 * Reset switch, body at VDD
 * Sized for about 1 kOhm at the slow corner, well inside 2.5 kOhm, with little drain area on Z.
