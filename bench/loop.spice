@@ -1,6 +1,10 @@
 Conveyor loop gain by Tian's method
 .option num_threads=1
+
+* Specification's cell by default
+* signoff writes the parameters of a row after the deck, so a row that sets ci or rs overrides these.
 .param ci=10n rs=500
+
 .include $ROOT/bench/fixture.spice
 
 * Supply, levels, bias and comparator load
