@@ -271,9 +271,7 @@ Margin above 100 nA
    The ``loop`` bench was run above 100 nA on the extracted core with the specification's cell
    (``signoff sim signoff/oripstat.toml loop --at iin=3e-7,1e-6,1e-5``, commit a08f8af). The
    pass device's transconductance grows with its current and carries the crossover up towards
-   the OTA's mirror pole near 1 MHz, so the margin falls fast above the range. No circuit
-   change has been made for it, and the datasheet's operating limits state the range in which
-   the loop was shown stable.
+   the OTA's mirror pole near 1 MHz, so the margin falls fast above the range.
 
    .. list-table::
       :header-rows: 1
@@ -301,6 +299,140 @@ Margin above 100 nA
 
    Each cell is the worse of VSET 0.4 and 0.6 V. At 10 uA and slow with VSET 0.6 V the OTA's
    gain falls to 57 dB, because the pass gate rises near the top of the OTA's output range.
+
+   The schematic of that core (commit c0f6767) is worse, because without the wiring on G its
+   OTA reaches 22 to 30 MHz. ``signoff sim signoff/loopwork.toml loop --corner fast --at
+   iin=3e-7,1e-6,1e-5 --at vset=0.4,0.6 -j 3`` gave 27.6, -5.5 and -65.1 degrees, with the
+   crossover at 11 MHz for 10 uA. Here and below, ``signoff/loopwork.toml`` is a copy of
+   ``signoff/oripstat.toml`` without the core's layout key, which is not committed. The
+   entries that follow were run on that copy at the fast corner unless noted, with the
+   variant written into ``ip/core.spice`` and not committed. The lead network of the last
+   entry is the fix.
+
+Slower OTA alone
+   A 7 x 7 um MIM capacitor from G to VSS lowered the OTA's unity-gain frequency to 2.6 MHz.
+   The margin at 10 uA rose only to 25.1 degrees, and 10 nA into a 1 nF cell fell to 41.4
+   degrees. The OTA's own poles sit near 1 to 3 MHz (43 degrees of excess phase at 1 MHz,
+   91 at 3 MHz, read from G over the input at 10 uA). At 10 uA the pass device follows G with
+   a gain of 0.53, so a plain integrator slow enough for those poles puts the crossover at
+   10 nA below the zero of RD with a 1 nF cell.
+
+Faster OTA at the cost of offset
+   Three sink units a side (folding branches of 150 nA, 200 nA more supply) and a mirror of
+   w=0.5 l=4 moved the OTA's phase at 1 MHz from -134 to -110 degrees. The offset bench then
+   gave a 3 sigma of -9.5 mV at typical (``signoff sim signoff/loopwork.toml offset --corner
+   typical --samples 30 -j 3``, against -3.9 mV before), because the mirror, shorter and at
+   three times its current, adds more mismatch. The mirror pole cannot rise much without that cost, so the OTA was left as drawn.
+
+Lead network with RD of 10 kOhm
+   A series RC from G to VSS (0.65 MOhm and an 11 x 11 um MIM capacitor) held 80 degrees at
+   10 uA, but gave 35.6 degrees at 1 nA into the 10 nF cell with Rs = 50 Ohm and 28.1 degrees
+   at 10 nA into 1 nF. With a 6 x 6 um capacitor and 1.1 MOhm the low currents recovered to
+   42.5 degrees at 10 nA and 1 nF, and 10 uA fell to 47.2 degrees. With RD at 10 kOhm the
+   crossover at 10 nA cannot sit above the zero of RD with a 1 nF cell while 10 uA holds.
+   RD is now 20 kOhm, which halves that zero and doubles the low-current loop gain.
+
+Operating point lost with the resistor on G
+   With the resistor of the lead network joined to G and the capacitor to VSS, the ``loop``
+   bench failed at slow, 10 uA and VSET 0.6 V. The operating point needed gmin stepping, and
+   the voltage-coefficient expression of the extra-high-resistance poly model overflowed
+   (``Error: ... out of range for ^`` in ``xcore.xrc.brbody``) while the node between the
+   two devices floated. The capacitor now sits on G and the resistor on VSS, so the resistor
+   carries no DC voltage and the node is held at VSS.
+
+Distributed pole of the lead resistor
+   An extra-high-resistance poly strip of w=0.69 l=345 (1.1 MOhm) on the VSS side gave 37.5
+   degrees at slow and 10 uA. Its own poly-to-substrate capacitance, spread along a megaohm,
+   puts a pole near the crossover. At w=0.35 the same resistance takes a
+   quarter of the area. w=0.35 l=135 gave 52.3 degrees at slow and 57.1 at fast, l=100
+   (0.74 MOhm) 73.1 at slow and 55.4 at fast, and l=200 32.0 at slow with 16 fF on G.
+
+Lead network at G
+   The core now carries an 8 x 8 um MIM capacitor (0.13 pF) from G to COMP and 0.74 MOhm of
+   extra-high-resistance poly (w=0.35 l=100) from COMP to VSS, and RD is 58 squares of
+   high-resistance poly (about 20 kOhm). Below the zero at 1.6 MHz the capacitor sets the OTA's
+   integrator, and with it the crossover at low currents. Above it the OTA drives the
+   resistor, so the loop gain flattens when the pass device's gm grows and the crossover at
+   10 uA stays below the folding and mirror poles. The network draws no current, and the
+   analog supply at typical stays 0.709 uA (``offset`` bench, VSET 0.4 and 0.6 V). No port
+   was added, and the channel passes 10 uA without a clamp.
+
+   The table gives the margin in degrees on the schematic, each cell the worst of VSET 0.4
+   and 0.6 V and of the cells listed (``signoff sim signoff/loopwork.toml loop --corner C
+   -j 3`` for each corner C, commit 11544e2).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Current and cell
+        - typical
+        - slow
+        - fast
+      * - 1 nA, Ci 10 nF and 1 uF, Rs 50 Ohm to 5 kOhm
+        - 73.0
+        - 76.0
+        - 69.2
+      * - 10 nA, Ci 1 nF and 1 uF, Rs 50 Ohm and 5 kOhm
+        - 67.9
+        - 71.3
+        - 62.5
+      * - 100 nA, Ci 1 nF to 1 uF, Rs 50 Ohm to 5 kOhm
+        - 84.8
+        - 87.2
+        - 82.5
+      * - 0.3 uA, specification's cell
+        - 83.9
+        - 88.4
+        - 80.1
+      * - 1 uA, specification's cell
+        - 77.7
+        - 85.7
+        - 69.3
+      * - 10 uA, specification's cell
+        - 67.4
+        - 73.1
+        - 55.4
+
+   The extracted core had 16 fF of wiring on G (see OTA bandwidth of the extracted core). The
+   same rows with 16 fF added on G of the schematic give 53.0 degrees at worst (fast, 10 uA), 60.1 at 10 nA into
+   1 nF and 66.7 at 1 nA. The OTA's gain is 79.2 dB or more at 1 and 100 nA.
+
+   RD's drop adds about 1 mV at 100 nA to the electrode offset. The offset bench with 30
+   samples (``signoff sim signoff/loopwork.toml offset --corner C --samples 30 -j 3``) gives a
+   3 sigma of -4.87 mV at typical, -5.10 mV at slow and -4.62 mV at fast, worst of VSET 0.4
+   and 0.6 V, with a sigma of 0.97 mV at typical. The nominal offset at typical moved from
+   -1.00 to -1.95 mV. The ``transfer`` bench gives 0.0006% or less and an offset current of
+   1.90 pA or less at every corner (the same as before at fast), and ``leakage`` at fast gives 0.78 pA.
+
+Cells smaller than the rows
+   1 nF at 1 nA is a design target without a row. On the schematic it gives 30.5 degrees at
+   typical, 33.1 at slow and 27.4 at fast, so the target is not met. The smallest Ci of those
+   run that holds 45 degrees at every corner, with Rs = 500 Ohm, is listed below
+   (``signoff sim signoff/loopwork.toml loop --corner C --at iin=I --at ci=... --at
+   vset=0.4,0.6 -j 3``, commit 11544e2). The fast corner is the worst in each case.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Current
+        - Ci values run
+        - Smallest Ci holding 45 deg
+        - Margin there, fast (deg)
+      * - 1 nA
+        - 1, 1.5, 2, 3 and 5 nF
+        - 3 nF
+        - 45.4
+      * - 10 nA
+        - 0.1, 0.2, 0.3, 0.5 and 1 nF
+        - 0.5 nF
+        - 48.6
+      * - 100 nA
+        - 10, 20, 30, 50 and 100 pF
+        - 100 pF
+        - 56.7
+
+   At 1 nA and 3 nF, Rs = 5 kOhm gives 44.8 degrees at fast, so 5 nF (55.0 degrees) covers
+   Rs from 50 Ohm to 5 kOhm there.
 
 Layout of the core
 ------------------
