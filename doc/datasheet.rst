@@ -317,7 +317,7 @@ it by about sqrt(n).
 Loop stability
 --------------
 
-The electrode is the loop's dominant pole, and RD (10 kOhm of high-resistance poly between
+The electrode is the loop's dominant pole, and RD (20 kOhm of high-resistance poly between
 the pass device and WE) adds a zero at 1/(RD Ci), so the conveyor is stable at 1 nA as well as
 at 100 nA. The loop gain is taken by Tian's method with the AC coupling of the bench in place
 (``loop`` bench, extracted core, drawn by ``make plots``).

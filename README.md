@@ -29,7 +29,7 @@ calibrated by a line of N against 1/I that minimises relative error.
             +--^---------------+      |          |               |      |          |
                | XS                 X |          +--->+----------v-+    |    +-----+---+
                +----------------------+               | StrongARM  |<---+--->| control |
-                                      | RD 10k        | comparator |--FIRE-->|         |
+                                      | RD 20k        | comparator |--FIRE-->|         |
                                       v               +------------+         +---------+
                                      WE  (electrode; Randles cell to CE)
 ```
