@@ -290,7 +290,7 @@ routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 | Block | Contents | Supply current, typical |
 |---|---|---|
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
-| `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 10 kOhm. Drawn and extracted | (with `bias`) |
+| `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 20 kOhm, lead network on the OTA output. Drawn and extracted (the drawing predates RD of 20 kOhm and the lead network) | (with `bias`) |
 | `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current. Drawn and extracted | 0.41 uA |
 | `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output latches and VALID strobe | 0.97 uA |
 
