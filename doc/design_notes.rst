@@ -342,9 +342,10 @@ Operating point lost with the resistor on G
 
 Distributed pole of the lead resistor
    An extra-high-resistance poly strip of w=0.69 l=345 (1.1 MOhm) on the VSS side gave 37.5
-   degrees at slow and 10 uA. Its own poly-to-substrate capacitance, spread along a megaohm,
-   puts a pole near the crossover. At w=0.35 the same resistance takes a
-   quarter of the area. w=0.35 l=135 gave 52.3 degrees at slow and 57.1 at fast, l=100
+   degrees at slow and 10 uA. Its own poly-to-substrate capacitance (about 23 fF, which the
+   kit's model puts half on each end) shunts the resistor above about 10 MHz and puts a pole
+   near the crossover. At w=0.35 the same resistance takes a quarter of the area and
+   about 5 fF. w=0.35 l=135 gave 52.3 degrees at slow and 57.1 at fast, l=100
    (0.74 MOhm) 73.1 at slow and 55.4 at fast, and l=200 32.0 at slow with 16 fF on G.
 
 Lead network at G

@@ -55,8 +55,8 @@ XRD X WE VSS sky130_fd_pr__res_high_po w=0.69 l=40
 * The capacitor sets the loop's crossover at low currents. Above the zero near 1.6 MHz the OTA
 * drives the resistor instead, so the loop gain stays flat when the pass device's gm grows and
 * the crossover at 10 uA stays below the folding and mirror poles. Extra-high-resistance poly at
-* w=0.35 keeps the resistor's own capacitance at a few fF, because a wider or lower-ohmic strip
-* puts a distributed pole near the crossover. The resistor is on the VSS side, so it carries no
+* w=0.35 keeps the resistor's own capacitance near 3 fF, because a wider or lower-ohmic strip
+* shunts it with a pole near the crossover. The resistor is on the VSS side, so it carries no
 * DC voltage.
 XCC G COMP sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XRC COMP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
