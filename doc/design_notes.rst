@@ -405,6 +405,14 @@ Lead network at G
    -1.00 to -1.95 mV. The ``transfer`` bench gives 0.0006% or less and an offset current of
    1.90 pA or less at every corner (the same as before at fast), and ``leakage`` at fast gives 0.78 pA.
 
+   The drawn comparator of this branch predates its RESET port and cannot be extracted, so the
+   benches of the whole channel were run at typical with the comparator's schematic too
+   (a further uncommitted copy without the comparator's layout key). ``channel`` gave 205
+   counts, a reset pulse of 1.0004 clocks and a reset level of -0.22 mV. ``agreement`` gave
+   0.49% with 205 counts, as the previous core, and its fitted recovery moved from 58 ns to
+   -102 ns. ``model`` gave 0.17% of linearity and 0.10% of AC reading error. ``noise`` gave
+   2.97 uV at 100 nA and 6.87 uV at 1 nA, against 3.68 and 8.17 uV before.
+
 Cells smaller than the rows
    1 nF at 1 nA is a design target without a row. On the schematic it gives 30.5 degrees at
    typical, 33.1 at slow and 27.4 at fast, so the target is not met. The smallest Ci of those
