@@ -46,10 +46,12 @@ XMP2 CR DL VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 
 * Short and narrow to keep the gate load small for the OTA bandwidth.
 XMN Z G X VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Electrode resistor RD, 58 squares of high-resistance poly, about 20 kOhm
+* Electrode resistor RD, two units of 29 squares of high-resistance poly, about 20 kOhm
 * 20 kOhm rather than 10 kOhm puts the crossover at 10 nA above the zero of RD with a 1 nF cell.
-* Its drop, 2 mV at 100 nA, is part of the electrode offset.
-XRD X WE VSS sky130_fd_pr__res_high_po w=0.69 l=40
+* Its drop, 2 mV at 100 nA, is part of the electrode offset. Two units in series fit the pocket
+* south of the pass device.
+XRD1 X RD_JOINT VSS sky130_fd_pr__res_high_po w=0.69 l=20
+XRD2 RD_JOINT WE VSS sky130_fd_pr__res_high_po w=0.69 l=20
 
 * Lead network at G, about 0.13 pF and 0.74 MOhm
 * The capacitor sets the loop's crossover at low currents. Above the zero near 1.6 MHz the OTA
@@ -57,9 +59,14 @@ XRD X WE VSS sky130_fd_pr__res_high_po w=0.69 l=40
 * the crossover at 10 uA stays below the folding and mirror poles. Extra-high-resistance poly at
 * w=0.35 keeps the resistor's own capacitance near 3 fF, because a wider or lower-ohmic strip
 * shunts it with a pole near the crossover. The resistor is on the VSS side, so it carries no
-* DC voltage.
+* DC voltage. It is five folded units of 20 um. 20% either way keeps the margin at 10 uA above
+* 51 deg at every corner.
 XCC G COMP sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XRC COMP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=100
+XRC1 COMP RC_1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRC2 RC_1 RC_2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRC3 RC_2 RC_3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRC4 RC_3 RC_4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+XRC5 RC_4 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
 
 * Reset switch, body at VDD
 * Sized for about 1 kOhm at the slow corner, well inside 2.5 kOhm, with little drain area on Z.

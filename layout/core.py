@@ -84,13 +84,13 @@ MIM_CLEARANCE = 1.5   # Z pad to bottom plate, above capm.2b and capm.11
 MIM_SPINE = 1.0
 MIM_PAD = 4.0         # Z pad, metal 3 to metal 4
 
-def mim_unit(sheet, x, y):
-    """One cap_mim_m3_1 of 30 x 30 um with (x, y) the lower left of capm; returns its cross.
+def mim_unit(sheet, x, y, size=MIM_SIZE):
+    """One cap_mim_m3_1 of size x size um with (x, y) the lower left of capm; returns its cross.
 
     Magic counts every metal 4 over the bottom plate as wiring capacitance, about 80 fF for a
     full 30 um sheet, so the top plate is contacted through a 1 um cross of metal 4 instead.
     """
-    size, margin = MIM_SIZE, MIM_GAP / 2
+    margin = MIM_GAP / 2
     sheet.box("capm", x, y, x + size, y + size)
     sheet.box("met3", x - margin, y - margin, x + size + margin, y + size + margin)
 
@@ -169,15 +169,57 @@ def main():
     sheet.cuts("via2", vss_x - 0.1, -3.4, vss_x + 0.1, -2.1, 0.2, 0.4)
     sheet.cuts("via2", tab_x + 0.1, -3.4, tab_x + 3.9, -2.1, 0.2, 0.4)
 
-    # Put RD in the pocket south of the pass device, X end up to the X trunk
+    # Put RD in the pocket south of the pass device, two units joined at the foot
     x_x = trunk_x["X"]
-    we_end, x_end = poly_resistor(sheet, x_x - 4.5, 3.0)
+    joint, x_end = poly_resistor(sheet, x_x - 4.5, 3.0)
+    foot, we_end = poly_resistor(sheet, x_x - 7.0, 3.0)
+    sheet.box("met1", foot[0], foot[1], joint[2], foot[1] + 0.6)
+
+    # Take the X end up to the X trunk
     middle = (x_end[1] + x_end[3]) / 2
     sheet.box("met1", x_end[0], middle - 0.3, x_x + 0.3, middle + 0.3)
     sheet.box("met2", x_x - 0.3, middle - 0.3, x_x + 0.3, middle + 0.3)
     sheet.via1(x_x, middle)
     sheet.via2(x_x, middle)
     sheet.label("met1", (we_end[0] + we_end[2]) / 2, (we_end[1] + we_end[3]) / 2, "WE")
+
+    # Hang the lead capacitor under the foot of the G trunk
+    # The top plate is G, so the only wire on G is the short metal 4 drop from the trunk.
+    g_x = trunk_x["G"]
+    g_foot = min(t[1] for t in block.tracks if t[0] == "G") - 0.2
+    lead_size = 8.0
+    lead_x, lead_y = g_x - lead_size / 2, g_foot - 3.2 - lead_size
+    across, up = mim_unit(sheet, lead_x, lead_y, lead_size)
+    sheet.box("met4", g_x - 0.2, up[3] - 0.5, g_x + 0.2, g_foot + 0.5)
+    sheet.cuts("via3", g_x - 0.1, g_foot + 0.1, g_x + 0.1, g_foot + 0.3, 0.2, 0.4)
+
+    # Draw the lead resistor as five narrow units, folded
+    pitch = 1.2
+    first_x = 50.0
+    units = [poly_resistor(sheet, first_x + k * pitch, 2.0, 0.35, 20.0, "urpm") for k in range(5)]
+    for k in range(4):
+        end = 0 if k % 2 == 0 else 1
+        left, right = units[k][end], units[k + 1][end]
+        low = left[1] if end == 0 else left[3] - 0.6
+        sheet.box("met1", left[0], low, right[2], low + 0.6)
+
+    # Join the first unit's head to the capacitor's bottom plate on metal 2
+    head = units[0][1]
+    head_x = (head[0] + head[2]) / 2
+    plate_y = lead_y + lead_size / 2
+    rise = plate_y
+    sheet.box("met1", head[0], head[1], head[2], rise + 0.3)
+    sheet.box("met2", head_x - 0.3, rise - 0.3, lead_x - 0.4, rise + 0.3)
+    sheet.box("met1", head_x - 0.2, rise - 0.2, head_x + 0.2, rise + 0.2)
+    sheet.via1(head_x, rise)
+    sheet.via2(lead_x - 0.7, rise)
+
+    # Tie the last unit's foot to the VSS strap
+    tail = units[4][0]
+    tail_x = (tail[0] + tail[2]) / 2
+    sheet.box("met1", tail[0], -3.3, tail[2], tail[3])
+    sheet.box("met1", tail_x - 0.2, -3.3, tail_x + 0.2, -2.2)
+    sheet.via1(tail_x, -2.75)
 
     write_cell(layout, sheet, "core", args.out)
 

@@ -10,6 +10,7 @@ LAYERS = {
     "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
     "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "polyres": (66, 13), "rpm": (86, 20),
+    "urpm": (79, 20),
 }
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -249,19 +250,22 @@ class Block:
 RES_HEAD = 2.08       # contact head beyond the body marker, licon.1c plus li.5
 RES_SLOT = (0.19, 2.0)
 RES_RPM = (0.29, 0.2)
+RES_RPM_NARROW = 0.46  # implant beyond a 0.35 um strip, as the kit's own resistor cells draw it
 RES_NPC = 0.095
 
 
-def poly_resistor(sheet, x, y, width=0.69, length=20.0):
-    """Vertical res_high_po with (x, y) the lower left of its poly; returns its two ends on metal 1.
+def poly_resistor(sheet, x, y, width=0.69, length=20.0, implant="rpm"):
+    """Vertical poly resistor with (x, y) the lower left of its poly; returns its two ends on metal 1.
 
-    The body marker is exactly length long, which Magic reads back as l.
+    implant "rpm" draws res_high_po and "urpm" res_xhigh_po. The body marker is exactly
+    length long, which Magic reads back as l.
     """
     total = length + 2 * RES_HEAD
     sheet.box("poly", x, y, x + width, y + total)
     sheet.box("polyres", x, y + RES_HEAD, x + width, y + RES_HEAD + length)
-    rpm = (x - RES_RPM[0], y - RES_RPM[1], x + width + RES_RPM[0], y + total + RES_RPM[1])
-    sheet.box("rpm", *rpm)
+    side = RES_RPM_NARROW if width < 0.5 else RES_RPM[0]
+    rpm = (x - side, y - RES_RPM[1], x + width + side, y + total + RES_RPM[1])
+    sheet.box(implant, *rpm)
     sheet.box("psdm", *rpm)
     sheet.box("npc", x - RES_NPC, y - RES_NPC, x + width + RES_NPC, y + total + RES_NPC)
 
