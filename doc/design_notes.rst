@@ -493,6 +493,72 @@ Cells smaller than the rows
    At 1 nA and 3 nF, Rs = 5 kOhm gives 44.8 degrees at fast, so 5 nF (55.0 degrees) covers
    Rs from 50 Ohm to 5 kOhm there.
 
+Margins of the redrawn core
+   The drawn core carries the lead network as two more parts and RD as two units of 20 um in
+   series, all in the pocket south of the pass device, so its outline did not change
+   (230.5 x 102.2 um). The capacitor hangs under the foot of the G trunk, whose only extra
+   wire is a metal 4 drop onto the top plate. The resistor is five folded units of
+   extra-high-resistance poly at w=0.35 and l=20 um, whose last unit ties to the VSS strap
+   under the block. ``signoff run signoff/core.toml`` passed DRC, LVS and its rows on commit
+   683f460. On the extracted core every loop row is met
+   (``signoff sim signoff/oripstat.toml loop -j 2``, commit 683f460). Each cell is the worst
+   of VSET 0.4 and 0.6 V and of the cells listed, in degrees.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Current and cell
+        - typical
+        - slow
+        - fast
+      * - 1 nA, Ci 10 nF and 1 uF, Rs 50 Ohm to 5 kOhm
+        - 72.3
+        - 75.8
+        - 67.7
+      * - 10 nA, Ci 1 nF and 1 uF, Rs 50 Ohm and 5 kOhm
+        - 65.8
+        - 69.6
+        - 59.9
+      * - 100 nA, Ci 1 nF to 1 uF, Rs 50 Ohm to 5 kOhm
+        - 82.0
+        - 83.8
+        - 80.2
+      * - 0.3 uA, specification's cell
+        - 78.2
+        - 81.4
+        - 75.8
+      * - 1 uA, specification's cell
+        - 69.4
+        - 75.8
+        - 63.3
+      * - 10 uA, specification's cell
+        - 61.1
+        - 67.7
+        - 50.8
+      * - 20 uA, specification's cell
+        - 59.9
+        - 65.8
+        - 49.6
+
+   RD and Rs bound the pass current to VSET / (RD + Rs), about 20 uA at VSET 0.4 V and 30 uA
+   at 0.6 V, which power-up reaches while Ci charges, so the high-current row runs up to
+   20 uA. The 60 degrees aimed at is reached everywhere but at fast from 10 uA up.
+
+   The smallest cells on the extracted core (``signoff sim signoff/oripstat.toml loop -j 2
+   --at iin=I --at ci=... --at rs=50,500,5000 --at vset=0.4,0.6``, commit 683f460), worst of
+   the three corners, Rs and VSET, are 5 nF at 1 nA (53.3 degrees, and 43.2 at 3 nF),
+   0.5 nF at 10 nA (46.0) and 100 pF at 100 nA (52.0). 1 nF at 1 nA gives 26.1 degrees at
+   fast, 29.4 at typical and 32.3 at slow, so that design target stays unmet and is listed in
+   ``signoff/pending``.
+
+Lead resistor over temperature
+   ngspice drops the temperature coefficient of extra-high-resistance poly, so the lead
+   resistor was run at 0.8 and 1.2 times its length on the schematic (l=80 and l=120 in one
+   piece, not committed, ``signoff sim signoff/loopwork.toml loop --corner C --at iin=1e-5
+   --at vset=0.4``). At 10 uA the margin was 51.7 and 57.3 degrees at fast, 75.1 and 63.5 at
+   slow, and 10 nA into 1 nF stayed at 62.5 to 71.6 degrees, because the capacitor alone sets
+   the low currents' crossover.
+
 Layout of the core
 ------------------
 
