@@ -858,68 +858,69 @@ VSET then steps to its level through 1 kOhm at 100 ns, and the run lasts 3 ms.
    * - ``pass_peak_ua``
      - Largest current drawn from VRST, which feeds the pass device through the switch
 
-The table below comes from ``make powerup`` on commit 2fa93c9. Over the last 0.3 ms every node
-moved by less than 1 uV at every corner (``we_ptp_mv``, ``g_ptp_mv`` and ``z_ptp_mv``), so no
-oscillation is sustained. WE approaches its final value from below without overshoot (under
-1 nV). It follows (RD + Rs) Ci of about 0.1 ms, because RD limits the charging current to
-VSET / (RD + Rs), and WE ends about 1 mV below VSET, the drop of 100 nA across RD.
+The table below comes from ``make powerup`` on commit 683f460, with the lead network and RD of
+20 kOhm in the drawn core. Over the last 0.3 ms every node moved by less than 3 uV at every
+corner (``we_ptp_mv``, ``g_ptp_mv`` and ``z_ptp_mv``), and no 2 us window after the first
+few microseconds held more than 13 uV of ringing on WE or 4 uV on G. WE approaches its final
+value from below and passes it by at most 1.1 uV. It follows (RD + Rs) Ci of about 0.2 ms,
+because RD limits the charging current to VSET / (RD + Rs), and WE ends about 2 mV below
+VSET, the drop of 100 nA across RD.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, VSET
      - Final WE (V)
+     - Overshoot (uV)
      - Settling (us)
-     - Ringing on WE, G, Z (mV p-p)
-     - Ringing ends (us)
+     - Ringing on WE, G, Z (uV p-p)
      - Pass peak (uA)
    * - typical, 0.4 V
-     - 0.39899
-     - 606
-     - 4.0, 1310, 81
-     - 236
-     - 80
+     - 0.39800
+     - 0.2
+     - 1,221
+     - 6.8, 0.6, 0.3
+     - 23.2
    * - typical, 0.6 V
-     - 0.59897
-     - 682
-     - 3.4, 1127, 74
-     - 308
-     - 85
+     - 0.59798
+     - 0.3
+     - 1,305
+     - 10.3, 0.8, 0.5
+     - 34.2
    * - slow, 0.4 V
-     - 0.39886
-     - 692
-     - 2.8, 1044, 64
-     - 262
-     - 63
+     - 0.39775
+     - 0.7
+     - 1,347
+     - 5.7, 0.5, 0.3
+     - 20.9
    * - slow, 0.6 V
-     - 0.59883
-     - 745
-     - 0.03, 0.003, 0.003
-     - none
-     - 64
+     - 0.59773
+     - 1.1
+     - 1,440
+     - 8.6, 0.6, 0.4
+     - 30.1
    * - fast, 0.4 V
-     - 0.39914
-     - 542
-     - 5.0, 1498, 93
-     - 230
-     - 91
+     - 0.39825
+     - 0.04
+     - 1,088
+     - 8.4, 3.5, 0.4
+     - 23.5
    * - fast, 0.6 V
-     - 0.59911
-     - 594
-     - 6.0, 1611, 110
-     - 278
-     - 103
+     - 0.59823
+     - 0.07
+     - 1,162
+     - 12.7, 3.8, 0.7
+     - 33.7
 
 A run costs 70 to 92 s of wall time beside one other simulation on a shared machine, and
 ``make powerup`` took 4.1 minutes with ``-j 2`` (478 s of CPU). The bench's time-out is
 6 minutes.
 
 Ringing while Ci charges
-   The present core rings during the power-up. While Ci draws tens of uA, G swings by up to
-   1.6 V, Z by up to 110 mV and WE by up to 6 mV peak to peak (fast, VSET 0.6 V). G rings at
-   1.2 to 3.4 MHz, counted from its crossings of its own mean in 5 us windows of the same
-   ``powerup.dat`` files. The loop has no phase margin above a few uA (Loop above the range), and the
-   ringing stops 230 to 308 us after the step, when the current has fallen to a few uA. At
-   slow with VSET 0.6 V, G stays near the top of the OTA's range while Ci charges, and the
-   loop does not ring. No fix is in this commit. The loop is being redesigned for large
-   currents, and ``make powerup`` is the run that will show whether the ringing is gone.
+   The core before the lead network rang during the power-up (``make powerup``, commit
+   2fa93c9). While Ci drew tens of uA, G swung by up to 1.6 V, Z by up to 110 mV and WE by up
+   to 6 mV peak to peak (fast, VSET 0.6 V), at 1.2 to 3.4 MHz, counted from G's crossings of
+   its own mean in 5 us windows. The loop had no phase margin above a few uA (Loop above the
+   range), and the ringing stopped 230 to 308 us after the step, when the current had fallen
+   to a few uA. With RD at 10 kOhm the pass device peaked at 63 to 103 uA. The lead network
+   and RD of 20 kOhm removed the ringing (table above).
