@@ -912,9 +912,8 @@ VSET, the drop of 100 nA across RD.
      - 12.7, 3.8, 0.7
      - 33.7
 
-A run costs 70 to 92 s of wall time beside one other simulation on a shared machine, and
-``make powerup`` took 4.1 minutes with ``-j 2`` (478 s of CPU). The bench's time-out is
-6 minutes.
+A run took 68 to 76 s of wall time beside one other simulation (commit 683f460), and ``make
+powerup`` took 3.7 minutes with ``-j 2``. The bench's time-out is 6 minutes.
 
 Ringing while Ci charges
    The core before the lead network rang during the power-up (``make powerup``, commit
