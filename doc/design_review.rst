@@ -48,8 +48,11 @@ that covers it. No limit of the specification was changed.
        random offset add up to 8.3 mV.
      - serious
      - Budget of 4.5 mV random, 0.5 mV systematic (60 dB or more of gain) and 1.2 mV for I RD.
-       The input pair and folding sinks are sized from the kit's mismatch models.
-     - ``offset`` bench, 30 mismatch samples at VSET 0.4 and 0.6 V.
+       The input pair and folding sinks are sized from the kit's mismatch models. RD is now
+       20 kOhm for the loop over the electrode's range (E3), so I RD takes up to 2.4 mV and the
+       budget 7.4 mV.
+     - ``offset`` bench, 30 mismatch samples at VSET 0.4 and 0.6 V (``offset`` and
+       ``offset_corners`` rows).
    * - R4
      - Typical corner, 10 nA. About 36 flip-flops at 52 nA each put the channel at 3.9 uA
        against 4.0 uA, and a 100 MOhm bias shunt adds up to 13%.
@@ -208,12 +211,13 @@ that covers it. No limit of the specification was changed.
        at 1 uA and -20 deg at 10 uA, and OVR stays low there, while power-up and upward VSET
        steps draw such currents.
      - serious
-     - The margins above the range were measured at every corner and are recorded, and the
-       datasheet's operating limits give the range in which the loop was shown stable. The
-       circuit repair, the OVR count and the power-up run are planned with the loop over the
-       electrode's range.
-     - ``loop`` bench at 0.3, 1 and 10 uA, every corner, recorded in the design notes (Margin
-       above 100 nA).
+     - A lead network at G (a 0.13 pF MIM capacitor to 0.74 MOhm of extra-high-resistance
+       poly to VSS) and RD of 20 kOhm hold the loop from 1 nA up to the 20 to 30 uA that RD and
+       Rs let through at power-up. OVR flags every count below 154, the slow corner's count at
+       150 nA, the top of the verified range.
+     - Project rows ``loop_margin_low_current``, ``loop_margin_cells`` and
+       ``loop_margin_high_current`` on the ``loop`` bench, every corner; the logic bench's OVR
+       case at 153 and 154 counts; ``make powerup``, recorded in the design notes (Power-up).
    * - E4
      - The crossing table came from the hand-written control of the first channel.
      - minor
@@ -255,7 +259,33 @@ that covers it. No limit of the specification was changed.
        about 25 pA at fast and 70 C.
      - serious
      - Planned with sleep: a pull-down of G from a bias-present detector inside ``bias``.
-     - Not built. The sleep bench will print G and the WE leakage.
+     - Planned with sleep, not built. The sleep bench will print G and the WE leakage.
+   * - P2
+     - Every bench starts with RESET_N low. A comparator whose clock is gated keeps its SR
+       latch's operating point, possibly the metastable middle with crowbar current, and
+       RESET_N asserted near a rising edge can leave a runt clock and a half decision.
+     - serious
+     - The control drives the comparator's clock through a kit clock gate that opens after the
+       synchroniser releases, before FIRE is first sampled, and a reset input on the SR latch
+       (NOR3 on both sides) holds FIRE low while the control is held.
+     - Project rows ``standby`` and ``standby_fire`` on the ``standby`` bench; the logic
+       bench's standby and runt-edge cases; the transistor run at the runt edge in the design
+       notes (Conversion control).
+   * - P3
+     - With RD of 10 kOhm and 6.5 to 7.3 MHz of OTA bandwidth, the crossover at 1 nA into
+       1 nF lies below the cell's zero (26 to 35 deg).
+     - serious
+     - Rows from 10 nF at 1 nA and from 1 nF at 10 nA. 1 nF at 1 nA stays a design target, and
+       the datasheet gives the smallest cell against current.
+     - ``loop_margin_low_current`` and ``loop_margin_cells`` rows. The target is not met
+       (26.1 deg at fast on the extracted core) and stands in ``signoff/pending``.
+   * - P4
+     - Standby draws about 0.81 uA, and a loop remedy of more folding current (about 0.3 uA)
+       would break a 1.0 uA standby row.
+     - serious
+     - The remedy is held within 0.2 uA at typical and the standby row is 1.2 uA. The lead
+       network draws no current, so the analog supply stays 0.709 uA at typical.
+     - ``standby`` row (at most 1.2 uA at typical) and the ``supply`` row.
    * - P5
      - 30 minutes on 8 cores was taken to mean two hours on 2 cores, but never measured, while
        two configurations and three extracted blocks were added.
