@@ -42,7 +42,7 @@ picture: $(LAYOUTS)
 CONTROL := build/control
 FLOW_RESULTS := build/flow/results/sky130hd/control/base
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-CONTROL_PORTS := VDD VSS CLK RESET_N FIRE RST_B $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
+CONTROL_PORTS := VDD VSS CLK RESET_N FIRE RST_B COMPARE_CLK FIRE_RESET $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
 ROUTED := 6_final.cdl 6_final.spef 6_final.def 6_final.v 6_final.gds
 
 control: $(CONTROL)/control.spice

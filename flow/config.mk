@@ -52,13 +52,20 @@ export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.03
 
+# Placement without timing
+# The output latches are transparent in the low phase after a transfer, so the counter's paths
+# into them borrow and report a slack of exactly 0. Timing-driven placement took that for the
+# critical path and put 12 buffers on counter bits. The block has over 7 ns of setup slack at
+# 2 MHz, so placement is driven by wire length alone.
+export GPL_TIMING_DRIVEN = 0
+
 # Floorplan
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
-# Keep the instanced switch driver, then give it its supply
+# Keep the instanced switch driver and give it its supply, and check the clock gates
 export PRE_FLOORPLAN_TCL = $(CONTROL_DIR)/keep.tcl
 export POST_PDN_TCL = $(CONTROL_DIR)/supply.tcl
 

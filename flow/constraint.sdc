@@ -20,6 +20,9 @@ set_load 0.01 [all_outputs]
 # Its gate is a 10 um by 0.5 um PMOS, about 50 fF with the route.
 set_load 0.06 [get_ports rst_b]
 
+# load COMPARE_CLK with the comparator's tail and precharge gates and the route
+set_load 0.04 [get_ports compare_clk]
+
 # comparator decision
 # FIRE leaves the comparator's SR latch after CLK rises and holds through the low phase. It is
 # given 100 ns, because a decision near the threshold resolves slowly, and must reach the
@@ -35,7 +38,8 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports reset_n]
 set_false_path -hold -from [get_ports reset_n]
 
 # outputs
-# COUNT, OVF, OVR and VALID load on CLK rising, in the middle of the reset clock, and RST_B
-# changes on CLK falling. The chip reads each of them half a clock or more after it changes.
+# COUNT, OVF and OVR load in the low phase after a transfer and VALID rises on the next CLK
+# rising edge. RST_B and FIRE_RESET change on CLK falling. The chip reads each of them half a
+# clock or more after it changes.
 set_output_delay -clock clk -max 50 [all_outputs]
 set_output_delay -clock clk -min 0 [all_outputs]
