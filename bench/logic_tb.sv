@@ -6,12 +6,14 @@ module logic_tb;
 
     localparam real PERIOD_NS = 500.0;
     localparam int FULL_COUNT = 32767;
-    localparam int LEAST_COUNT = 4;
+    localparam int LEAST_COUNT = 154;
 
     logic        clk = 1'b0;
-    logic        reset_n = 1'b0;
+    logic        reset_n;
     logic        fire;
     logic        rst_b;
+    logic        compare_clk;
+    logic        fire_reset;
     logic [14:0] count;
     logic        ovf;
     logic        ovr;
@@ -26,13 +28,16 @@ module logic_tb;
 
     int failures = 0;
 
+    int  ovr_counts[4] = '{153, 154, 183, 230};
+    real runt_offsets_ns[6] = '{2.0, 1.0, 0.01, 0.0, -0.01, -1.0};
+
     control dut (
-        .clk(clk), .reset_n(reset_n), .fire(fire), .rst_b(rst_b),
-        .count(count), .ovf(ovf), .ovr(ovr), .valid(valid)
+        .clk(clk), .reset_n(reset_n), .fire(fire), .rst_b(rst_b), .compare_clk(compare_clk),
+        .fire_reset(fire_reset), .count(count), .ovf(ovf), .ovr(ovr), .valid(valid)
     );
 
     analog model (
-        .clk(clk), .rst_b(rst_b), .analyte_a(analyte_a), .vset_v(vset_v), .sol_v(sol_v),
+        .clk(clk), .compare_clk(compare_clk), .fire_reset(fire_reset), .rst_b(rst_b), .analyte_a(analyte_a), .vset_v(vset_v), .sol_v(sol_v),
         .fire(fire), .z_v(z_v), .we_v(we_v), .electrode_a(electrode_a)
     );
 
@@ -117,13 +122,57 @@ module logic_tb;
             fail($sformatf("VALID high for %0.1f ns", $realtime - rise_ns));
     end
 
-    // outputs move only with a strobe
+    // outputs move only in the half clock before a strobe
     always @(count or ovf or ovr) begin
+        realtime change_ns;
         if (reset_n === 1'b1 && $realtime > 0) begin
-            #3;
-            if (valid !== 1'b1 || $realtime - valid_rise_ns > 6.0)
+            change_ns = $realtime;
+            if (valid !== 1'b0)
+                fail($sformatf("outputs changed to %0d/%b/%b while VALID was high", count, ovf, ovr));
+            #(PERIOD_NS / 2 + 5.0);
+            if (valid_rise_ns < change_ns)
                 fail($sformatf("outputs changed to %0d/%b/%b away from a transfer", count, ovf, ovr));
         end
+    end
+
+    // no clock reaches the comparator or the counter in standby
+    // An edge at the instant of assertion still belongs to the clock before it.
+    realtime reset_fall_ns = 0.0;
+    realtime clk_rise_ns = -1.0;
+    realtime compare_rise_ns = -1.0;
+    int compare_pulses = 0;
+    int standby_edges = 0;
+
+    always @(negedge reset_n)
+        reset_fall_ns = $realtime;
+
+    always @(posedge clk)
+        clk_rise_ns = $realtime;
+
+    always @(posedge compare_clk) begin
+        compare_rise_ns = $realtime;
+        if (reset_n !== 1'b1 && clk_rise_ns > reset_fall_ns) begin
+            standby_edges++;
+            fail("comparator clock rose while RESET_N was low");
+        end
+    end
+
+    always @(negedge compare_clk) begin
+        compare_pulses++;
+        if ($realtime - compare_rise_ns < PERIOD_NS / 2 - 2.0 || $realtime - compare_rise_ns > PERIOD_NS / 2 + 2.0)
+            fail($sformatf("comparator clock pulse of %0.3f ns", $realtime - compare_rise_ns));
+    end
+
+    always @(dut.interval or dut.switch_open or dut.done or valid) begin
+        if (reset_n !== 1'b1 && $realtime > reset_fall_ns) begin
+            standby_edges++;
+            fail("counter or strobe moved while RESET_N was low");
+        end
+    end
+
+    always @(fire) begin
+        if (fire === 1'b1 && fire_reset !== 1'b0)
+            fail("FIRE high while the comparator is held in reset");
     end
 
     // wait for the next result
@@ -164,6 +213,14 @@ module logic_tb;
         reset_n = 1'b1;
     endtask
 
+    // analyte current that gives a count, from the inverse of expected_count
+    function automatic real current_for(input int counts);
+        real electrode;
+        electrode = (model.capacitance_f * (model.reset_v - model.trip_v)
+                     / ((counts - 2) * PERIOD_NS * 1e-9) - model.offset_a - model.leakage_a) / model.gain;
+        return electrode - (vset_v + model.electrode_offset_v - sol_v) / model.rct_ohm;
+    endfunction
+
     // check a run of conversions against one expected count
     task automatic check_steady(input string label, input real analyte, input int conversions);
         int expected;
@@ -202,6 +259,9 @@ module logic_tb;
         bit ok;
         bit found;
 
+        // assert RESET_N at power-up
+        // RESET_N starts unknown, so that its assertion is an edge for the flops' reset.
+        reset_n = 1'b0;
         #1;
         $display("model: C %g F, VRST %g V, VCMP %g V, gain %g, Rct %g Ohm, Ci %g F",
                  model.capacitance_f, model.reset_v, model.trip_v, model.gain, model.rct_ohm, model.ci_f);
@@ -241,6 +301,44 @@ module logic_tb;
         analyte_a = 6e-6;
         next_result(10.0 * PERIOD_NS, value, flag_ovf, flag_ovr, begin_ns, end_ns, ok);
         check_steady("6 uA", 6e-6, 3);
+
+        // OVR at the top of the verified range
+        // 154 counts is the slow corner at 150 nA, and 100 nA reads 183 to 230 across corners.
+        $display("case ovr: 153, 154, 183 and 230 counts");
+        foreach (ovr_counts[i]) begin
+            real current;
+            current = current_for(ovr_counts[i]);
+            if (expected_count(current, vset_v) != ovr_counts[i])
+                fail($sformatf("ovr: %0.4g A gives %0d counts by the equation, not %0d",
+                               current, expected_count(current, vset_v), ovr_counts[i]));
+            restart(current);
+            check_steady($sformatf("ovr, %0d counts", ovr_counts[i]), current, 2);
+        end
+
+        // RESET_N near a rising edge
+        // The comparator's clock gate sees run fall just before or after its latch closes, and
+        // each pulse must be a whole high phase or none. FIRE must end low.
+        $display("case runt: RESET_N asserted from 2 ns before to 1 ns after a rising CLK edge");
+        foreach (runt_offsets_ns[i]) begin
+            int pulses;
+            restart(100e-9);
+            check_steady("runt, before", 100e-9, 1);
+            @(posedge clk);
+            #(PERIOD_NS * 60 - runt_offsets_ns[i]);
+            pulses = compare_pulses;
+            reset_n = 1'b0;
+            #(PERIOD_NS * 2);
+            $display("runt: RESET_N %+0.3f ns from the edge, %0d comparator pulse(s) from it on, FIRE %b",
+                     -runt_offsets_ns[i], compare_pulses - pulses, fire);
+            if (compare_pulses - pulses > 1)
+                fail($sformatf("runt: %0d comparator pulses after RESET_N", compare_pulses - pulses));
+            if (fire !== 1'b0)
+                fail("runt: FIRE not low in standby");
+            #(PERIOD_NS * 1.3);
+            flush_results();
+            reset_n = 1'b1;
+            check_steady("runt, after", 100e-9, 1);
+        end
 
         // RESET_N inside a conversion
         $display("case reset: RESET_N asserted in the middle of a conversion at 100 nA");
@@ -291,6 +389,7 @@ module logic_tb;
 
         // one strobe for every transfer
         #(PERIOD_NS * 3);
+        $display("standby: %0d comparator or counter edges with RESET_N low", standby_edges);
         $display("strobes: %0d transfers, %0d VALID pulses", transfers, strobes);
         if (strobes != transfers)
             fail($sformatf("%0d VALID pulses for %0d transfers", strobes, transfers));

@@ -10,6 +10,8 @@ module reset_tb;
     logic        reset_n;
     logic        fire = 1'b0;
     wire         rst_b;
+    wire         compare_clk;
+    wire         fire_reset;
     wire  [14:0] count;
     wire         ovf;
     wire         ovr;
@@ -18,8 +20,8 @@ module reset_tb;
     int unknown_outputs = 0;
 
     control dut (
-        .clk(clk), .reset_n(reset_n), .fire(fire), .rst_b(rst_b),
-        .count(count), .ovf(ovf), .ovr(ovr), .valid(valid)
+        .clk(clk), .reset_n(reset_n), .fire(fire), .rst_b(rst_b), .compare_clk(compare_clk),
+        .fire_reset(fire_reset), .count(count), .ovf(ovf), .ovr(ovr), .valid(valid)
     );
 
     // run the 2 MHz clock
@@ -30,15 +32,15 @@ module reset_tb;
 
     // count X and Z bits on every output
     task automatic check(input string label);
-        logic [18:0] outputs;
+        logic [20:0] outputs;
         int unknown;
-        outputs = {rst_b, count, ovf, ovr, valid};
+        outputs = {rst_b, compare_clk, fire_reset, count, ovf, ovr, valid};
         unknown = 0;
         foreach (outputs[i])
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknown++;
-        $display("%s: RST_B %b COUNT %b OVF %b OVR %b VALID %b, %0d unknown",
-                 label, rst_b, count, ovf, ovr, valid, unknown);
+        $display("%s: RST_B %b COMPARE_CLK %b FIRE_RESET %b COUNT %b OVF %b OVR %b VALID %b, %0d unknown",
+                 label, rst_b, compare_clk, fire_reset, count, ovf, ovr, valid, unknown);
         unknown_outputs += unknown;
     endtask
 

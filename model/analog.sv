@@ -4,6 +4,8 @@
 
 module analog (
     input  logic clk,
+    input  logic compare_clk,
+    input  logic fire_reset,
     input  logic rst_b,
     input  real  analyte_a,
     input  real  vset_v,
@@ -90,7 +92,8 @@ module analog (
             z_v = reset_v;
     endtask
 
-    // step at the falling edge and at each switch change
+    // step at the falling edge of the free clock and at each switch change
+    // The free clock keeps charge_c current while the comparator's clock is stopped.
     always @(negedge clk)
         advance();
 
@@ -103,11 +106,18 @@ module analog (
             z_v = reset_v + gain * electrode_a * recovery_s / capacitance_f;
     end
 
-    // decide on the rising clock edge
-    // The SR latch holds the decision through the low phase.
-    always @(posedge clk) begin
+    // decide on the rising edge of the comparator's clock
+    // The SR latch holds the decision through the low phase, and RESET clears it and holds it
+    // low. A decision taken while RESET is high is lost.
+    always @(posedge compare_clk) begin
+        logic decision;
         advance();
-        fire <= #(delay_ns) (z_v < trip_v);
+        decision = z_v < trip_v;
+        #(delay_ns);
+        fire = decision && fire_reset !== 1'b1;
     end
+
+    always @(posedge fire_reset)
+        fire = 1'b0;
 
 endmodule

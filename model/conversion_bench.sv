@@ -10,6 +10,8 @@ module conversion_bench;
     logic clk = 1'b0;
     logic reset_n = 1'b0;
     logic rst_b;
+    logic compare_clk;
+    logic fire_reset;
     logic fire;
     logic [14:0] count;
     logic ovf;
@@ -33,13 +35,14 @@ module conversion_bench;
     real settle_s = 10e-3;
 
     analog channel_analog (
-        .clk(clk), .rst_b(rst_b), .analyte_a(analyte_a), .vset_v(vset_v), .sol_v(sol_v),
-        .fire(fire), .z_v(z_v), .we_v(we_v), .electrode_a(electrode_a)
+        .clk(clk), .compare_clk(compare_clk), .fire_reset(fire_reset), .rst_b(rst_b),
+        .analyte_a(analyte_a), .vset_v(vset_v), .sol_v(sol_v), .fire(fire), .z_v(z_v),
+        .we_v(we_v), .electrode_a(electrode_a)
     );
 
     control channel_control (
-        .clk(clk), .reset_n(reset_n), .fire(fire), .rst_b(rst_b), .count(count),
-        .ovf(ovf), .ovr(ovr), .valid(valid)
+        .clk(clk), .reset_n(reset_n), .fire(fire), .rst_b(rst_b), .compare_clk(compare_clk),
+        .fire_reset(fire_reset), .count(count), .ovf(ovf), .ovr(ovr), .valid(valid)
     );
 
     // 2 MHz clock, first rising edge at 250 ns
