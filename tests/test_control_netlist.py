@@ -89,6 +89,45 @@ def test_reset_test_runs_the_placed_logic():
     assert difference(verilog_cells(read(routed)), placed) is None
 
 
+KEPT = {"switch_driver": "sky130_fd_sc_hd__buf_2", "compare_gate": "sky130_fd_sc_hd__dlclkp_1",
+        "count_gate": "sky130_fd_sc_hd__dlclkp_1", "load_gate": "sky130_fd_sc_hd__dlclkp_1"}
+PORTS = (["VDD", "VSS", "CLK", "RESET_N", "FIRE", "RST_B", "COMPARE_CLK", "FIRE_RESET"]
+         + [f"COUNT_{bit}" for bit in range(15)] + ["OVF", "OVR", "VALID"])
+
+
+def placed_instances(text):
+    """Cell of each named instance of the DEF's COMPONENTS."""
+    section = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", text, flags=re.S | re.M)
+    if not section:
+        raise AssertionError("no COMPONENTS section in the DEF")
+    return dict(re.findall(r"^\s*-\s+(\S+)\s+(\S+)", section.group(1), flags=re.M))
+
+
+def instance_nodes(text, name):
+    """Nodes and subcircuit of one instance line of a SPICE deck, continuations joined."""
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == name.lower():
+            return [field.upper() for field in fields[1:-1]], fields[-1]
+    raise AssertionError(f"no instance {name}")
+
+
+def test_routed_control_keeps_the_instanced_cells():
+    instances = placed_instances(read(ROUTED_DEF))
+    assert {name: instances.get(name) for name in KEPT} == KEPT
+
+
+def test_channel_connects_the_control_in_port_order():
+    routed = re.sub(r"\n\+", " ", read(ROOT / "build/control/control.spice"))
+    ports = re.search(r"^\.subckt\s+control\s+(.*)$", routed, flags=re.M | re.I)
+    assert ports and ports.group(1).split() == PORTS
+    channel = read(ROOT / "ip/channel.spice")
+    assert instance_nodes(channel, "xcontrol") == (PORTS, "control")
+    nodes, cell = instance_nodes(channel, "xcomparator")
+    assert cell == "comparator" and (nodes[2], nodes[5]) == ("COMPARE_CLK", "FIRE_RESET")
+
+
 # the comparison itself
 
 SMALL_DEF = """COMPONENTS 4 ;
@@ -122,6 +161,19 @@ def test_missing_or_extra_cell_fails():
     swapped = SMALL_SPICE.replace("n sky130_fd_sc_hd__inv_1", "n sky130_fd_sc_hd__inv_2")
     assert difference(spice_cells(swapped), placed) == {"missing": {"sky130_fd_sc_hd__inv_1": 1},
                                                         "extra": {"sky130_fd_sc_hd__inv_2": 1}}
+
+
+def test_instances_are_read_by_name():
+    assert placed_instances(SMALL_DEF)["_2_"] == "sky130_fd_sc_hd__nand2_1"
+    with pytest.raises(AssertionError, match="no COMPONENTS"):
+        placed_instances("DESIGN control ;\n")
+
+
+def test_instance_nodes_join_continuations():
+    assert instance_nodes(SMALL_SPICE, "X_2_") == (["N", "A", "VSS", "VSS", "VDD", "VDD", "Y"],
+                                                   "sky130_fd_sc_hd__nand2_1")
+    with pytest.raises(AssertionError, match="no instance"):
+        instance_nodes(SMALL_SPICE, "X_3_")
 
 
 def test_miscounted_def_fails():
