@@ -37,6 +37,12 @@ set_input_delay -clock clk -min 1 [get_ports fire]
 set_max_delay 10 -ignore_clock_latency -from [get_ports reset_n]
 set_false_path -hold -from [get_ports reset_n]
 
+# release of the counter
+# run rises on a falling edge at which the counter's clock gate still holds its clock off, and
+# falls only with RESET_N, which clears switch_open itself. Its path into switch_open therefore
+# has no hold check at the same edge. The gate's own enable keeps its hold check.
+set_false_path -hold -through [get_nets run] -to [get_pins switch_open*/D]
+
 # outputs
 # COUNT, OVF and OVR load in the low phase after a transfer and VALID rises on the next CLK
 # rising edge. RST_B and FIRE_RESET change on CLK falling. The chip reads each of them half a
