@@ -66,8 +66,9 @@ channel: $(LAYOUTS) control
 	signoff sim $(CONFIG) channel --corner typical
 
 # Time a slice of the channel deck that signoff writes: CPU of the operating point and of a clock
+# CONFIG=... slices the deck of another configuration, for example one without a layout key.
 slice: $(LAYOUTS) control
-	$(PYTHON) scripts/time_slice.py --bench channel --corner typical
+	$(PYTHON) scripts/time_slice.py --bench channel --corner typical --config $(CONFIG)
 
 # Place and route the control with the stock OpenROAD flow
 flow:

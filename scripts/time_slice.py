@@ -98,11 +98,11 @@ def per_clock(short, long, short_s, long_s):
     return (long["cpu_s"] - short["cpu_s"]) / clocks
 
 
-def fetch_deck(bench, corner, folder):
+def fetch_deck(bench, corner, folder, config=CONFIG):
     """Start signoff on the bench, copy its deck once ngspice runs on it, and stop signoff."""
     run = folder / "signoff"
     corner_folder = run / "spec" / bench / corner
-    command = ["signoff", "sim", "-j", "1", "--out", str(run), CONFIG, bench, "--corner", corner]
+    command = ["signoff", "sim", "-j", "1", "--out", str(run), str(config), bench, "--corner", corner]
     print(f"time_slice: {' '.join(command)}", flush=True)
     process = subprocess.Popen(command, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT,
                                start_new_session=True)
@@ -166,6 +166,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--bench", default="channel", help="a plain-deck bench of the whole channel")
     parser.add_argument("--corner", default="typical")
+    parser.add_argument("--config", type=pathlib.Path, default=pathlib.Path(CONFIG),
+                        help="the signoff configuration whose deck is sliced")
     parser.add_argument("--short", type=float, default=5e-6, help="stop of the short slice (s)")
     parser.add_argument("--long", type=float, default=20e-6, help="stop of the long slice (s)")
     parser.add_argument("--out", type=pathlib.Path, default=SLICE, help="folder of the slices")
@@ -181,7 +183,7 @@ def main(argv=None):
         if arguments.run:
             text = copy_deck(arguments.run, arguments.bench, arguments.corner, folder)
         else:
-            text = fetch_deck(arguments.bench, arguments.corner, folder)
+            text = fetch_deck(arguments.bench, arguments.corner, folder, arguments.config)
         (folder / "run.sp").write_text(text)
 
         print(f"time_slice: {arguments.bench} at {arguments.corner}, slices of "
