@@ -63,7 +63,8 @@ else
 
   * Comparator clock and FIRE around the last RESET_N assertion
   * The last pulse of the comparator's clock must be a whole high phase, and FIRE must fall
-  * and stay low.
+  * and stay low. The supply is averaged over 10 whole clocks from one clock after the
+  * assertion.
   meas tran released when v(reset_n)=$&half rise=1
   meas tran asserted when v(reset_n)=$&half fall=last
   meas tran fire_high_v max v(fire) from=$&released to=$&asserted
@@ -77,6 +78,9 @@ else
   meas tran fire_v max v(fire) from=$&settled to=10u
   meas tran fire_end_v find v(fire) at=10u
   meas tran compare_clk_v max v(xchannel.compare_clk) from=$&settled to=10u
+  let settled_end = settled + 5u
+  meas tran supply_current avg i(vvdd) from=$&settled to=$&settled_end
+  let idd_ua = abs(supply_current) * 1e6
   echo "fire_high_v = $&fire_high_v"
   echo "lead_ns = $&lead_ns"
   echo "last_pulse_ns = $&pulse_ns"
@@ -84,6 +88,7 @@ else
   echo "compare_clk_v = $&compare_clk_v"
   echo "fire_end_v = $&fire_end_v"
   echo "fire_v = $&fire_v"
+  echo "idd_ua = $&idd_ua"
 
 end
 .endc
