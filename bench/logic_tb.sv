@@ -37,8 +37,9 @@ module logic_tb;
     );
 
     analog model (
-        .clk(clk), .compare_clk(compare_clk), .fire_reset(fire_reset), .rst_b(rst_b), .analyte_a(analyte_a), .vset_v(vset_v), .sol_v(sol_v),
-        .fire(fire), .z_v(z_v), .we_v(we_v), .electrode_a(electrode_a)
+        .clk(clk), .compare_clk(compare_clk), .fire_reset(fire_reset), .rst_b(rst_b),
+        .analyte_a(analyte_a), .vset_v(vset_v), .sol_v(sol_v), .fire(fire), .z_v(z_v), .we_v(we_v),
+        .electrode_a(electrode_a)
     );
 
     // run the 2 MHz clock
@@ -138,6 +139,7 @@ module logic_tb;
     // no clock reaches the comparator or the counter in standby
     // An edge at the instant of assertion still belongs to the clock before it.
     realtime reset_fall_ns = 0.0;
+    realtime reset_rise_ns = 0.0;
     realtime clk_rise_ns = -1.0;
     realtime compare_rise_ns = -1.0;
     int compare_pulses = 0;
@@ -145,6 +147,9 @@ module logic_tb;
 
     always @(negedge reset_n)
         reset_fall_ns = $realtime;
+
+    always @(posedge reset_n)
+        reset_rise_ns = $realtime;
 
     always @(posedge clk)
         clk_rise_ns = $realtime;
@@ -158,9 +163,17 @@ module logic_tb;
     end
 
     always @(negedge compare_clk) begin
+        realtime width_ns;
+        width_ns = $realtime - compare_rise_ns;
         compare_pulses++;
-        if ($realtime - compare_rise_ns < PERIOD_NS / 2 - 2.0 || $realtime - compare_rise_ns > PERIOD_NS / 2 + 2.0)
-            fail($sformatf("comparator clock pulse of %0.3f ns", $realtime - compare_rise_ns));
+        if (width_ns < PERIOD_NS / 2 - 2.0 || width_ns > PERIOD_NS / 2 + 2.0)
+            fail($sformatf("comparator clock pulse of %0.3f ns", width_ns));
+    end
+
+    // the comparator decides once before the first sample of FIRE
+    always @(posedge rst_b) begin
+        if (reset_n === 1'b1 && compare_rise_ns < reset_rise_ns)
+            fail("RST_B released before the comparator's first clock");
     end
 
     always @(dut.interval or dut.switch_open or dut.done or valid) begin
