@@ -35,14 +35,59 @@ falling CLK edges after RESET_N rises, and the first conversion starts.
 
 The comparator samples Z against VCMP on every rising CLK edge and holds its decision on FIRE
 through the low phase. The control samples FIRE on the falling edge, pulls RST_B low for exactly
-one clock and transfers the count. On the next rising edge COUNT, OVF and OVR load and VALID
-rises for one clock. They hold until the next transfer, so you can read them at any time
-between two VALID pulses.
+one clock and transfers the count. COUNT, OVF and OVR load in the low phase after the transfer,
+and VALID rises on the next rising edge for one clock. They hold until the next transfer, so
+you can read them at any time between two VALID pulses.
 
 The counter restarts at 1 when RST_B is released, so the reset clock is counted and N is the
 number of clock periods between successive reset assertions. The first conversion after
 RESET_N counts like every other in the logic. On transistors it reads 205 at typical, the
 model's steady count.
+
+Standby
+-------
+
+You put the channel in standby by holding RESET_N low with the clock running. The reset switch
+stays closed, so the electrode stays polarised at VSET and Z stays at VRST. The comparator and
+the counter get no clock, and the control holds the comparator's latch reset, so FIRE stays
+low. Only the two flip-flops of the RESET_N synchroniser and the inputs of the clock gates see
+CLK.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure, RESET_N low, 2 MHz clock, 100 nA at WE
+     - typical
+     - Run
+   * - Supply current
+     - 0.96 uA
+     - ``standby`` (``idd_ua``)
+   * - CLK pins, drawn from your clock driver
+     - 0.14 uA
+     - ``standby`` (``clock_ua``), not in the row above
+   * - WE
+     - 0.4990 V
+     - ``standby``, VSET 0.5 V
+   * - Z
+     - 1.2999 V
+     - ``standby``, VRST 1.3 V
+   * - FIRE, highest level
+     - 0.3 mV
+     - ``standby`` (``fire_v``)
+
+The figures come from ``signoff sim`` of the ``standby`` bench at typical on commit STANDBY_COMMIT,
+with the comparator's schematic, because its drawn layout did not yet have the RESET input.
+The ``standby`` row holds the supply current to 1.2 uA at typical, and the ``standby_fire``
+row holds FIRE below 0.2 V at every corner.
+
+You leave standby by releasing RESET_N. The release is synchronised to the falling CLK edge.
+The comparator's clock gate opens on the second falling edge after the release, so the
+comparator decides once before the decision that the control first samples, and RST_B rises on
+the third falling edge. The first conversion counts like every other, from the reset clock on.
+
+You can assert RESET_N at any time, close to a CLK edge as well. The comparator then gets a
+whole last clock pulse or none, and FIRE falls.
 
 Ports
 -----
@@ -86,7 +131,8 @@ Ports
    * - RESET_N
      - digital in
      - active low
-     - Closes the reset switch and clears the counter and outputs at once.
+     - Closes the reset switch and clears the counter and outputs at once. Held low, it keeps
+       the channel in standby.
    * - FIRE
      - digital out
      -
@@ -95,7 +141,7 @@ Ports
      - digital out
      -
      - Result of the last conversion. OVF flags a conversion ended by the counter at 32,767,
-       OVR a count below 4.
+       OVR a count below 154.
    * - VALID
      - digital out
      -
@@ -238,12 +284,12 @@ at 1 uA and negative at 10 uA (``loop`` bench, extracted core). Power-up with a 
 electrode and an upward step of VSET draw such currents while Ci charges, so the electrode
 can ring then. Ramp VSET upward slowly enough that Ci dVSET/dt stays below 300 nA, and
 discard the conversions made while WE settles after power-up. Readings above 100 nA are outside the verified
-range, and OVR does not flag them until the count falls below 4.
+range. OVR flags every count below 154, which is the count of 150 nA at the slow corner.
 
 A conversion that reaches 32,767 counts ends with a reset and a transfer with OVF set. This
 happens within 16.4 ms when the current stops, reverses or falls below about 0.6 nA, so
-COUNT never keeps showing a stale result. A count below 4 sets OVR, because above about 10 uA
-the reading I = fclk Q / (N - d) has no meaning.
+COUNT never keeps showing a stale result. A count below 154 sets OVR. 100 nA reads 183 to 230
+counts across the corners and is never flagged.
 
 Supply current
 --------------
@@ -358,11 +404,12 @@ The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC d
    :alt: Drawn comparator
 
 The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) with no routing
-violation, 7.83 ns of setup slack and 0.074 ns of hold slack at worst over the slow and fast
-corners with a 5% derate (``flow`` bench of the CI run above). Its routed
-netlist, 155 cells and 50 tap cells on 1,441 um2 of cell area, is the control that every
-transistor bench simulates, with the extracted capacitance of each net. ``make flow-picture``
-redraws the picture below.
+violation and 0.152 ns of hold slack at worst over the slow and fast corners with a 5% derate
+(``make control`` on commit 774c996). The worst setup slack is 0 on the output latches, which
+borrow 4.69 ns of the 249.19 ns they may, and the next path has 8.14 ns. Its routed netlist,
+144 cells and 50 tap cells on 1,336 um2 of cell area, is the control that every transistor
+bench simulates, with the extracted capacitance of each net. ``make flow-picture`` redraws the
+picture below, which shows the control before its standby gates were added.
 
 .. image:: control_layout.png
    :alt: Routed control

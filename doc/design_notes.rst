@@ -264,6 +264,85 @@ Switch driver without supply in the routed netlist
    releases the driver after the power grid, connects it and marks it again, and
    ``scripts/cdl_to_control.py`` fails on any cell whose supply pin is not on VDD or VSS.
 
+Hold buffers between the counter and the output latches
+   The output latches closed on the gated clock at the same falling edge that moved the
+   counter, and hold repair put 16 dlygate4sd3_1 between them (``make control`` on commit
+   6b0bd51: 155 cells besides 48 tap cells, 1,480 transistors). The latches now load through a
+   clock gate on inverted CLK that transfer enables. They are transparent in the low phase after
+   the transfer and close on the next rising edge, 250 ns from either counter edge. The routed
+   netlist of commit 774c996 has 144 cells besides 50 tap cells and 1,410 transistors, with no
+   hold buffer.
+
+Clock gates marked dont_touch
+   ``flow/keep.tcl`` first marked the three clock gates dont_touch, as it does the RST_B driver.
+   Clock tree synthesis then stopped with "ODB-0370 Attempt to disconnect term CLK of dont_touch
+   instance load_gate" (``make control`` before commit 694f7af). keep.tcl now only checks that
+   each gate is in the netlist as a dlclkp_1, and ``tests/test_control_netlist.py`` finds each
+   one by name in the routed DEF. Every cell above x1 is kept out of the flow, so no step can
+   resize them.
+
+Borrowing latches taken for the critical path
+   The counter's paths into the output latches arrive while the latches are open, so they
+   borrow time and report a slack of exactly 0 (4.69 ns borrowed of the 249.19 ns allowed, in
+   the flow's final report). Timing-driven global placement took these paths for the critical
+   ones and put 12 buf_1 on counter bits (``make control`` before commit 694f7af).
+   ``flow/config.mk`` now turns timing-driven placement off, and the routed netlist
+   keeps 2 buf_1 as before. The flow's worst setup slack is 0 at both corners on these latches,
+   and the next path has 8.14 ns (the maximum delay of RESET_N).
+
+Hold buffer on the release of the counter
+   The routed control of commit 694f7af kept one dlygate4sd3_1, on run into switch_open. run is
+   launched on the ungated falling edge, and switch_open is clocked later, through the counter's
+   clock gate and its tree. run rises only on a falling edge at which that gate still holds the
+   counter's clock off, and falls only with RESET_N, which clears switch_open itself.
+   ``flow/constraint.sdc`` therefore drops the hold check of that path alone (commit 774c996).
+   The gate's own enable keeps its hold check, because a late enable there would start the
+   counter one clock early.
+
+RESET_N asserted near a rising edge
+   A comparator clock cut short by RESET_N could leave the StrongARM with a half decision. The
+   comparator's clock gate only follows run while CLK is low and holds it through the high
+   phase, so an assertion before its latch closes passes no pulse and one after it passes a
+   whole pulse. An assertion inside the latch's own setup and hold window can still shorten
+   the pulse, but run has then already raised FIRE_RESET, so whatever that pulse decides is
+   held off FIRE, and the comparator precharges again when its clock falls. The ``standby``
+   bench checks both sides on transistors, with VCMP at 1.35 V so that every decision fires,
+   RESET_N released at 1.125 us and asserted near the rising edge at 4.25 us (commit 2746bf2,
+   typical). The times are between the 50% crossings of RESET_N and CLK at the channel's pins.
+   The logic bench runs the same case from 2 ns before to 1 ns after the edge.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - RESET_N against the CLK edge
+        - Last comparator pulse
+        - FIRE before
+        - FIRE at the end
+        - Supply after
+      * - 1.0 ns before
+        - none at that edge, the one before (250.37 ns)
+        - 1.80 V
+        - 0.0 V
+        - 0.959 uA
+      * - 0.3 ns after
+        - at that edge, 250.37 ns
+        - 1.80 V
+        - 0.0 V
+        - 0.959 uA
+
+   The runs are ``signoff sim build/oripstat_standby.toml standby --corner typical --at
+   release_at=1.125u --at assert_at=4.249u --at vcmp_level=1.35`` and the same with
+   ``assert_at=4.2503u``, where ``build/oripstat_standby.toml`` is ``signoff/oripstat.toml``
+   without the comparator's layout key. In both, FIRE stays below 0.13 mV from one clock after
+   the assertion to the end of the run.
+
+Flip-flops never reset in the logic bench
+   The first logic bench run of the standby control failed three checks at 0.5 us: the
+   comparator clock rose and the counter moved with RESET_N low. The bench held RESET_N low
+   from time zero, so the asynchronous resets never saw an edge, run stayed unknown and the
+   clock gates passed unknown clocks on. The bench now starts RESET_N unknown and asserts it at
+   time zero, as the reset test does.
+
 Loop above the range
 --------------------
 

@@ -232,12 +232,12 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | VCMP | analog in | 0.8 V | Comparator threshold. It sees the comparator's kickback, so feed it from 1 kOhm or less. |
 | IBIAS | analog in | 100 nA | Drawn out of the pin. The pin is the reference gate, one source-gate voltage below VDD (0.96 V at slow), so a cascoded NMOS sink can draw it. |
 | CLK | digital in | 2 MHz, 50% | |
-| RESET_N | digital in | active low | Holds the reset switch closed and clears the control. Its release is synchronised to CLK falling. |
-| FIRE | digital out | | Comparator decision, held through the low phase of CLK. |
+| RESET_N | digital in | active low | Holds the reset switch closed, clears the control and stops the comparator's and the counter's clocks (standby). Its release is synchronised to CLK falling. |
+| FIRE | digital out | | Comparator decision, held through the low phase of CLK. Low in standby. |
 
 | COUNT_0 to COUNT_14 | digital out | | Clock periods between the last two reset assertions, least significant bit first. They change only at a transfer and hold until the next. |
 | OVF | digital out | | The counter reached 32,767 and ended the conversion itself (current stopped, reversed or below about 0.6 nA). |
-| OVR | digital out | | The count is below 4 (current above about 10 uA), where the reading is meaningless. |
+| OVR | digital out | | The count is below 154, the count of 150 nA at the slow corner and the top of the verified range. |
 | VALID | digital out | | High for exactly one clock after every transfer, OVF conversions included. |
 
 ## Conversion control
@@ -255,28 +255,29 @@ differ from the placed instances of the flow's DEF (fill cells aside).
 The flow is sized for a 2 MHz micro-power block (`flow/config.mk`). The logic is mapped for
 area, no cell but the RST_B driver drives harder than x1, the clock tree uses the kit's
 smallest clock buffer with no dummy loads and no insertion delay, and the ports get no buffers.
-The routed netlist has 155 cells besides 50 tap cells (1,480 transistors, 1,441 um2 of cell
-area): 20 flip-flops, 17 latches, the clock gate, 6 clkbuf_1 of clock tree and 16
-dlygate4sd3_1 of hold repair. The hold
-buffers sit between the counter and the output latches, whose closing edge comes through the
-clock gate and its tree, later than the counter's own clock.
+Placement is driven by wire length alone, because the output latches borrow time and report a
+slack of 0 that timing-driven placement took for the critical path. The routed netlist
+(`make control` on commit 774c996) has 144 cells besides 50 tap cells (1,410 transistors,
+1,336 um2 of cell area): 20 flip-flops, 17 latches, 3 clock gates and 11 clkbuf_1 of clock
+tree, with no hold buffer.
 
 | Event | Edge of CLK | Effect |
 |---|---|---|
-| RESET_N asserted | none | Every flop clears at once, RST_B goes low and the outputs read 0 |
+| RESET_N asserted | none | Every flop clears at once, RST_B goes low, FIRE_RESET rises and the outputs read 0. COMPARE_CLK and the counter's clock stop |
+| RESET_N released | second falling edge after | FIRE_RESET falls and the comparator's and the counter's clock gates open |
+| RESET_N released | the rising edge between | First COMPARE_CLK pulse |
 | RESET_N released | third falling edge after | RST_B rises and the counter starts at 1 |
-| FIRE high, or the counter at 32,767 | falling | RST_B goes low for exactly one clock (a transfer) |
-| Transfer | next rising | The output latches open and follow the finished count, and VALID rises |
-| Transfer | falling in between | The output latches close and hold COUNT, OVF and OVR |
+| FIRE high, or the counter at 32,767 | falling | RST_B goes low for exactly one clock (a transfer) and the output latches open |
+| Transfer | next rising | The output latches close on COUNT, OVF and OVR, and VALID rises |
 | Transfer | second rising | VALID falls |
 
 The counter advances on every falling edge and restarts at 1 when RST_B is released, so the
-reset clock is counted and the first conversion after RESET_N reads like every other. The
-output register is 17 kit latches (sky130_fd_sc_hd__dlrtp_1) behind the kit's clock gate
-(sky130_fd_sc_hd__dlclkp_1). The gate is high for the second half of the reset clock, from the
-rising edge in its middle to the falling edge that moves the counter again, and the counter
-holds the finished interval over that half. The latches see the clock only at a transfer, and
-20 flip-flops run on every clock.
+reset clock is counted and the first conversion after RESET_N reads like every other. Three
+kit clock gates (sky130_fd_sc_hd__dlclkp_1) drive COMPARE_CLK, the counter's clock and the
+output latches' clock. The output register is 17 kit latches (sky130_fd_sc_hd__dlrtp_1) behind
+a gate on inverted CLK that the transfer enables. The latches follow the finished interval
+through the low phase after the transfer and close on the next rising edge, half a clock from
+either counter edge. Only the two flip-flops of the RESET_N synchroniser see CLK in standby.
 
 You run the two Icarus benches with `signoff sim signoff/oripstat.toml logic --corner typical`
 and `... reset ...`. `bench/logic_tb.sv` runs the control around the real-number model and
