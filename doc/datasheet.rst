@@ -76,10 +76,11 @@ CLK.
      - 0.3 mV
      - ``standby`` (``fire_v``)
 
-The figures come from ``signoff sim`` of the ``standby`` bench at typical on commit STANDBY_COMMIT,
+The figures come from ``signoff sim`` of the ``standby`` bench at typical on commit bddfbfd,
 with the comparator's schematic, because its drawn layout did not yet have the RESET input.
 The ``standby`` row holds the supply current to 1.2 uA at typical, and the ``standby_fire``
-row holds FIRE below 0.2 V at every corner.
+row holds FIRE below 0.2 V at every corner. The same bench at slow and fast read 0.91 and
+1.12 uA, with FIRE at 0.2 and 0.5 mV at most.
 
 You leave standby by releasing RESET_N. The release is synchronised to the falling CLK edge.
 The comparator's clock gate opens on the second falling edge after the release, so the
