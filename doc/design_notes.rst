@@ -336,6 +336,18 @@ RESET_N asserted near a rising edge
    without the comparator's layout key. In both, FIRE stays below 0.13 mV from one clock after
    the assertion to the end of the run.
 
+Cost of a clock with the standby control
+   The standby control costs more a clock than the control before it, with the same schematic
+   comparator in both. ``make slice CONFIG=build/oripstat_standby.toml`` on commit f59de4c gave
+   13.11 s of CPU a clock at typical (571 time points, 162 of them rejected, and 2,256 Newton
+   iterations a clock). The same slice of commit 6b0bd51 gave 9.52 s (485 time points, 135
+   rejected, 1,854 iterations), although the standby netlist has 70 transistors fewer. The
+   comparator is now clocked through a clock gate, with an edge of a few hundred ps in place of
+   the bench clock's 5 ns, and the counter's and the latches' clocks come through gates of
+   their own at other instants. Which of these adds the time points was not isolated. The
+   ``channel`` bench took 52 minutes at typical beside two other simulations and the ``supply``
+   bench 20 minutes, and their time-outs are now 160 and 100 minutes.
+
 Flip-flops never reset in the logic bench
    The first logic bench run of the standby control failed three checks at 0.5 us: the
    comparator clock rose and the counter moved with RESET_N low. The bench held RESET_N low
