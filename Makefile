@@ -8,7 +8,7 @@ BLOCKS := core bias comparator
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 
-.PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings powerup clean
+.PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings powerup range clean
 
 setup: $(VENV)/.installed
 
@@ -105,6 +105,10 @@ crossings: $(LAYOUTS) control
 # Step VSET to 0.4 and 0.6 V with the reset switch closed at every corner, outside CI
 powerup: build/layout/core.gds build/layout/bias.gds
 	signoff sim -j 2 --out build/powerup bench/powerup.toml powerup --at vset=0.4,0.6
+
+# Run the model from 1 to 150 nA at every corner, the verified range that OVR bounds
+range: $(LAYOUTS) control
+	signoff sim -j 3 --out build/range bench/range.toml range
 
 clean:
 	rm -rf build

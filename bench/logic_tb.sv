@@ -6,7 +6,7 @@ module logic_tb;
 
     localparam real PERIOD_NS = 500.0;
     localparam int FULL_COUNT = 32767;
-    localparam int LEAST_COUNT = 154;
+    localparam int LEAST_COUNT = 153;
 
     logic        clk = 1'b0;
     logic        reset_n;
@@ -28,7 +28,7 @@ module logic_tb;
 
     int failures = 0;
 
-    int  ovr_counts[4] = '{153, 154, 183, 230};
+    int  ovr_counts[4] = '{152, 153, 183, 230};
     real runt_offsets_ns[6] = '{2.0, 1.0, 0.01, 0.0, -0.01, -1.0};
 
     control dut (
@@ -316,8 +316,8 @@ module logic_tb;
         check_steady("6 uA", 6e-6, 3);
 
         // OVR at the top of the verified range
-        // 154 counts is the slow corner at 150 nA, and 100 nA reads 183 to 230 across corners.
-        $display("case ovr: 153, 154, 183 and 230 counts");
+        // 153 counts is the slow corner at 150 nA, and 100 nA reads 183 to 230 across corners.
+        $display("case ovr: 152, 153, 183 and 230 counts");
         foreach (ovr_counts[i]) begin
             real current;
             current = current_for(ovr_counts[i]);

@@ -142,7 +142,7 @@ Ports
      - digital out
      -
      - Result of the last conversion. OVF flags a conversion ended by the counter at 32,767,
-       OVR a count below 154.
+       OVR a count below 153.
    * - VALID
      - digital out
      -
@@ -285,11 +285,11 @@ at 1 uA and negative at 10 uA (``loop`` bench, extracted core). Power-up with a 
 electrode and an upward step of VSET draw such currents while Ci charges, so the electrode
 can ring then. Ramp VSET upward slowly enough that Ci dVSET/dt stays below 300 nA, and
 discard the conversions made while WE settles after power-up. Readings above 100 nA are outside the verified
-range. OVR flags every count below 154, which is the count of 150 nA at the slow corner.
+range. OVR flags every count below 153, which is the count of 150 nA at the slow corner.
 
 A conversion that reaches 32,767 counts ends with a reset and a transfer with OVF set. This
 happens within 16.4 ms when the current stops, reverses or falls below about 0.6 nA, so
-COUNT never keeps showing a stale result. A count below 154 sets OVR. 100 nA reads 183 to 230
+COUNT never keeps showing a stale result. A count below 153 sets OVR. 100 nA reads 183 to 230
 counts across the corners and is never flagged.
 
 Supply current

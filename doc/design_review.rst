@@ -213,11 +213,11 @@ that covers it. No limit of the specification was changed.
      - serious
      - A lead network at G (a 0.13 pF MIM capacitor to 0.74 MOhm of extra-high-resistance
        poly to VSS) and RD of 20 kOhm hold the loop from 1 nA up to the 20 to 30 uA that RD and
-       Rs let through at power-up. OVR flags every count below 154, the slow corner's count at
+       Rs let through at power-up. OVR flags every count below 153, the slow corner's count at
        150 nA, the top of the verified range.
      - Project rows ``loop_margin_low_current``, ``loop_margin_cells`` and
        ``loop_margin_high_current`` on the ``loop`` bench, every corner; the logic bench's OVR
-       case at 153 and 154 counts; ``make powerup``, recorded in the design notes (Power-up).
+       case at 152 and 153 counts; ``make powerup``, recorded in the design notes (Power-up).
    * - E4
      - The crossing table came from the hand-written control of the first channel.
      - minor

@@ -14,7 +14,7 @@ module control (
 );
 
     localparam logic [14:0] FULL_COUNT = 15'd32767;
-    localparam logic [14:0] LEAST_COUNT = 15'd154;
+    localparam logic [14:0] LEAST_COUNT = 15'd153;
 
     logic        sync_first;
     logic        run;

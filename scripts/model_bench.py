@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model linearity and AC reading"""
 
+import argparse
 import csv
 import sys
 
@@ -18,6 +19,11 @@ PROBE_PERIODS = 2
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--last-na", type=float, default=100.0, help="top of the sweep, nA")
+    parser.add_argument("--over-range", action="store_true", help="keep points that OVR flags")
+    args = parser.parse_args()
+
     # Extract the block figures at this corner
     _, _, folder = corner_paths()
     parameters = extract()
@@ -27,12 +33,12 @@ def main():
     # Run the sweep and the probe side by side
     work = folder / "model"
     image = icarus.compile_model(work)
-    sweep = icarus.start(image, model_arguments + [f"+points={POINTS}", "+first_a=1e-9", "+last_a=100e-9",
+    sweep = icarus.start(image, model_arguments + [f"+points={POINTS}", "+first_a=1e-9", f"+last_a={args.last_na * 1e-9:g}",
                                                    "+conversions=2"], work)
     probe = icarus.start(image, model_arguments + ["+probe", f"+first_a={PROBE_CURRENT_A:g}",
                                                    f"+probe_v={PROBE_V:g}", f"+probe_hz={PROBE_HZ:g}",
                                                    f"+periods={PROBE_PERIODS}"], work)
-    points, _ = read_model_output(icarus.finish(sweep, work / "sweep.log"))
+    points, _ = read_model_output(icarus.finish(sweep, work / "sweep.log"), args.over_range)
     _, probe_result = read_model_output(icarus.finish(probe, work / "probe.log"))
     if len(points) != POINTS:
         raise MeasurementError(f"the sweep gave {len(points)} points, expected {POINTS}")
@@ -59,7 +65,7 @@ def main():
     print(f"charge_pc = {charge_c * 1e12:.6g}")
     print(f"delay_counts = {delay:.6g}")
     print(f"count_1na = {points[0][1]}")
-    print(f"count_100na = {points[-1][1]}")
+    print(f"count_{args.last_na:g}na = {points[-1][1]}")
     print(f"linearity_pct = {worst * 100:.6g}")
     print(f"ac_reading_na = {reading_a * 1e9:.6g}")
     print(f"ac_mean_na = {mean_a * 1e9:.6g}")

@@ -159,6 +159,25 @@ def test_model_output_refuses_garbled_or_flagged_runs(text):
         read_model_output(text)
 
 
+def test_model_output_keeps_over_range_points_only_when_asked():
+    flagged = "conversion flagged: ovf 0 ovr 1 count 137\n"
+    text = flagged + model_text([(1.5e-7, 137, 1.5e-7)], None)
+    with pytest.raises(MeasurementError):
+        read_model_output(text)
+    points, _ = read_model_output(text, over_range=True)
+    assert points == [(1.5e-7, 137, 1.5e-7)]
+
+
+@pytest.mark.parametrize("line", [
+    "conversion flagged: ovf 1 ovr 0 count 32767",
+    "conversion flagged: ovf 1 ovr 1 count 3",
+    "conversion flagged: ovf 0 ovr 1 count x",
+])
+def test_over_range_still_refuses_overflow_and_garbled_flags(line):
+    with pytest.raises(MeasurementError):
+        read_model_output(line + "\n" + model_text([(1e-9, 19902, 1e-9)], None), over_range=True)
+
+
 def test_calibration_gives_charge_and_delay():
     charge, delay, worst, residuals = calibration(counts_for(10e-12, 2.0))
     assert charge == pytest.approx(10e-12, rel=1e-3)

@@ -1,12 +1,14 @@
 """Counts, calibration and readings of the channel"""
 
 import math
+import re
 
 from . import MeasurementError
 from .fit import relative_line_fit, worst_relative_deviation
 
 CLOCK_HZ = 2e6
 PERIOD_S = 1 / CLOCK_HZ
+OVR_ONLY = re.compile(r"^conversion flagged: ovf 0 ovr 1 count \d+\s*$")
 
 
 def _fields(line, kind, count):
@@ -22,12 +24,13 @@ def _fields(line, kind, count):
     return values
 
 
-def read_model_output(text):
+def read_model_output(text, over_range=False):
     """Return (points, probe) from the conversion bench's output.
 
     points holds (analyte current, count, electrode current) for each "point" line and probe
     is (transfers, window in s, electrode charge in C) or None. The bench must have
-    printed "done", and a flagged conversion fails.
+    printed "done", and a flagged conversion fails, except one with OVR alone when
+    over_range is set.
     """
     points, probe = [], None
     finished = False
@@ -44,7 +47,8 @@ def read_model_output(text):
             transfers, window, charge = _fields(line, "probe", 3)
             probe = (int(transfers), window, charge)
         elif word == "conversion":
-            raise MeasurementError(f"model bench: {line.strip()}")
+            if not (over_range and OVR_ONLY.search(line)):
+                raise MeasurementError(f"model bench: {line.strip()}")
         elif word == "done":
             finished = True
     if not finished:

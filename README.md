@@ -244,7 +244,7 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 
 | COUNT_0 to COUNT_14 | digital out | | Clock periods between the last two reset assertions, least significant bit first. They change only at a transfer and hold until the next. |
 | OVF | digital out | | The counter reached 32,767 and ended the conversion itself (current stopped, reversed or below about 0.6 nA). |
-| OVR | digital out | | The count is below 154, the count of 150 nA at the slow corner and the top of the verified range. |
+| OVR | digital out | | The count is below 153, the count of 150 nA at the slow corner and the top of the verified range. |
 | VALID | digital out | | High for exactly one clock after every transfer, OVF conversions included. |
 
 ## Conversion control
