@@ -277,15 +277,18 @@ Ci dVSET / I plus 1 ms. The first conversion that starts after that interval rea
 (logic testbench, downward-step case). Run potential sweeps upward, or slowly enough for the
 cell current to follow.
 
-The loop is shown stable from 1 to 100 nA with the specification's cell (Ci = 10 nF, Rs =
-500 Ohm), with 65 degrees of phase margin or more. Above that range the pass device's
-transconductance carries the crossover towards the OTA's mirror pole near 1 MHz. The worst
-margin over the three corners and VSET 0.4 and 0.6 V is 45.7 degrees at 300 nA, 23.4 degrees
-at 1 uA and negative at 10 uA (``loop`` bench, extracted core). Power-up with a discharged
-electrode and an upward step of VSET draw such currents while Ci charges, so the electrode
-can ring then. Ramp VSET upward slowly enough that Ci dVSET/dt stays below 300 nA, and
-discard the conversions made while WE settles after power-up. Readings above 100 nA are outside the verified
-range. OVR flags every count below 153, which is the count of 150 nA at the slow corner.
+The loop is shown stable from 1 nA up to the largest current that the channel passes. RD and
+Rs bound the pass current to VSET / (RD + Rs), about 20 uA at VSET 0.4 V and 30 uA at 0.6 V,
+which a discharged electrode draws at power-up. The worst margin over the three corners, VSET
+0.4 and 0.6 V and Rs from 50 Ohm to 5 kOhm is 49.6 degrees at 20 uA and 50.8 degrees at
+10 uA (fast corner), and 60 degrees or more up to 1 uA (``loop`` bench, extracted core,
+commit 683f460). Power-up from a discharged 10 nF electrode settles WE within 1 mV of its final
+value in 1.1 to 1.4 ms with no overshoot or ringing (``make powerup``, same commit).
+
+The verified range of the count is 1 to 150 nA. OVR flags every count below 153, which is the
+count of 150 nA at the slow corner (``make range``, model from the extracted blocks), so
+100 nA is never flagged. At the typical and fast corners OVR already flags currents somewhat
+below 150 nA (about 137 and 122 counts at 150 nA).
 
 A conversion that reaches 32,767 counts ends with a reset and a transfer with OVF set. This
 happens within 16.4 ms when the current stops, reverses or falls below about 0.6 nA, so
@@ -365,9 +368,35 @@ Loop stability
 --------------
 
 The electrode is the loop's dominant pole, and RD (20 kOhm of high-resistance poly between
-the pass device and WE) adds a zero at 1/(RD Ci), so the conveyor is stable at 1 nA as well as
-at 100 nA. The loop gain is taken by Tian's method with the AC coupling of the bench in place
-(``loop`` bench, extracted core, drawn by ``make plots``).
+the pass device and WE) adds a zero at 1/(RD Ci). A lead network at the OTA output (0.13 pF of
+MIM in series with 0.74 MOhm of extra-high-resistance poly to VSS) sets the OTA's integrator at
+low currents and flattens its gain above 1.6 MHz, so the crossover stays below the OTA's own
+poles when the pass device's transconductance grows with the current. The loop gain is taken
+by Tian's method with the AC coupling of the bench in place (``loop`` bench, extracted core,
+drawn by ``make plots``).
+
+Your electrode's double-layer capacitance sets the smallest current at which the loop holds
+45 degrees. The table gives the smallest Ci run that holds at every corner, VSET 0.4 and
+0.6 V and Rs from 50 Ohm to 5 kOhm (``loop`` bench, extracted core, commit 683f460). Every Ci
+up to 1 uF holds at these currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Electrode current
+     - Smallest Ci
+     - Worst margin there
+   * - 1 nA
+     - 5 nF
+     - 53.3 deg
+   * - 10 nA
+     - 0.5 nF
+     - 46.0 deg
+   * - 100 nA
+     - 100 pF
+     - 52.0 deg
+
+A 1 nF electrode at 1 nA gives 26 to 32 degrees, so it can ring after a disturbance.
 
 .. image:: loop_gain.png
    :alt: Loop gain and phase at 1 nA and 100 nA, VSET 0.6 V, three corners

@@ -394,9 +394,22 @@ Cost of a clock with the standby control
    rejected, 1,854 iterations), although the standby netlist has 70 transistors fewer. The
    comparator is now clocked through a clock gate, with an edge of a few hundred ps in place of
    the bench clock's 5 ns, and the counter's and the latches' clocks come through gates of
-   their own at other instants. Which of these adds the time points was not isolated. The
-   ``channel`` bench took 52 minutes at typical beside two other simulations and the ``supply``
-   bench 20 minutes, and their time-outs are now 160 and 100 minutes.
+   their own at other instants. The ``channel`` bench took 52 minutes at typical beside two other
+   simulations and the ``supply`` bench 20 minutes, and their time-outs are now 160 and 100
+   minutes.
+
+   Two slices side by side on a loaded machine (``scripts/time_slice.py --bench channel
+   --corner typical``, commit f5113c0 with the drawn comparator, about eight simulations
+   running) gave 12.01 s a clock (589 time points) as committed and 10.78 s (584 time points)
+   with the comparator clocked from the bench's CLK instead of COMPARE_CLK. The gated
+   comparator clock therefore costs about a tenth, and the rest of the rise comes with the
+   control's gated clocks, which add about 100 time points a clock.
+
+   Gating the counter's upper eleven bits behind a clock gate of their own, opened when the
+   lower four bits carry or the count restarts, was tried on the control of commit 87075ba
+   (not committed). Slices side by side on a loaded machine gave 12.04 s a clock against
+   13.37 s, with 498 against 493 time points, and hold repair kept 5 delay cells in place of 16.
+   It saves a tenth of a clock and was not carried into the standby control.
 
 Flip-flops never reset in the logic bench
    The first logic bench run of the standby control failed three checks at 0.5 us: the
@@ -732,6 +745,19 @@ Model one or two counts short at 100 nA
    on Z. The capacitance is the operating point's electrode current over that slope, and the
    comparator deck holds its input on 20 pF of MIM. The model now gives 207, 231 and 184 counts
    at 100 nA, the steady counts of the ``channel`` bench.
+
+Verified range and OVR
+----------------------
+
+OVR one count too high
+   OVR was first set for counts below 154, estimated from the slow corner's 230 counts at
+   100 nA in the ``channel`` bench. ``make range`` (the model from 1 to 150 nA at every corner,
+   from the extracted blocks, commit e00c476 with the threshold at 153) gave 153 counts at
+   150 nA at slow, so 154 flagged the top of the verified range itself. OVR is now set below
+   153. The same run gave a linearity of 0.179% at typical, 0.140% at slow and 0.151% at fast
+   from 1 to 150 nA, and 137 and 122 counts at 150 nA at typical and fast, which OVR flags.
+   The model bench keeps points that OVR alone flags only when it is told to
+   (``--over-range``), so the CI's model row still fails on any flagged conversion.
 
 Crossings run outside CI
 ------------------------
