@@ -100,8 +100,14 @@ with the Yosys netlist of commit 9f0bc0e and again with the routed control of co
 (counts 182 to 230). The tables are in `doc/design_notes.rst`.
 
 The power-up of the electrode, VSET stepped with the reset switch closed and Ci discharged, is
-run by `make powerup` outside CI. WE settles without overshoot at every corner, but the present
-loop rings for up to 0.3 ms while Ci charges (design notes, Power-up).
+run by `make powerup` outside CI. On commit 683f460 WE settled within 1 mV of its final value in
+1.1 to 1.4 ms at every corner and VSET, with at most 1.1 uV of overshoot and no ringing, while
+the pass device carried up to 34 uA (design notes, Power-up).
+
+The verified range of the count is 1 to 150 nA. `make range` runs the model from 1 to 150 nA at
+every corner outside CI. On commit e00c476 it gave 0.18% of linearity or less and 153 counts
+at 150 nA at the slow corner, the count below which OVR is set, so 100 nA (183 to 230 counts)
+is never flagged.
 
 ## Layout of the blocks
 
@@ -127,7 +133,8 @@ In the core the MOSFETs are on the left. From the bottom they are the folding si
 stacks between dummy strips (FL FR FR FL), the NMOS cascodes with the pass device, the tail
 units beside the input pair, the input pair as two rows of fingers (ABBA over BAAB) in an
 n-well of its own on TAIL, and the mirror load, PMOS cascodes and reset switch. RD sits south of
-the pass device. The eleven MIM units share one bottom plate on the right, and their top plates
+the pass device as two units, beside the lead network of the OTA output: its capacitor under
+the foot of the G trunk and its resistor as five folded strips of extra-high-resistance poly. The eleven MIM units share one bottom plate on the right, and their top plates
 are joined by a metal 4 cross.
 
 ![Drawn bias](doc/bias_layout.png)
@@ -221,7 +228,7 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
 | `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control, and the power-up deck with its `powerup.toml` for `make powerup` |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
 | `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`) and the power-up measurement (`powerup_settle.py`) |
 | `signoff/` | The four sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
@@ -298,7 +305,7 @@ routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 | Block | Contents | Supply current, typical |
 |---|---|---|
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
-| `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 20 kOhm, lead network on the OTA output. Drawn and extracted (the drawing predates RD of 20 kOhm and the lead network) | (with `bias`) |
+| `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 20 kOhm, lead network on the OTA output. Drawn and extracted | (with `bias`) |
 | `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current. Drawn and extracted | 0.41 uA |
 | `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output latches and VALID strobe | 0.97 uA |
 
