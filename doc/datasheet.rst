@@ -434,12 +434,12 @@ The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC d
    :alt: Drawn comparator
 
 The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) with no routing
-violation and 0.152 ns of hold slack at worst over the slow and fast corners with a 5% derate
-(``make control`` on commit 774c996). The worst setup slack is 0 on the output latches, which
-borrow 4.69 ns of the 249.19 ns they may, and the next path has 8.14 ns. Its routed netlist,
-144 cells and 50 tap cells on 1,336 um2 of cell area, is the control that every transistor
-bench simulates, with the extracted capacitance of each net. ``make flow-picture`` redraws the
-picture below, which shows the control before its standby gates were added.
+violation and 0.143 ns of hold slack at worst over the slow and fast corners with a 5% derate
+(``make control`` on commit e00c476). The worst setup slack is 0 on the output latches, whose
+data arrive while they are open, and the next path has about 8 ns. Its routed netlist, 142
+cells and the tap cells on 1,339 um2 of cell area, is the control that every transistor bench
+simulates, with the extracted capacitance of each net. ``make flow-picture`` redraws the
+picture below from that run.
 
 .. image:: control_layout.png
    :alt: Routed control
