@@ -3,7 +3,7 @@ oripstat potentiostat channel
 
 oripstat holds a working electrode at a set potential and turns its anodic current of 1 to
 100 nA into a count of 2 MHz clock periods. It is built on SKY130 for an implantable
-electrochemical sensor chip and draws about 2.1 uA from 1.8 V.
+electrochemical sensor chip and draws about 2.4 uA from 1.8 V, and 0.96 uA in standby.
 
 A current conveyor (CCII) holds the electrode WE at VSET and passes the electrode current,
 through a common-gate NMOS pass device, out of a 20 pF MIM capacitor that starts each
@@ -63,24 +63,23 @@ CLK.
    * - Supply current
      - 0.96 uA
      - ``standby`` (``idd_ua``)
-   * - CLK pins, drawn from your clock driver
+   * - CLK pin, drawn from your clock driver
      - 0.14 uA
      - ``standby`` (``clock_ua``), not in the row above
    * - WE
-     - 0.4990 V
-     - ``standby``, VSET 0.5 V
+     - 0.4980 V
+     - ``standby``, VSET 0.5 V, 2 mV of I RD
    * - Z
      - 1.2999 V
      - ``standby``, VRST 1.3 V
    * - FIRE, highest level
-     - 0.3 mV
+     - 0.4 mV
      - ``standby`` (``fire_v``)
 
-The figures come from ``signoff sim`` of the ``standby`` bench at typical on commit bddfbfd,
-with the comparator's schematic, because its drawn layout did not yet have the RESET input.
-The ``standby`` row holds the supply current to 1.2 uA at typical, and the ``standby_fire``
-row holds FIRE below 0.2 V at every corner. The same bench at slow and fast read 0.91 and
-1.12 uA, with FIRE at 0.2 and 0.5 mV at most.
+The figures come from the ``standby`` bench at typical in the CI run of commit e2ad991, with
+the drawn blocks. The ``standby`` row holds the supply current to 1.2 uA at typical, and the
+``standby_fire`` row holds FIRE below 0.2 V at every corner. The same run read 0.91 uA at
+slow and 1.11 uA at fast, with FIRE at 0.3 and 0.7 mV at most.
 
 You leave standby by releasing RESET_N. The release is synchronised to the falling CLK edge.
 The comparator's clock gate opens on the second falling edge after the release, so the
@@ -152,7 +151,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
-a clean clone in CI (commit 5b01a06), from the bench named in the last column. Blank cells are
+a clean clone in CI (commit e2ad991), from the bench named in the last column. Blank cells are
 corners at which the row is not judged.
 
 .. list-table::
@@ -178,15 +177,15 @@ corners at which the row is not judged.
      - model
      - ``model``
    * - Count at 1 nA
-     - 20,159
-     - 22,524
-     - 17,887
+     - 20,164
+     - 22,530
+     - 17,891
      - model
      - ``model``
    * - Linearity, worst reading error from the calibration line (limit 1%)
-     - 0.21%
-     - 0.18%
-     - 0.14%
+     - 0.12%
+     - 0.15%
+     - 0.15%
      - model
      - ``model``
    * - Model against transistors at 100 nA (limit 2%)
@@ -196,9 +195,9 @@ corners at which the row is not judged.
      - model, extracted
      - ``agreement``
    * - Average reading, 20 nA with 10 mV at 10 Hz on SOL (limit 5%)
-     - 0.08%
+     - 0.06%
      - 0.10%
-     - 0.13%
+     - 0.12%
      - model
      - ``model``
    * - Conveyor transfer, worst deviation from a best-fit line (limit 1%)
@@ -208,9 +207,9 @@ corners at which the row is not judged.
      - extracted
      - ``transfer``
    * - Electrode offset, 3 sigma of 30 samples (limit 8 mV)
-     - -4.00 mV
-     - -4.14 mV
-     - -3.85 mV
+     - -4.95 mV
+     - -5.19 mV
+     - -4.70 mV
      - extracted
      - ``offset``
    * - Capacitor-node leakage at 70 C (limit 10 pA)
@@ -220,9 +219,21 @@ corners at which the row is not judged.
      - extracted
      - ``leakage``
    * - Loop phase margin, worst of 1 and 100 nA (limit 45 deg)
-     - 68.6 deg
-     - 65.9 deg
-     - 71.7 deg
+     - 73.9 deg
+     - 77.2 deg
+     - 69.6 deg
+     - extracted
+     - ``loop``
+   * - Loop phase margin, Ci 1 nF to 1 uF from 10 nA, 10 nF to 1 uF at 1 nA, Rs 50 Ohm to 5 kOhm (limit 45 deg)
+     - 65.8 deg
+     - 69.6 deg
+     - 59.9 deg
+     - extracted
+     - ``loop``
+   * - Loop phase margin, 0.3 to 20 uA (limit 45 deg)
+     - 59.9 deg
+     - 65.8 deg
+     - 49.6 deg
      - extracted
      - ``loop``
    * - OTA DC gain, worst of 1 and 100 nA
@@ -232,17 +243,23 @@ corners at which the row is not judged.
      - extracted
      - ``loop``
    * - Comparator trip offset, 3 sigma of 30 samples
-     - 8.79 mV
+     - 9.40 mV
      -
      -
      - extracted
      - ``comparator``
    * - Supply current at 10 nA (limit 4 uA)
-     - 2.09 uA
+     - 2.35 uA
      -
      -
      - extracted
      - ``supply``
+   * - Supply current in standby (limit 1.2 uA)
+     - 0.96 uA
+     -
+     -
+     - extracted
+     - ``standby``
 
 The count moves with the kit's MIM capacitance corners by about 11% each way. Your
 calibration line absorbs it, as it does the comparator's remaining trip offset (2.5 mV sigma,
@@ -311,15 +328,18 @@ Supply current
    * - Comparator at 2 MHz
      - 0.41 uA
      - ``comparator`` (``comparator.toml``)
-   * - Control at 2 MHz
-     - 0.97 uA
+   * - Control at 2 MHz, with the comparator's clock
+     - 1.23 uA
      - ``supply`` less the two rows above
    * - Channel at 10 nA
-     - 2.09 uA
+     - 2.35 uA
      - ``supply``
-   * - CLK pins, drawn from your clock driver
-     - 0.24 uA
-     - ``supply`` (``clock_ua``), not in the row above
+   * - Channel in standby, RESET_N low
+     - 0.96 uA
+     - ``standby``
+   * - CLK pin, drawn from your clock driver
+     - 0.12 uA
+     - ``supply`` (``clock_ua``), not in the rows above
 
 The control's output register, OVF and OVR are 17 latches behind the kit's clock gate, so
 only its 20 flip-flops see every clock.

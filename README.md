@@ -36,63 +36,71 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 5b01a06 (empty HOME, 8 cores). `signoff
+Figures from `.ci/run` on a clean clone of commit e2ad991 (empty HOME, 8 cores). `signoff
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
 for `comparator.toml`, and "SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty,
-arcs, reference, rebuilt, goals" (20 of 20 spec items, 3 of 3 planted faults caught) for `oripstat.toml`. The corners are typical (tt,
-1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
-A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
-blocks" means that the drawn core, bias and comparator were simulated from their
-capacitance-only extractions, and "control netlist" the routed control as kit cells with its extracted wire capacitance.
-signoff's own table labels some of these rows "schematic", because the control and the
-benches' kit cells are not drawn.
+arcs, reference, rebuilt, goals" (25 of 25 spec items, 3 of 3 planted faults caught) for
+`oripstat.toml`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and
+C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the row is not
+judged. In the Netlist column, "extracted blocks" means that the drawn core, bias and
+comparator were simulated from their capacitance-only extractions, and "control netlist" the
+routed control as kit cells with its extracted wire capacitance. signoff's own table labels
+some of these rows "schematic", because the control and the benches' kit cells are not drawn.
 
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 230 | 183 | `channel` | extracted blocks, control netlist |
-| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0006 | 1.0008 | 1.0004 | `channel` | extracted blocks, control netlist |
-| Z against VRST at the end of that reset | within 5 mV | -0.33 mV | -0.39 mV | 0.66 mV | `channel` | extracted blocks, control netlist |
+| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0002 | 1.0008 | 1.0004 | `channel` | extracted blocks, control netlist |
+| Z against VRST at the end of that reset | within 5 mV | -0.08 mV | 0.14 mV | 1.25 mV | `channel` | extracted blocks, control netlist |
 | Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core and bias |
 | Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core, bias schematic |
 | Transfer offset current, Z at 0.8 and 1.3 V | within 10 pA | 2.61 pA | 2.96 pA | 3.11 pA | `transfer` | extracted core and bias |
-| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.00 mV |  |  | `offset` | extracted core and bias |
-| Electrode offset at slow and fast, 3 sigma of 30 samples | within 8 mV |  | -4.14 mV | -3.85 mV | `offset` | extracted core and bias |
+| Electrode offset, 3 sigma of 30 samples | within 8 mV | -4.95 mV |  |  | `offset` | extracted core and bias |
+| Electrode offset at slow and fast, 3 sigma of 30 samples | within 8 mV |  | -5.19 mV | -4.70 mV | `offset` | extracted core and bias |
 | Capacitor-node leakage | at most 10 pA |  |  | 0.87 pA | `leakage` | extracted core and bias |
-| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 68.6 deg | 65.9 deg | 71.7 deg | `loop` | extracted core and bias |
+| Loop phase margin, worst of 1 and 100 nA | at least 45 deg | 73.9 deg | 77.2 deg | 69.6 deg | `loop` | extracted core and bias |
+| Loop phase margin at 1 nA, Ci 10 nF and 1 uF, Rs 50 Ohm and 5 kOhm | at least 45 deg | 72.3 deg | 75.8 deg | 67.7 deg | `loop` | extracted core and bias |
+| Loop phase margin at 10 and 100 nA, Ci 1 nF and 1 uF, Rs 50 Ohm and 5 kOhm | at least 45 deg | 65.8 deg | 69.6 deg | 59.9 deg | `loop` | extracted core and bias |
+| Loop phase margin at 0.3, 1, 10 and 20 uA | at least 45 deg | 59.9 deg | 65.8 deg | 49.6 deg | `loop` | extracted core and bias |
 | OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core and bias |
 | IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | extracted core and bias |
-| Supply current at 10 nA | at most 4 uA | 2.09 uA |  |  | `supply` | extracted blocks, control netlist |
-| Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.210% | 0.175% | 0.141% | `model` | model from extracted blocks |
+| Supply current at 10 nA | at most 4 uA | 2.35 uA |  |  | `supply` | extracted blocks, control netlist |
+| Supply current in standby, RESET_N low | at most 1.2 uA | 0.955 uA |  |  | `standby` | extracted blocks, control netlist |
+| FIRE in standby, highest level | at most 0.2 V | 0.4 mV | 0.3 mV | 0.7 mV | `standby` | extracted blocks, control netlist |
+| Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.123% | 0.148% | 0.146% | `model` | model from extracted blocks |
 | Model against transistors at 100 nA | at most 2% | 0.00% | 0.43% | 0.55% | `agreement` | model, extracted blocks with the reset path |
-| Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.078% | 0.097% | 0.133% | `model` | model from extracted blocks |
+| Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.062% | 0.103% | 0.121% | `model` | model from extracted blocks |
 | Bias start-up into a cascoded sink (`bias.toml`) | at most 5 mV | 0.014 mV | 0.044 mV | 0.083 mV | `startup` | extracted bias |
-| Comparator trip offset, 3 sigma of 30 samples (`comparator.toml`) | within 10 mV | 8.79 mV |  |  | `comparator` | extracted comparator |
+| Comparator trip offset, 3 sigma of 30 samples (`comparator.toml`) | within 10 mV | 9.40 mV |  |  | `comparator` | extracted comparator |
 | Logic testbench failures | 0 | 0 |  |  | `logic` | RTL with the model |
 | Unknown outputs after RESET_N | 0 | 0 |  |  | `reset` | RTL and routed netlist |
 | Routing violations of the control | 0 | 0 |  |  | `flow` | routed control |
-| Setup slack, slow and fast with 5% derate | at least 0 ns | 7.83 ns |  |  | `flow` | routed control |
-| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.074 ns |  |  | `flow` | routed control |
+| Setup slack, slow and fast with 5% derate | at least 0 ns | 0 ns |  |  | `flow` | routed control |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.143 ns |  |  | `flow` | routed control |
 
-`offset_corners`, `ibias_pin`, `ota_gain`, `transfer_offset`, `reset_clocks`, `reset_level`,
-`startup` and `comparator_offset` are project rows. The flow's slack is the worst over its own
-slow and fast corners. The count moves with the kit's MIM capacitance corners (about 11% each
+`offset_corners`, `ibias_pin`, `ota_gain`, `loop_margin_low_current`, `loop_margin_cells`,
+`loop_margin_high_current`, `transfer_offset`, `reset_clocks`, `reset_level`, `standby`,
+`standby_fire`, `startup` and `comparator_offset` are project rows. The flow's slack is the
+worst over its own slow and fast corners, and the setup slack of 0 is on the output latches,
+whose data arrive while they are open (the next path has about 8 ns). The count moves with the kit's MIM capacitance corners (about 11% each
 way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 1 sigma) is a
 gain error of each channel of about 0.5%, which its calibration absorbs as well.
 `doc/datasheet.rst` gives these figures as a user guide.
 
-A clock of the whole channel costs 9.0 s of CPU at typical with the routed control
-(side-by-side slices of `make slice` on a quiet machine, commit a065a10, whose control equals
-that of 5b01a06). The Yosys netlist that the benches ran before cost 5.1 s. The 3 s that CI's
-budget aims at is not reached and stands in `signoff/pending` (design notes, Cost of a clock of
-the whole channel). The `channel` bench reads the first conversion after RESET_N (250 clocks),
-the `supply` bench 88 clocks, and the `agreement` bench times its interval with the control's
-reset path alone. `.ci/run` on that clone returned 0 after 2,593 s (43 minutes) of wall time
-on an otherwise idle machine, over the 30 minutes aimed at, because the three `channel`
-transients took about 40 minutes each (2,365 to 2,422 s). That miss stands in `signoff/pending`. The run used
-155.9 minutes of user and 1.3 minutes of system CPU (its own `times` line), within the 180
-minutes that a 2-core machine can finish inside CI's two hours.
+A clock of the whole channel costs about 13 s of CPU at typical with the standby control
+(13.1 s, `make slice` on the comparator's schematic, commit f59de4c; 12.0 s in slices on a loaded
+machine with the drawn comparator, commit f5113c0), against 9.5 s for the control before it.
+The 3 s that CI's budget aims at is not reached and stands in `signoff/pending` (design notes,
+Cost of a clock of the whole channel, Cost of a clock with the standby control). The `channel`
+bench reads the first conversion after RESET_N (250 clocks), the `supply` bench 88 clocks, the
+`standby` bench 20 clocks, and the `agreement` bench times its interval with the control's
+reset path alone. `.ci/run` on the clone of e2ad991 returned 0 after 3,633 s (61 minutes) of
+wall time on an otherwise idle machine, over the 30 minutes aimed at, because the three
+`channel` transients took 3,120 to 3,407 s. The run used 218.8 minutes of user and 1.5 minutes
+of system CPU (its own `times` line), over the 180 minutes that a 2-core machine can finish
+inside CI's two hours. Both misses stand in `signoff/pending`.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
@@ -306,15 +314,15 @@ routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 |---|---|---|
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 20 kOhm, lead network on the OTA output. Drawn and extracted | (with `bias`) |
-| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR SR latch, no static current. Drawn and extracted | 0.41 uA |
-| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, one-clock reset pulse, 15-bit counter, gated output latches and VALID strobe | 0.97 uA |
+| `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR3 SR latch with a reset input, no static current. Drawn and extracted | 0.41 uA |
+| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, clock gates of the comparator, counter and output latches, one-clock reset pulse, 15-bit counter, output latches and VALID strobe | 1.23 uA |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
 the extracted core and bias (`signoff sim signoff/oripstat.toml offset --corner typical
 --samples 0`). The comparator figure is the mean supply of the drawn comparator in its own
 `comparator` bench at typical, over the 30 samples of `signoff run signoff/comparator.toml`. The
-control's figure is what remains of the `supply` bench at typical (2.09 uA for the whole
-channel at 10 nA with the routed control, CI run of the Results section, commit 5b01a06) after
-the other two rows. The Yosys netlist that the benches ran before left 0.88 uA. The bench clock
-also charges the CLK pins of the comparator and the control, 0.24 uA at 2 MHz (`clock_ua` of
-the same run), which your clock driver supplies and the supply row does not include.
+control's figure is what remains of the `supply` bench at typical (2.35 uA for the whole
+channel at 10 nA, CI run of the Results section, commit e2ad991) after the other two rows. It
+now includes the charge of the comparator's clock, which the control's clock gate drives, and
+was 0.97 uA with the control before standby (commit 5b01a06). The bench clock charges the CLK
+pin of the control, 0.12 uA at 2 MHz (`clock_ua` of the same run), which your clock driver supplies and the supply row does not include.
