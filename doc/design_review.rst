@@ -270,7 +270,7 @@ that covers it. No limit of the specification was changed.
        (NOR3 on both sides) holds FIRE low while the control is held.
      - Project rows ``standby`` and ``standby_fire`` on the ``standby`` bench; the logic
        bench's standby and runt-edge cases; the transistor run at the runt edge in the design
-       notes (Conversion control).
+       notes (RESET_N asserted near a rising edge).
    * - P3
      - With RD of 10 kOhm and 6.5 to 7.3 MHz of OTA bandwidth, the crossover at 1 nA into
        1 nF lies below the cell's zero (26 to 35 deg).
