@@ -100,7 +100,7 @@ signoff check: setup $(LAYOUTS)
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control
-	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset comparator startup channel
+	signoff sim -j $(JOBS) --out build/crossings bench/crossings.toml loop transfer leakage offset comparator startup standby channel
 
 # Step VSET to 0.4 and 0.6 V with the reset switch closed at every corner, outside CI
 powerup: build/layout/core.gds build/layout/bias.gds
