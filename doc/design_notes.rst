@@ -936,6 +936,17 @@ offset). The comparator offset is the nominal trip of the drawn comparator, with
 The highest leakage, 1.93 pA at Z = 0.8 V, is at fast process, 70 C and 1.62 V, where the reset
 switch has the least reverse gate drive, so the 0.5 um switch needs no stacking.
 
+With the lead network, RD of 20 kOhm, the redrawn comparator and the standby control,
+``make crossings JOBS=7`` on commit f98abef (in the working tree, not a clean clone) ran every
+bench above and the ``standby`` bench at the six crossings, and every row was met. The worst
+figures were 71.8 degrees for ``stability``, 70.1 for ``loop_margin_low_current``, 63.1 for
+``loop_margin_cells`` (slow, low R and C, 10 nA into 1 nF) and 55.5 for
+``loop_margin_high_current`` (fast, 70 C, 1.62 V, 20 uA), 78.1 dB of OTA gain, 1.93 pA of
+leakage, 3.83 pA of transfer offset, -2.36 mV of nominal offset, 182 to 230 counts, the first
+reset within 1.0002 to 1.0007 clocks, Z within 1.27 mV of VRST after it, and FIRE at most
+0.7 mV in standby. The standby supply read 0.91 to 1.11 uA; its row is judged at typical
+alone and was not held at the crossings.
+
 Power-up
 --------
 

@@ -105,7 +105,10 @@ inside CI's two hours. Both misses stand in `signoff/pending`.
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
 with the Yosys netlist of commit 9f0bc0e and again with the routed control of commit 5b01a06
-(counts 182 to 230). The tables are in `doc/design_notes.rst`.
+(counts 182 to 230). With the lead network, the redrawn comparator and the standby control
+(commit f98abef), every bench met its rows at every crossing again, the new loop rows and the
+standby bench's FIRE row included (worst loop margin 55.5 degrees, counts 182 to 230). The
+tables and figures are in `doc/design_notes.rst`.
 
 The power-up of the electrode, VSET stepped with the reset switch closed and Ci discharged, is
 run by `make powerup` outside CI. On commit 683f460 WE settled within 1 mV of its final value in
