@@ -189,7 +189,7 @@ def main():
     g_foot = min(t[1] for t in block.tracks if t[0] == "G") - 0.2
     lead_size = 8.0
     lead_x, lead_y = g_x - lead_size / 2, g_foot - 3.2 - lead_size
-    across, up = mim_unit(sheet, lead_x, lead_y, lead_size)
+    _, up = mim_unit(sheet, lead_x, lead_y, lead_size)
     sheet.box("met4", g_x - 0.2, up[3] - 0.5, g_x + 0.2, g_foot + 0.5)
     sheet.cuts("via3", g_x - 0.1, g_foot + 0.1, g_x + 0.1, g_foot + 0.3, 0.2, 0.4)
 
@@ -206,8 +206,7 @@ def main():
     # Join the first unit's head to the capacitor's bottom plate on metal 2
     head = units[0][1]
     head_x = (head[0] + head[2]) / 2
-    plate_y = lead_y + lead_size / 2
-    rise = plate_y
+    rise = lead_y + lead_size / 2
     sheet.box("met1", head[0], head[1], head[2], rise + 0.3)
     sheet.box("met2", head_x - 0.3, rise - 0.3, lead_x - 0.4, rise + 0.3)
     sheet.box("met1", head_x - 0.2, rise - 0.2, head_x + 0.2, rise + 0.2)
