@@ -74,3 +74,6 @@ export NUM_CORES ?= 2
 
 # Slack of each corner after the final report
 export POST_FINAL_REPORT_TCL = $(CONTROL_DIR)/corners.tcl
+
+# Pin sides that the channel's layout expects
+export IO_CONSTRAINTS = $(CONTROL_DIR)/pins.tcl
