@@ -1,4 +1,4 @@
-"""Figures printed by ngspice"""
+"""SPICE numbers and the figures printed by ngspice"""
 
 import math
 import re
@@ -6,6 +6,13 @@ import re
 from . import MeasurementError
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# SPICE reads letters after the scale as a unit and drops them, so 1F is one femtofarad
+NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+SCALES = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+    "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
 
 # ngspice keeps going after some errors, so its log is searched for them as well as its exit status
 FAILURES = (
@@ -17,6 +24,15 @@ FAILURES = (
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"unknown subckt", re.IGNORECASE),
 )
+
+
+def number(text):
+    """Return the value of a SPICE number such as 1.3e-17, 0.21f or 2meg."""
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise MeasurementError(f"{text!r} is not a SPICE number")
+    mantissa, scale = match.groups()
+    return float(mantissa) * (SCALES[scale.lower()] if scale else 1.0)
 
 
 def failures(log):

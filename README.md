@@ -240,7 +240,7 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | `model/` | The real-number model of the analog channel |
 | `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), and `render.py`, which renders a GDS to PNG |
 | `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`) and the power-up measurement (`powerup_settle.py`) |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) and the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) |
 | `signoff/` | The four sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
 | `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints |
