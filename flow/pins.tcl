@@ -1,9 +1,12 @@
 # Pin sides of the control
 
-# Face the comparator and the core's switch
-# The channel places the comparator west of the control, so its clock, reset and the switch
-# driver leave on the west side.
-set_io_pin_constraint -region left:* -pin_names {fire compare_clk fire_reset rst_b}
+# Face the comparator
+# The channel places the comparator west of the control.
+set_io_pin_constraint -region left:* -pin_names {fire compare_clk fire_reset}
+
+# Face the core's reset switch
+# The switch line runs south from the control under the capacitor's grounded bottom plate.
+set_io_pin_constraint -region bottom:* -pin_names {rst_b}
 
 # Face the macro's north edge
 set outputs {clk reset_n ovf ovr valid}
