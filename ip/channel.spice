@@ -9,16 +9,4 @@ xcomparator VDD VSS compare_clk z VCMP fire_reset FIRE comparator
 xcontrol VDD VSS CLK RESET_N FIRE rst_b compare_clk fire_reset
 + COUNT_0 COUNT_1 COUNT_2 COUNT_3 COUNT_4 COUNT_5 COUNT_6 COUNT_7 COUNT_8 COUNT_9 COUNT_10 COUNT_11 COUNT_12 COUNT_13 COUNT_14 OVF OVR VALID control
 
-* estimated wire loads between blocks, 0.2 fF/um
-cw_z z VSS 16f
-cw_rst_b rst_b VSS 16f
-cw_fire FIRE VSS 8f
-cw_compare_clk compare_clk VSS 8f
-cw_fire_reset fire_reset VSS 8f
-cw_clk CLK VSS 20f
-cw_pbias pbias VSS 10f
-cw_pcas pcas VSS 10f
-cw_ncas ncas VSS 10f
-cw_nbias nbias VSS 10f
-
 .ends channel
