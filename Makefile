@@ -4,11 +4,13 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/oripstat.toml
 CONFIGS := signoff/oripstat.toml signoff/core.toml signoff/bias.toml signoff/comparator.toml
+MACRO_CONFIG := signoff/channel.toml
 BLOCKS := core bias comparator
 LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
+CONTROL := build/control
 
-.PHONY: setup test layout picture plots control channel slice flow flow-picture signoff check crossings powerup range clean
+.PHONY: setup test layout blocks macro macro-count picture plots control channel slice flow flow-picture signoff check crossings powerup range clean
 
 setup: $(VENV)/.installed
 
@@ -21,25 +23,39 @@ $(VENV)/.installed: requirements.txt
 test: setup control
 	$(VENV)/bin/python -m pytest tests
 
-# Draw the analog blocks
-layout: $(LAYOUTS)
+# Draw the analog blocks, then the channel as one macro with its LEF
+layout: blocks macro
+
+blocks: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/.installed
 	$(VENV)/bin/python layout/$*.py --out $@
+
+MACRO := build/layout/channel.gds build/layout/channel.lef
+OUTPUTS := FIRE $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
+
+macro: $(MACRO)
+
+build/layout/channel.gds: layout/channel.py layout/devices.py $(LAYOUTS) $(CONTROL)/control.spice
+	$(VENV)/bin/python layout/channel.py --out $@
+
+build/layout/channel.lef: build/layout/channel.gds scripts/write_lef.py
+	$(VENV)/bin/python scripts/write_lef.py $< $@ --cell channel --outputs "$(OUTPUTS)" \
+		--inouts WE --power VDD --ground VSS
 
 # Render the committed pictures of the blocks
 PICTURE_core := --width 920 --height 420
 PICTURE_bias := --width 480 --height 640
 PICTURE_comparator := --width 600 --height 800
+PICTURE_channel := --width 1000 --height 600
 
-picture: $(LAYOUTS)
-	$(foreach block,$(BLOCKS),$(VENV)/bin/python layout/render.py build/layout/$(block).gds \
+picture: $(LAYOUTS) build/layout/channel.gds
+	$(foreach block,$(BLOCKS) channel,$(VENV)/bin/python layout/render.py build/layout/$(block).gds \
 		doc/$(block)_layout.png $(PICTURE_$(block)) &&) true
 
 # Place and route the control, then write its routed netlist as SPICE
 # The benches read copies in build/control, because the flow bench empties build/flow when it
 # runs again.
-CONTROL := build/control
 FLOW_RESULTS := build/flow/results/sky130hd/control/base
 CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONTROL_PORTS := VDD VSS CLK RESET_N FIRE RST_B COMPARE_CLK FIRE_RESET $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
@@ -82,7 +98,8 @@ flow-picture: $(VENV)/.installed control
 # Run every configuration, then print the open rows
 # The drawn blocks' configurations start at once. The channel's configuration waits for the
 # routed control (and, in check, for the tests) and runs beside them, because its whole-channel
-# transients leave most cores idle for their last minutes. Its log is printed when it ends.
+# transients leave most cores idle for their last minutes. The macro's configuration needs the
+# routed control too, so it starts beside the channel's. Their logs are printed when they end.
 CORES := $(shell nproc)
 CHANNEL_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
@@ -91,11 +108,14 @@ FIRST_check := test
 
 signoff check: setup $(LAYOUTS)
 	@mkdir -p build; status=0; \
-	($(MAKE) --no-print-directory $(FIRST_$@) && signoff run -j $(CHANNEL_CORES) $(CONFIG)) \
+	($(MAKE) --no-print-directory $(FIRST_$@) && $(MAKE) --no-print-directory macro && \
+		{ signoff run -j 2 $(MACRO_CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
+		signoff run -j $(CHANNEL_CORES) $(CONFIG); result=$$?; wait $$macro || result=1; exit $$result; }) \
 		> build/signoff-channel.log 2>&1 & channel=$$!; \
 	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
 	wait $$channel || status=1; \
 	echo "--- $(FIRST_$@), then signoff run $(CONFIG)"; cat build/signoff-channel.log; \
+	echo "--- signoff run $(MACRO_CONFIG)"; cat build/signoff-macro.log 2>/dev/null || echo "not run"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
@@ -105,6 +125,10 @@ crossings: $(LAYOUTS) control
 # Step VSET to 0.4 and 0.6 V with the reset switch closed at every corner, outside CI
 powerup: build/layout/core.gds build/layout/bias.gds
 	signoff sim -j 2 --out build/powerup bench/powerup.toml powerup --at vset=0.4,0.6
+
+# Convert 100 nA on the extracted macro at typical, outside CI
+macro-count: $(MACRO)
+	signoff sim --out build/macro-count bench/macro.toml channel --corner typical
 
 # Run the model from 1 to 150 nA at every corner, the verified range that OVR bounds
 range: $(LAYOUTS) control

@@ -31,7 +31,7 @@ C9 z CLK 5p
 
 
 def netlist(body, ports="VDD VSS CLK rst_b"):
-    return f".subckt channel {ports}\n{body}\n.ends channel\n"
+    return f".subckt channel {ports}\n{body}\nCw99 xcontrol__1_ VSS 1f\n.ends channel\n"
 
 
 def coupling(text, logic=("CLK", "rst_b")):
@@ -81,11 +81,17 @@ def test_spice_numbers(text, value):
     (netlist("C1 z CLK"), "has no value"),
     (netlist("C1 z CLK {2*cw}"), "is not a SPICE number"),
     (netlist("C1 z CLK 1f m=2"), "multiplier"),
-    (netlist("R1 z CLK 1k"), "holds no capacitor"),
+    (".subckt channel VDD VSS CLK rst_b\nR1 z CLK 1k\n.ends channel\n", "holds no capacitor"),
     (netlist("C1 z CLK 1f").replace(".ends channel", ""), "before its .ends"),
 ])
 def test_refuses(text, message):
     with pytest.raises(MeasurementError, match=message):
+        coupling(text)
+
+
+def test_refuses_a_netlist_without_the_control():
+    text = ".subckt channel VDD VSS CLK rst_b\nC1 z CLK 1f\nC2 xcontrol_VPWR z 1f\n.ends channel\n"
+    with pytest.raises(MeasurementError, match="no net of the instance xcontrol_"):
         coupling(text)
 
 

@@ -142,5 +142,7 @@ def sum_coupling(text, cell, net, logic, prefix):
 
     if not capacitors:
         raise MeasurementError(f"{cell} holds no capacitor, so its parasitics are missing")
+    if start and not any(key.startswith(start) and key not in supplies for key in seen):
+        raise MeasurementError(f"{cell} has no net of the instance {prefix}, so its nets would go uncounted")
     by_net = {names[key]: value for key, value in totals.items()}
     return sum(by_net.values()), by_net
