@@ -463,3 +463,83 @@ picture below from that run.
 
 .. image:: control_layout.png
    :alt: Routed control
+
+Channel macro
+~~~~~~~~~~~~~
+
+The channel is delivered as one macro of 309.5 um x 185.5 um (57,418 um2) that passes DRC, LVS
+of the whole channel with the control's kit cells and the LEF check (``signoff run
+signoff/channel.toml``). VDD and VSS are 3 um straps of metal 4 that stay clear of the MIM
+array. Z runs 16 um from the core's capacitor to the comparator between VSS shields, and its
+extracted coupling to every clock and logic net is 0.542 fF against a limit of 5 fF, about
+0.1% of the swing (same run).
+
+.. image:: channel_layout.png
+   :alt: Channel macro
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Pin
+     - Metal
+     - Edge
+     - Position (um)
+   * - VSS
+     - met4
+     - west
+     - y 1 to 4
+   * - IBIAS
+     - met2
+     - west
+     - y 78
+   * - VSET
+     - met3
+     - west
+     - y 118
+   * - VDD
+     - met4
+     - west
+     - y 181.5 to 184.5
+   * - WE
+     - met3
+     - south
+     - x 160
+   * - VRST, VCMP
+     - met3
+     - east
+     - y 105, 106
+   * - FIRE
+     - met2
+     - north
+     - x 208
+   * - CLK, RESET_N, COUNT_0 to COUNT_14, OVF, OVR, VALID
+     - met2
+     - north
+     - x 221 to 274
+
+Positions are from the macro's lower left corner, rounded to 1 um. The LEF gives each pin's
+exact box.
+
+You get these views of the channel:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - Source
+   * - Schematic
+     - ``ip/channel.spice`` with the three blocks' subcircuits and the control's routed netlist
+   * - GDS
+     - ``build/layout/channel.gds``, written by ``make layout``
+   * - LEF
+     - ``build/layout/channel.lef``, written by ``make macro``
+   * - Extracted netlists
+     - The blocks' from ``signoff extract`` and the channel's from ``signoff run signoff/channel.toml``
+   * - Real-number model
+     - ``model/analog.sv``
+   * - RTL and flow
+     - ``rtl/control.sv`` and ``flow/``, routed by ``make control``
+
+The GDS, the LEF and the extracted netlists are build outputs.

@@ -695,6 +695,25 @@ OTA bandwidth of the extracted core
    or more on the extracted core. Without any load on G the margin at 100 nA fell to 49 degrees
    at slow, so the wiring on G was kept, and no row holds the bandwidth itself.
 
+Channel macro
+-------------
+
+Label points read as vectors
+   The first macro failed LVS with FIRE, VSS and Z on one net (``signoff run
+   signoff/channel.toml --only drc,lvs``). The script read a label's place as the text's
+   displacement, a vector, and a block's placement moves a vector without its offset. The via
+   on the comparator's FIRE label and FIRE's metal 4 line were drawn at the label's own
+   coordinates, 105 um south of the comparator, across the core. A connectivity trace of the
+   GDS with KLayout showed the line. The script now turns each label's place into a point
+   before it is placed.
+
+Ground tab merged with the plate
+   The via array that ties the core's ground tab to the south strap was drawn over 928 places
+   under the capacitor array, and KLayout's DRC found them without metal 3 around (via3.4_a).
+   The script took the tab as the wide metal 3 shape that reaches the ground strap, but the tab
+   touches the bottom plate, and the merged shape was the whole plate. The tab is now the part
+   of metal 3 inside the ground strap's rows.
+
 Whole channel
 -------------
 

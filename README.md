@@ -173,6 +173,82 @@ Two faults are planted as patches in `tests/cases/` for the drawn blocks.
 `core.toml` catches. `fault_reference_diode.patch` wires the bias reference as a diode at its
 own drain, in the schematic and the layout alike, which the `offset_corners` row catches.
 
+## Channel macro
+
+`layout/channel.py` places the drawn core, bias and comparator and the control's routed GDS
+from the flow, and joins them with wires of its own (`make layout` builds the blocks and the
+macro, `make macro` the macro and its LEF alone). The macro is 309.5 um x 185.5 um (57,418
+um2), and `signoff/channel.toml` signs it off as one block: DRC, LVS of the whole channel with
+the control's kit cells, the LEF and one row on its extraction.
+
+![Channel macro](doc/channel_layout.png)
+
+The core sits on the south edge with the bias mirrored to its west, so the bias's cascode and
+sink trunks face the core's bias inputs across a 15 um gap. NBIAS joins on one metal 2 row, and
+PCAS, NCAS and PBIAS each take a metal 3 column in the gap. The comparator sits over the top of
+the core's Z trunk, and Z rises 16 um on metal 3 into its input row, with VSS on metal 3 at both
+sides, metal 2 below and the middle VSS strap across it. The control is in the north-east
+corner, the far side from the conveyor's input pair. Its clock, reset and FIRE lines reach the
+comparator on metal 4 over the comparator's upper half, 23 um or more above the end of Z. RST_B
+leaves the control on its south side and runs on metal 2 under the capacitor's bottom plate to
+the switch, so the grounded plate lies between it and the top plate. VSS runs under the core,
+up the east side, where it takes the bottom plate's reset current, and across the macro between
+the two rows. VDD runs over the top row and down the west gap. No supply strap crosses the MIM
+array. The supply straps are 3 um of metal 4.
+
+`flow/pins.tcl` holds the control's pins to the sides that the macro expects: FIRE, the
+comparator's clock and its reset on the west, RST_B on the south, and CLK, RESET_N and the
+outputs on the north. `layout/channel.py` reads the control's outline and its pin boxes and
+labels from the GDS, draws its own metal over every pin it joins, and stops with an error when
+a pin is missing or on another side. `scripts/write_lef.py` writes `build/layout/channel.lef`
+from the GDS: the outline, every pin on its own metal, and obstructions over the rest of every
+metal layer that the macro uses.
+
+| Pin | Metal | Edge | Position (um) |
+|---|---|---|---|
+| VSS | met4 | west | y 1 to 4 |
+| IBIAS | met2 | west | y 78 |
+| VSET | met3 | west | y 118 |
+| VDD | met4 | west | y 181.5 to 184.5 |
+| WE | met3 | south | x 160 |
+| VRST | met3 | east | y 105 |
+| VCMP | met3 | east | y 106 |
+| FIRE | met2 | north | x 208 |
+| CLK, RESET_N, COUNT_0 to COUNT_14, OVF, OVR, VALID | met2 | north | x 221 to 274 |
+
+Positions are from the macro's lower left corner and rounded to 1 um. The LEF gives each pin's
+exact box.
+
+The macro's row is the coupling capacitance from Z to every clock and logic net (CLK, the
+comparator's clock, FIRE, RST_B, RESET_N, the comparator's reset, the outputs and every net of
+the control), summed from the extracted channel by `scripts/z_coupling.py`: at most 5 fF, about
+0.1% of the 0.5 V swing. It is 0.542 fF (`signoff run signoff/channel.toml` on commit
+d37c4c4): 0.468 fF to RST_B, where the switch track crosses the Z trunk inside the core, and
+0.074 fF to the comparator's clock inside the comparator. The wires that the macro draws add
+none. The comparator's own internal nodes (the input pair's drains, the tail and the latch)
+are not counted, because their coupling to Z is part of the comparator's characterised
+kickback. `fault_z_via_missing.patch` leaves out the one via on Z between the core and the
+comparator, which LVS of `channel.toml` catches.
+
+`signoff/oripstat.toml` keeps listing the leaf blocks with their layouts, because a listed
+parent hides its children's layouts, and its benches simulate the blocks' extractions with the
+control's routed netlist. The count at 100 nA on the extracted macro costs about 250 clocks of
+a flat netlist and does not fit beside the rest of CI, so `make macro-count` runs it at
+typical with `bench/macro.toml`. MACRO_COUNT_RESULT
+
+### Views
+
+| View | File | Made by |
+|---|---|---|
+| Schematic | `ip/channel.spice` with `ip/core.spice`, `ip/bias.spice`, `ip/comparator.spice` and the control's routed netlist | committed; `make control` writes the control's `build/control/control.spice` (with each net's capacitance) and `control_lvs.spice` (without) |
+| GDS | `build/layout/channel.gds` | `make layout` |
+| LEF | `build/layout/channel.lef` | `make macro` |
+| Extracted netlists | `build/extracted/BLOCK.spice` and the channel's in `build/signoff/channel/` | `signoff extract signoff/BLOCK.toml BLOCK`, `signoff run signoff/channel.toml` |
+| Real-number model | `model/analog.sv` | committed |
+| RTL and flow | `rtl/control.sv`, `flow/` | committed; `make control` routes it |
+
+The GDS, the LEF and the extracted netlists are build outputs and are not committed.
+
 ## Real-number model
 
 `model/analog.sv` models the analog part for Icarus: Z falls from the reset level by
@@ -224,7 +300,8 @@ Set up the Python tools, then run the tests and the whole sign-off:
 
 `make check` draws the blocks and routes the control first, because every bench of
 `signoff/oripstat.toml` simulates the blocks' extractions and the routed control. The drawn
-blocks' configurations start at once, and the channel's configuration follows the tests.
+blocks' configurations start at once, and the channel's configuration follows the tests, with
+the macro's beside it.
 `make channel` runs the main job alone: the whole channel converting 100 nA at the typical
 corner. `make test` runs the tests only, `make control` routes the control and writes its
 SPICE, and `make plots` runs the loop and model benches at every corner and redraws the
@@ -238,13 +315,13 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, and `channel`, which wires them with the routed `control` |
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
-| `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, and the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) and the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) |
-| `signoff/` | The four sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks), the locked limits and the pending list |
+| `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), the macro's script (`channel.py`), and `render.py`, which renders a GDS to PNG |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, and the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
+| `signoff/` | The five sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks, `channel.toml` for the macro), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
 | `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints |
-| `doc/` | The datasheet with its curves, the design review, the design notes and the pictures of the drawn blocks and the routed control |
+| `doc/` | The datasheet with its curves, the design review, the design notes and the pictures of the drawn blocks, the macro and the routed control |
 
 ## Ports of `channel`
 
@@ -259,7 +336,6 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | CLK | digital in | 2 MHz, 50% | |
 | RESET_N | digital in | active low | Holds the reset switch closed, clears the control and stops the comparator's and the counter's clocks (standby). Its release is synchronised to CLK falling. |
 | FIRE | digital out | | Comparator decision, held through the low phase of CLK. Low in standby. |
-
 | COUNT_0 to COUNT_14 | digital out | | Clock periods between the last two reset assertions, least significant bit first. They change only at a transfer and hold until the next. |
 | OVF | digital out | | The counter reached 32,767 and ended the conversion itself (current stopped, reversed or below about 0.6 nA). |
 | OVR | digital out | | The count is below 153, the count of 150 nA at the slow corner and the top of the verified range. |
