@@ -469,10 +469,10 @@ Channel macro
 
 The channel is delivered as one macro of 309.5 um x 185.5 um (57,418 um2) that passes DRC, LVS
 of the whole channel with the control's kit cells and the LEF check (``signoff run
-signoff/channel.toml``). VDD and VSS are 3 um straps of metal 4 that stay clear of the MIM
+signoff/channel.toml`` on commit ea142d4). VDD and VSS are 3 um straps of metal 4 that stay clear of the MIM
 array. Z runs 16 um from the core's capacitor to the comparator between VSS shields, and its
 extracted coupling to every clock and logic net is 0.542 fF against a limit of 5 fF, about
-0.1% of the swing (same run).
+0.1% of the swing (same run, on commit ea142d4).
 
 .. image:: channel_layout.png
    :alt: Channel macro

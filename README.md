@@ -223,7 +223,7 @@ The macro's row is the coupling capacitance from Z to every clock and logic net 
 comparator's clock, FIRE, RST_B, RESET_N, the comparator's reset, the outputs and every net of
 the control), summed from the extracted channel by `scripts/z_coupling.py`: at most 5 fF, about
 0.1% of the 0.5 V swing. It is 0.542 fF (`signoff run signoff/channel.toml` on commit
-d37c4c4): 0.468 fF to RST_B, where the switch track crosses the Z trunk inside the core, and
+ea142d4): 0.468 fF to RST_B, where the switch track crosses the Z trunk inside the core, and
 0.074 fF to the comparator's clock inside the comparator. The wires that the macro draws add
 none. The comparator's own internal nodes (the input pair's drains, the tail and the latch)
 are not counted, because their coupling to Z is part of the comparator's characterised
