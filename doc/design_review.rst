@@ -10,7 +10,8 @@ timed slices of the channel, which added E1 to E6 and five lesser points (L1 to 
 for the loop, the modes and CI was read against the built circuit, which added P1 to P5. The
 drawn channel was reviewed with its configurations, the flow's results and a simulation of the
 flow's netlist, which added F1 and two minor points, here FM1 and FM2 to keep them apart from
-M1 and M2 above. The table keeps each case that held, with the fix that the design carries and the test or run
+M1 and M2 above. The plan for the macro was read against signoff's checks for drawn blocks and
+the flow as installed, which added G1 to G5. The table keeps each case that held, with the fix that the design carries and the test or run
 that covers it. No limit of the specification was changed.
 
 .. list-table::
@@ -325,3 +326,37 @@ that covers it. No limit of the specification was changed.
        synthesis and a proof that the cut equals it.
      - Not covered. The hand-written path uses only cells that the routed netlist holds, and the
        ``agreement`` bench at typical gave the model's count (205) with it.
+   * - G1
+     - LVS fails on ideal elements, and the channel's schematic carried ten estimated wire loads
+       while the control's simulated netlist carries its SPEF capacitance.
+     - serious
+     - ``ip/channel.spice`` has no wire estimates, and ``make control`` also writes
+       ``build/control/control_lvs.spice`` without capacitance, which LVS reads.
+     - LVS of ``signoff/channel.toml``.
+   * - G2
+     - The flow's copy of the cell library differs from the kit's in four cells whose poly
+       around contacts breaks the kit's rules.
+     - serious
+     - The flow does not use them (``DONT_USE_CELLS`` in ``flow/config.mk``).
+     - DRC of ``signoff/channel.toml`` on the routed control in place.
+   * - G3
+     - A count on the extracted channel costs about 250 clocks after the flow, layouts and
+       extraction, and no wiring that passes LVS moves it out of its row.
+     - moderate
+     - The macro's row is Z's coupling to the clock and logic nets (5 fF at most), and the
+       extracted count is ``make macro-count``.
+     - The ``z_coupling`` row of ``signoff/channel.toml`` and the README's record of ``make
+       macro-count``.
+   * - G4
+     - The flow places the control's pins on any side and moves them with any change.
+     - serious
+     - ``flow/pins.tcl`` constrains the sides, and ``layout/channel.py`` reads the pin boxes
+       from the GDS and stops when one is missing or on another side.
+     - ``tests/test_channel_pins.py`` and LVS of ``signoff/channel.toml``.
+   * - G5
+     - The reset path cannot be cut from the routed netlist by name, because repair and clock
+       tree synthesis add buffers without the module's prefix and the path runs through the
+       counter's full-count term.
+     - minor
+     - Open, as FM2.
+     - Not covered.

@@ -18,7 +18,7 @@ CONTROL_SOUTH = ("rst_b",)
 CONTROL_NORTH = ("clk", "reset_n", "ovf", "ovr", "valid") + tuple(f"count[{bit}]" for bit in range(15))
 
 WIRE = {"met2": 0.3, "met3": 0.4, "met4": 0.4}
-STRAP = 3.0  # supply strap width, far above the reset's 0.3 mA peak and the logic's edges
+STRAP = 3.0  # supply strap width, far above the reset current of at most 0.38 mA peak
 
 
 def fail(message):
