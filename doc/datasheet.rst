@@ -472,7 +472,8 @@ of the whole channel with the control's kit cells and the LEF check (``signoff r
 signoff/channel.toml`` on commit ea142d4). VDD and VSS are 3 um straps of metal 4 that stay clear of the MIM
 array. Z runs 16 um from the core's capacitor to the comparator between VSS shields, and its
 extracted coupling to every clock and logic net is 0.542 fF against a limit of 5 fF, about
-0.1% of the swing (same run, on commit ea142d4).
+0.1% of the swing (same run, on commit ea142d4). The whole macro, extracted as one netlist,
+counts 205 at 100 nA at typical (``make macro-count`` on the macro of commit 4cac764).
 
 .. image:: channel_layout.png
    :alt: Channel macro

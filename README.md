@@ -234,7 +234,11 @@ comparator, which LVS of `channel.toml` catches.
 parent hides its children's layouts, and its benches simulate the blocks' extractions with the
 control's routed netlist. The count at 100 nA on the extracted macro costs about 250 clocks of
 a flat netlist and does not fit beside the rest of CI, so `make macro-count` runs it at
-typical with `bench/macro.toml`. MACRO_COUNT_RESULT
+typical with `bench/macro.toml`. On the macro of commit 4cac764 (its layout script unchanged
+since but for a comment) it counted 205 at 100 nA, the count of the channel bench with the
+blocks extracted one by one, with the first reset 1.0004 clocks long and Z within 0.23 mV of
+VRST at its end. The run took 77 minutes and 75.6 minutes of CPU, about 18 s a clock, and the
+bench's time-out is 300 minutes.
 
 ### Views
 
