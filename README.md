@@ -36,13 +36,15 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit e2ad991 (empty HOME, 8 cores). `signoff
+Figures from `.ci/run` on a clean clone of commit 77aa1be (empty HOME, 8 cores). `signoff
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
 for `comparator.toml`, and "SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty,
 arcs, reference, rebuilt, goals" (25 of 25 spec items, 3 of 3 planted faults caught) for
-`oripstat.toml`. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and
+`oripstat.toml`, and "SIGNOFF PASS channel: 7 passed; not applicable: rebuilt, goals" (the
+`z_coupling` row, 1 of 1 planted fault caught) for the macro's `channel.toml`. 202 tests
+passed. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and
 C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the row is not
 judged. In the Netlist column, "extracted blocks" means that the drawn core, bias and
 comparator were simulated from their capacitance-only extractions, and "control netlist" the
@@ -51,9 +53,9 @@ some of these rows "schematic", because the control and the benches' kit cells a
 
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 230 | 183 | `channel` | extracted blocks, control netlist |
-| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0002 | 1.0008 | 1.0004 | `channel` | extracted blocks, control netlist |
-| Z against VRST at the end of that reset | within 5 mV | -0.08 mV | 0.14 mV | 1.25 mV | `channel` | extracted blocks, control netlist |
+| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 229 | 182 | `channel` | extracted blocks, control netlist |
+| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0004 | 1.0008 | 1.0003 | `channel` | extracted blocks, control netlist |
+| Z against VRST at the end of that reset | within 5 mV | -0.06 mV | 0.65 mV | 1.20 mV | `channel` | extracted blocks, control netlist |
 | Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core and bias |
 | Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core, bias schematic |
 | Transfer offset current, Z at 0.8 and 1.3 V | within 10 pA | 2.61 pA | 2.96 pA | 3.11 pA | `transfer` | extracted core and bias |
@@ -66,9 +68,9 @@ some of these rows "schematic", because the control and the benches' kit cells a
 | Loop phase margin at 0.3, 1, 10 and 20 uA | at least 45 deg | 59.9 deg | 65.8 deg | 49.6 deg | `loop` | extracted core and bias |
 | OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core and bias |
 | IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | extracted core and bias |
-| Supply current at 10 nA | at most 4 uA | 2.35 uA |  |  | `supply` | extracted blocks, control netlist |
-| Supply current in standby, RESET_N low | at most 1.2 uA | 0.955 uA |  |  | `standby` | extracted blocks, control netlist |
-| FIRE in standby, highest level | at most 0.2 V | 0.4 mV | 0.3 mV | 0.7 mV | `standby` | extracted blocks, control netlist |
+| Supply current at 10 nA | at most 4 uA | 2.31 uA |  |  | `supply` | extracted blocks, control netlist |
+| Supply current in standby, RESET_N low | at most 1.2 uA | 0.950 uA |  |  | `standby` | extracted blocks, control netlist |
+| FIRE in standby, highest level | at most 0.2 V | 0.6 mV | 0.3 mV | 0.9 mV | `standby` | extracted blocks, control netlist |
 | Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.123% | 0.148% | 0.146% | `model` | model from extracted blocks |
 | Model against transistors at 100 nA | at most 2% | 0.00% | 0.43% | 0.55% | `agreement` | model, extracted blocks with the reset path |
 | Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.062% | 0.103% | 0.121% | `model` | model from extracted blocks |
@@ -78,11 +80,13 @@ some of these rows "schematic", because the control and the benches' kit cells a
 | Unknown outputs after RESET_N | 0 | 0 |  |  | `reset` | RTL and routed netlist |
 | Routing violations of the control | 0 | 0 |  |  | `flow` | routed control |
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 0 ns |  |  | `flow` | routed control |
-| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.143 ns |  |  | `flow` | routed control |
+| Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
+| Coupling from Z to the clock and logic nets (`channel.toml`) | at most 5 fF | 0.542 fF |  |  | `coupling` | extracted macro |
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `loop_margin_low_current`, `loop_margin_cells`,
 `loop_margin_high_current`, `transfer_offset`, `reset_clocks`, `reset_level`, `standby`,
-`standby_fire`, `startup` and `comparator_offset` are project rows. The flow's slack is the
+`standby_fire`, `startup`, `comparator_offset` and `z_coupling` are project rows. The
+coupling is read from the extraction, which is the same at every corner. The flow's slack is the
 worst over its own slow and fast corners, and the setup slack of 0 is on the output latches,
 whose data arrive while they are open (the next path has about 8 ns). The count moves with the kit's MIM capacitance corners (about 11% each
 way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 1 sigma) is a
@@ -96,10 +100,11 @@ The 3 s that CI's budget aims at is not reached and stands in `signoff/pending` 
 Cost of a clock of the whole channel, Cost of a clock with the standby control). The `channel`
 bench reads the first conversion after RESET_N (250 clocks), the `supply` bench 88 clocks, the
 `standby` bench 20 clocks, and the `agreement` bench times its interval with the control's
-reset path alone. `.ci/run` on the clone of e2ad991 returned 0 after 3,633 s (61 minutes) of
-wall time on an otherwise idle machine, over the 30 minutes aimed at, because the three
-`channel` transients took 3,120 to 3,407 s. The run used 218.8 minutes of user and 1.5 minutes
-of system CPU (its own `times` line), over the 180 minutes that a 2-core machine can finish
+reset path alone. `.ci/run` on the clone of 77aa1be returned 0 after 4,229 s (70 minutes) of
+wall time, over the 30 minutes aimed at, because the three `channel` transients set it (the
+`oripstat` spec check took 4,035 s). `make macro-count` ran beside it on one core for its first
+58 minutes. The run used 248.4 minutes of user and 2.0 minutes of system CPU (its own `times`
+line), over the 180 minutes that a 2-core machine can finish
 inside CI's two hours. Both misses stand in `signoff/pending`.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
@@ -280,8 +285,8 @@ The figures below are from the CI run of the Results section.
 
 | Bench | Figure | typical | slow | fast |
 |---|---|---|---|---|
-| `model` | `linearity_pct` | 0.210% | 0.175% | 0.141% |
-| `model` | `ac_error_pct` | 0.078% | 0.097% | 0.133% |
+| `model` | `linearity_pct` | 0.123% | 0.148% | 0.146% |
+| `model` | `ac_error_pct` | 0.062% | 0.103% | 0.121% |
 | `model` | count at 100 nA | 205 | 229 | 182 |
 | `agreement` | transistor count, first conversion | 205 | 230 | 183 |
 | `agreement` | `error_pct` | 0% | 0.435% | 0.546% |
@@ -405,7 +410,7 @@ the extracted core and bias (`signoff sim signoff/oripstat.toml offset --corner 
 --samples 0`). The comparator figure is the mean supply of the drawn comparator in its own
 `comparator` bench at typical, over the 30 samples of `signoff run signoff/comparator.toml`. The
 control's figure is what remains of the `supply` bench at typical (2.35 uA for the whole
-channel at 10 nA, CI run of the Results section, commit e2ad991) after the other two rows. It
+channel at 10 nA, CI run of commit e2ad991) after the other two rows. It
 now includes the charge of the comparator's clock, which the control's clock gate drives, and
 was 0.97 uA with the control before standby (commit 5b01a06). The bench clock charges the CLK
 pin of the control, 0.12 uA at 2 MHz (`clock_ua` of the same run), which your clock driver supplies and the supply row does not include.
