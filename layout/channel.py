@@ -5,12 +5,9 @@ import sys
 
 import klayout.db as db
 
-from devices import Sheet, write_cell
+from devices import LAYERS, TEXT, Sheet, write_cell
 
-DRAWING = {"met1": (68, 20), "met2": (69, 20), "met3": (70, 20), "met4": (71, 20)}
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PIN = {"met2": (69, 16), "met3": (70, 16)}
-CUT = {"via1": (68, 44), "via2": (69, 44), "via3": (70, 44)}
 
 # Sides of the control's pins, as flow/pins.tcl constrains them
 CONTROL_WEST = ("fire", "compare_clk", "fire_reset")
@@ -35,29 +32,34 @@ def read_block(layout, path, name):
     return cell
 
 
-def port(cell, name, layer):
-    """Label point and outline of the labelled metal of one port, in the block's own um."""
+def labelled(cell, name, layer):
+    """Label point of one port and the merged metal under it, in database units."""
     layout = cell.layout()
-    text = layout.find_layer(*LABEL[layer])
-    metal = db.Region(cell.shapes(layout.find_layer(*DRAWING[layer]))).merged()
+    text = layout.find_layer(*TEXT[layer])
+    metal = db.Region(cell.shapes(layout.find_layer(*LAYERS[layer]))).merged()
     for shape in cell.shapes(text).each() if text is not None else ():
         if shape.is_text() and shape.text.string == name:
             point = db.Point(shape.text.trans.disp.x, shape.text.trans.disp.y)
             hit = metal.interacting(db.Region(db.Box(point, point).enlarged(1)))
             if hit.is_empty():
                 fail(f"{cell.name}: label {name} has no {layer} under it")
-            return point.to_dtype(layout.dbu), hit.bbox().to_dtype(layout.dbu)
+            return point, hit
     fail(f"{cell.name}: no {name} label on {layer}")
+
+
+def port(cell, name, layer):
+    """Label point and outline of the labelled metal of one port, in the block's own um."""
+    point, hit = labelled(cell, name, layer)
+    dbu = cell.layout().dbu
+    return point.to_dtype(dbu), hit.bbox().to_dtype(dbu)
 
 
 def tracks(cell, name):
     """Metal 2 tracks that reach the metal 3 trunk of a net through a via."""
     layout = cell.layout()
-    point, _ = port(cell, name, "met3")
-    trunks = db.Region(cell.shapes(layout.find_layer(*DRAWING["met3"]))).merged()
-    trunk = trunks.interacting(db.Region(db.DBox(point, point).enlarged(0.001).to_itype(layout.dbu)))
-    cuts = db.Region(cell.shapes(layout.find_layer(*CUT["via2"]))) & trunk
-    metal = db.Region(cell.shapes(layout.find_layer(*DRAWING["met2"]))).merged()
+    _, trunk = labelled(cell, name, "met3")
+    cuts = db.Region(cell.shapes(layout.find_layer(*LAYERS["via2"]))) & trunk
+    metal = db.Region(cell.shapes(layout.find_layer(*LAYERS["met2"]))).merged()
     return sorted((p.bbox().to_dtype(layout.dbu) for p in metal.interacting(cuts).each()),
                   key=lambda box: box.center().y)
 
@@ -76,7 +78,7 @@ def control_pins(cell):
     outline = cell.dbbox()
     pins = {}
     for layer in PIN:
-        text = layout.find_layer(*LABEL[layer])
+        text = layout.find_layer(*TEXT[layer])
         shapes = layout.find_layer(*PIN[layer])
         if text is None or shapes is None:
             continue
@@ -183,7 +185,7 @@ def main():
     # the end of a short rise, and the control goes to the north-east corner, the far side
     # from the conveyor's input pair.
     z_point, z_trunk = port(core, "Z", "met3")
-    vin_point, vin_track = port(comparator, "VIN", "met2")
+    _, vin_track = port(comparator, "VIN", "met2")
     comparator_box = comparator.dbbox()
     row = 105.0
     comparator_at = db.DTrans(db.DVector(z_point.x + 3.0 - comparator_box.left, row))
@@ -223,7 +225,7 @@ def main():
     for x in (10.0, 30.0, 50.0, 100.0, 120.0):
         w.via(x, ground.center().y, "met2", "met4")
     strip = db.Region(ground.to_itype(layout.dbu))
-    metal3 = db.Region(core.shapes(layout.find_layer(*DRAWING["met3"]))).merged() & strip
+    metal3 = db.Region(core.shapes(layout.find_layer(*LAYERS["met3"]))).merged() & strip
     tab = next(p.bbox().to_dtype(layout.dbu) for p in metal3.each() if p.bbox().width() > 3000)
     sheet.cuts("via3", tab.left + 0.1, tab.bottom + 0.07, tab.right - 0.1, ground.top - 0.1, 0.2, 0.4)
 
@@ -300,7 +302,7 @@ def main():
     w.path("met4", (xs.center().x, xs_y), (x_trunk.center().x, xs_y), (x_trunk.center().x, x_y))
 
     # Bring WE down to the south edge, across the core's ground strap on metal 3
-    we_point, we_end = port(core, "WE", "met1")
+    _, we_end = port(core, "WE", "met1")
     we_x = we_end.center().x
     low = ground.top + 1.0
     w.via(we_x, we_end.center().y, "met1", "met2")
@@ -359,7 +361,7 @@ def main():
     w.wire("met4", vdd.center().x, vdd.top - 0.25, vdd.center().x, north_strap[1] - 0.2)
 
     # Feed the control's straps, VSS from below and VDD from above
-    for shape in control.shapes(layout.find_layer(*DRAWING["met4"])).each():
+    for shape in control.shapes(layout.find_layer(*LAYERS["met4"])).each():
         strap = control_at * shape.dbbox()
         if strap.bottom < placed_control.bottom + 3.0:
             sheet.box("met4", strap.left, middle_strap[0] + 0.5, strap.right, strap.bottom + 0.5)
@@ -373,7 +375,7 @@ def main():
     clock = comparator_at * clock
     _, reset = port(comparator, "RESET", "met2")
     reset = comparator_at * reset
-    fire_point, fire = port(comparator, "FIRE", "met3")
+    fire_point, _ = port(comparator, "FIRE", "met3")
     fire_at = comparator_at.trans(fire_point)
     drop_x = placed_comparator.right + 0.7
     starts = {

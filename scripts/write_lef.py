@@ -23,6 +23,11 @@ def microns(value, dbu):
     return "0" if text == "-0" else text
 
 
+def rect(box, dbu):
+    corners = " ".join(microns(value, dbu) for value in (box.left, box.bottom, box.right, box.top))
+    return f"RECT {corners} ;"
+
+
 def boxes(region, what):
     """Return the rectangles that make up a Manhattan region."""
     pieces = []
@@ -121,9 +126,7 @@ def write_macro(arguments):
         direction, use = pin_use(name, arguments)
         lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;",
                   "    PORT", f"      LAYER {metal} ;"]
-        for box in boxes(shape, f"pin {name}"):
-            corners = " ".join(microns(value, dbu) for value in (box.left, box.bottom, box.right, box.top))
-            lines.append(f"        RECT {corners} ;")
+        lines += [f"        {rect(box, dbu)}" for box in boxes(shape, f"pin {name}")]
         lines += ["    END", f"  END {name}"]
 
     # Cover every used metal except its pins
@@ -136,9 +139,8 @@ def write_macro(arguments):
             if pin_metal == metal:
                 pin_shapes += shape
         lines.append(f"    LAYER {metal} ;")
-        for box in boxes(db.Region(outline) - pin_shapes, f"obstruction on {metal}"):
-            corners = " ".join(microns(value, dbu) for value in (box.left, box.bottom, box.right, box.top))
-            lines.append(f"      RECT {corners} ;")
+        cover = boxes(db.Region(outline) - pin_shapes, f"obstruction on {metal}")
+        lines += [f"      {rect(box, dbu)}" for box in cover]
     if used:
         lines.append("  END")
     lines += [f"END {cell}", "", "END LIBRARY", ""]

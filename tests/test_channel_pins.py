@@ -31,7 +31,7 @@ def control(moved=None, missing=None):
             box, layer = db.DBox(at - 0.07, y, at + 0.07, y + 0.485), "met2"
         cell.shapes(layout.layer(*channel.PIN[layer])).insert(box)
         centre = box.center()
-        cell.shapes(layout.layer(*channel.LABEL[layer])).insert(db.DText(name, centre.x, centre.y))
+        cell.shapes(layout.layer(*channel.TEXT[layer])).insert(db.DText(name, centre.x, centre.y))
     return layout, cell
 
 
