@@ -10,7 +10,7 @@ LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 CONTROL := build/control
 
-.PHONY: setup test layout blocks macro macro-count picture plots control channel slice flow flow-picture signoff check crossings powerup range clean
+.PHONY: setup test layout blocks macro macro-count picture plots control channel channel-transistors slice flow flow-picture signoff check crossings powerup range clean
 
 setup: $(VENV)/.installed
 
@@ -61,15 +61,37 @@ CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CONTROL_PORTS := VDD VSS CLK RESET_N FIRE RST_B COMPARE_CLK FIRE_RESET $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
 ROUTED := 6_final.cdl 6_final.spef 6_final.def 6_final.v 6_final.gds
 
-control: $(CONTROL)/control.spice
+control: $(CONTROL)/control.spice $(CONTROL)/cut/logic_cells.toml
 
 $(CONTROL)/control.spice: rtl/control.sv $(wildcard flow/*) scripts/cdl_to_control.py
 	bash flow/run.sh
 	rm -rf $(CONTROL) && mkdir -p $(CONTROL)
-	cp $(addprefix $(FLOW_RESULTS)/,$(ROUTED)) $(CONTROL)/
+	cp $(addprefix $(FLOW_RESULTS)/,$(ROUTED) 6_final.odb 6_final.sdc) $(CONTROL)/
 	$(PYTHON) scripts/cdl_to_control.py $(CONTROL)/6_final.cdl $(CONTROL)/6_final.spef $@ \
 		--cells $(CELLS)/spice/sky130_fd_sc_hd.spice --ports "$(CONTROL_PORTS)" \
 		--lvs $(CONTROL)/control_lvs.spice
+
+# Cut the routed control at its analog boundary, with the logic's delays at every corner
+# Each corner's delays come from the kit's Liberty nearest to it in process, supply and
+# temperature. The project's corners use the flow's own slow and fast libraries.
+LIBERTY := $(CELLS)/lib/sky130_fd_sc_hd__
+CUT_CORNERS := typical:tt_025C_1v80 slow:ss_n40C_1v60 fast:ff_100C_1v95 \
+	fast_hot_low_supply:ff_100C_1v65 slow_cold_high_supply:ss_n40C_1v76 typical_cold:tt_025C_1v80 \
+	typical_hot:tt_100C_1v80 slow_low_rc:ss_n40C_1v60 fast_high_rc:ff_100C_1v95
+CUT_NAMES := $(foreach corner,$(CUT_CORNERS),$(firstword $(subst :, ,$(corner))))
+
+$(CONTROL)/cut/logic_cells.toml: $(CONTROL)/control.spice scripts/cut_control.py scripts/logic_cells.py flow/sdf.tcl
+	rm -rf $(CONTROL)/cut $(CONTROL)/sdf && mkdir -p $(CONTROL)/sdf
+	$(foreach corner,$(CUT_CORNERS),LIBERTY=$(LIBERTY)$(lastword $(subst :, ,$(corner))).lib RESULTS=$(CONTROL) \
+		SDF=$(CONTROL)/sdf/$(firstword $(subst :, ,$(corner))).sdf openroad -exit -no_init flow/sdf.tcl \
+		> $(CONTROL)/sdf/$(firstword $(subst :, ,$(corner))).log 2>&1 &&) true
+	$(PYTHON) scripts/cut_control.py --verilog $(CONTROL)/6_final.v --cdl $(CONTROL)/6_final.cdl \
+		--spef $(CONTROL)/6_final.spef --def $(CONTROL)/6_final.def --cells $(CELLS)/spice/sky130_fd_sc_hd.spice \
+		--verilog-library $(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v \
+		--ports "$(CONTROL_PORTS)" --whole $(CONTROL)/control.spice --out $(CONTROL)/cut \
+		$(foreach corner,$(CUT_CORNERS),--liberty $(firstword $(subst :, ,$(corner)))=$(LIBERTY)$(lastword $(subst :, ,$(corner))).lib \
+			--sdf $(firstword $(subst :, ,$(corner)))=$(CONTROL)/sdf/$(firstword $(subst :, ,$(corner))).sdf)
+	$(PYTHON) scripts/logic_cells.py $@ --file $(CONTROL)/cut/logic_cells.txt
 
 # Run the loop and model benches at every corner and draw the datasheet's curves
 plots: $(LAYOUTS) control
@@ -81,8 +103,13 @@ plots: $(LAYOUTS) control
 channel: $(LAYOUTS) control
 	signoff sim $(CONFIG) channel --corner typical
 
+# Convert with the whole control as transistors at every corner, outside CI
+channel-transistors: $(LAYOUTS) control
+	signoff sim -j 3 --out build/channel-transistors bench/transistors.toml channel
+
 # Time a slice of the channel deck that signoff writes: CPU of the operating point and of a clock
 # CONFIG=... slices the deck of another configuration, for example one without a layout key.
+# CONFIG=bench/transistors.toml slices the channel with the whole control as transistors.
 slice: $(LAYOUTS) control
 	$(PYTHON) scripts/time_slice.py --bench channel --corner typical --config $(CONFIG)
 
@@ -103,18 +130,21 @@ flow-picture: $(VENV)/.installed control
 CORES := $(shell nproc)
 CHANNEL_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+CELLS_CONFIG := $(CONTROL)/cut/logic_cells.toml
 FIRST_signoff := control
 FIRST_check := test
 
 signoff check: setup $(LAYOUTS)
 	@mkdir -p build; status=0; \
 	($(MAKE) --no-print-directory $(FIRST_$@) && $(MAKE) --no-print-directory macro && \
+		signoff run -j 2 $(CELLS_CONFIG) --only logic && \
 		{ signoff run -j 2 $(MACRO_CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
 		signoff run -j $(CHANNEL_CORES) $(CONFIG); result=$$?; wait $$macro || result=1; exit $$result; }) \
 		> build/signoff-channel.log 2>&1 & channel=$$!; \
 	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
 	wait $$channel || status=1; \
-	echo "--- $(FIRST_$@), then signoff run $(CONFIG)"; cat build/signoff-channel.log; \
+	echo "--- $(FIRST_$@), the logic check of the control's kit cells, then signoff run $(CONFIG)"; \
+		cat build/signoff-channel.log; \
 	echo "--- signoff run $(MACRO_CONFIG)"; cat build/signoff-macro.log 2>/dev/null || echo "not run"; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 

@@ -5,7 +5,7 @@
 .option klu
 
 .include $ROOT/bench/fixture.spice
-.include $ROOT/ip/channel.spice
+.include $ROOT/bench/channel_cut.spice
 
 * bench levels through their source resistances
 vvdd vdd_source 0 {vdd}
@@ -26,7 +26,7 @@ vreset reset_source 0 pwl(0 0 1.125u 0 1.13u {vdd})
 rreset reset_source reset_n 50
 
 xchannel vdd 0 we vset vrst vcmp ibias clk reset_n fire
-+ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid channel
++ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid channel_cut
 xcell we 0 randles iana=100n
 
 .control

@@ -37,9 +37,11 @@ rrst rst_source vrst 10
 xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * connect the blocks under test
-xcomparator vdd_comparator 0 clk z vcmp 0 fire comparator
-* The switch is closed by the control's reset path alone, from the fixture.
-xreset vdd_control 0 clk reset_n fire rst_b reset_path
+* The control is cut at its analog boundary. Its six boundary cells are transistors on their own
+* ammeter, and its logic runs in Icarus and draws nothing.
+xcomparator vdd_comparator 0 compare_clk z vcmp fire_reset fire comparator
+xcontrol vdd_control 0 clk reset_n fire rst_b compare_clk fire_reset
++ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid control_cut
 
 * sweep a second comparator slowly
 * The triangle moves 0.3 mV per clock, so each trip is resolved to 0.3 mV and the decision at
@@ -65,6 +67,8 @@ xprobe vdd 0 clk probe_in probe_ref 0 probe_fire comparator
 .meas tran release_clocks param='(release_start-release)/period'
 
 * measure the control delay from CLK falling and the RST_B edges
+* The delay runs through the logic's clock tree and register with the corner's SDF delays, and
+* the RST_B edges are those of the transistor driver.
 .meas tran clock_fall_before param='floor((reset_first-502.5n)/period)*period+502.5n'
 .meas tran control_delay_ns param='(reset_first-clock_fall_before)*1e9'
 .meas tran rst_b_fall trig v(rst_b) val={0.9*vdd} fall=1 targ v(rst_b) val={0.1*vdd} fall=1
@@ -73,6 +77,7 @@ xprobe vdd 0 clk probe_in probe_ref 0 probe_fire comparator
 .meas tran rst_b_rise_ns param='rst_b_rise*1e9'
 
 * measure the comparator delay at the end of the first conversion
+* CLK reaches the comparator through the control's transistor clock gate.
 .meas tran fire_first when v(fire)={vdd/2} rise=1 td=10u
 .meas tran clock_rise_before param='floor((fire_first-252.5n)/period)*period+252.5n'
 .meas tran delay_ns param='(fire_first-clock_rise_before)*1e9'
@@ -103,6 +108,6 @@ xprobe vdd 0 clk probe_in probe_ref 0 probe_fire comparator
 .meas tran comparator_mean avg i(vcomparator_current) from=5u to=245u
 .meas tran control_mean avg i(vcontrol_current) from=5u to=245u
 .meas tran idd_comparator_ua param='abs(comparator_mean)*1e6'
-.meas tran idd_reset_path_ua param='abs(control_mean)*1e6'
+.meas tran idd_boundary_cells_ua param='abs(control_mean)*1e6'
 
 .end

@@ -154,9 +154,18 @@ module logic_tb;
     always @(posedge clk)
         clk_rise_ns = $realtime;
 
+    // allow the routed cells their clear time
+    // The kit's models take UNIT_DELAY (1 ns) to clear, so on the routed netlist RESET_N takes
+    // effect 1 ns after it falls, and a clock edge inside that 1 ns still acts.
+`ifdef ROUTED
+    localparam real CLEAR_NS = 1.0;
+`else
+    localparam real CLEAR_NS = 0.0;
+`endif
+
     always @(posedge compare_clk) begin
         compare_rise_ns = $realtime;
-        if (reset_n !== 1'b1 && clk_rise_ns > reset_fall_ns) begin
+        if (reset_n !== 1'b1 && clk_rise_ns > reset_fall_ns + CLEAR_NS) begin
             standby_edges++;
             fail("comparator clock rose while RESET_N was low");
         end
@@ -176,8 +185,19 @@ module logic_tb;
             fail("RST_B released before the comparator's first clock");
     end
 
-    always @(dut.interval or dut.switch_open or dut.done or valid) begin
-        if (reset_n !== 1'b1 && $realtime > reset_fall_ns) begin
+    // read the counter inside the control
+    // The routed netlist keeps each counter bit as a net of its own, so ROUTED gathers them.
+`ifdef ROUTED
+    wire [14:0] interval = {dut.\interval[14] , dut.\interval[13] , dut.\interval[12] , dut.\interval[11] ,
+                            dut.\interval[10] , dut.\interval[9] , dut.\interval[8] , dut.\interval[7] ,
+                            dut.\interval[6] , dut.\interval[5] , dut.\interval[4] , dut.\interval[3] ,
+                            dut.\interval[2] , dut.\interval[1] , dut.\interval[0] };
+`else
+    wire [14:0] interval = dut.interval;
+`endif
+
+    always @(interval or dut.switch_open or dut.done or valid) begin
+        if (reset_n !== 1'b1 && $realtime > reset_fall_ns + CLEAR_NS) begin
             standby_edges++;
             fail("counter or strobe moved while RESET_N was low");
         end

@@ -722,6 +722,70 @@ Second reset missing at slow
    puts 11.5% more on Z, the count rises to 228 and the second reset fell past the end of the
    run. The bench now releases RESET_N at 1 us and runs 248 us (496 clocks).
 
+Co-simulated control
+--------------------
+
+The ``channel``, ``agreement`` and ``decision`` benches run the control cut at its analog
+boundary (``scripts/cut_control.py``, written by ``make control``). The six cells with a pin on
+FIRE, RST_B, COMPARE_CLK or FIRE_RESET stay kit transistor cells, and the other 135 run in
+Icarus as the kit's Verilog models inside ngspice, with each corner's delays from an SDF that
+OpenROAD writes from the routed database. A clock of the channel then costs 0.71 s of CPU at
+typical instead of about 13 s (``make slice``). The notes below record what failed on the way.
+
+SDF that Icarus could not read
+   The flow's SDF, as OpenSTA writes it, gave Icarus four kinds of error: interconnect entries
+   (it asks for ``-ginterconnect``), timing checks (not supported), escaped instance names such
+   as ``switch_open$_DFF_PN0_`` and ``output_latch[1].held_bit`` (not found), and min::max
+   triples without a typical value (``Chosen value not defined``). With all four the RST_B edge
+   in a bare Icarus run came at the CLK edge itself, with no delay. The cut script now keeps the
+   logic cells' IOPATH entries alone, writes the typical value, and gives the instances plain
+   names in the SDF and in the logic's Verilog alike. ``make control`` fails on any SDF line in
+   the log of a bare run. Wire delays are left out because the transistor side carries no wire
+   resistance either.
+
+A keyword as an instance name
+   The wrapper first named the logic's instance ``logic``, which is a SystemVerilog keyword, and
+   iverilog stopped on it. It is ``routed`` now.
+
+The SDF's path in the model line
+   ``sim_args=["...vvp" "+sdf=/path"]`` stopped ngspice with ``Undefined parameter [work]``,
+   because its parameter reader took the ``=`` inside the string for an assignment. The
+   plusarg is ``+sdf+/path``.
+
+Kit cells of the cut netlist
+   signoff includes a per-corner netlist as it is and adds no kit cells for it, so the first
+   run stopped on ``unknown subckt ... sky130_fd_sc_hd__nand2_1``. The cut netlist carries the
+   kit's own subcircuits of its six cell types. A deck that also holds the whole control defines
+   them twice, and ngspice keeps the first of two identical definitions with a warning.
+
+The clock's slow edge at a bridge
+   With CLK bridged straight into the logic, the ``fidelity`` bench put the cut's RST_B edges
+   3.0 ns (typical) and 3.4 ns (slow) after the whole control's, against a limit of 2 ns, and
+   at fast the cut lost one low pulse of the clock tree, missed the first COMPARE_CLK pulse and
+   decided one clock early (36 mismatches). The bench drives CLK with 5 ns edges, and an
+   adc_bridge sees a crossing only at the next time point of ngspice, which can lie 2 to 3 ns
+   past it. The clock's first buffer (clkbuf_0_clk) now stays transistors, so the clock enters
+   the logic with that buffer's own edge of about 100 ps.
+
+Output delay of the co-simulation
+   With the clock's first buffer on the boundary the cut's RST_B edges were still 1.1 to 2.0 ns
+   late, 2.006 ns at slow. d_cosim delays every output of the logic by its ``delay`` parameter,
+   1 ns by default, on top of the SDF's cell delays. At 1 ps and 10 ps the Icarus shim
+   reported tens of time reversals in a run, because ngspice stepped back behind the logic's
+   time after a truncated step, and at 100 ps it still did once at slow. At 300 ps no run
+   reported one, and the cut's RST_B edges came 0.3 to 1.1 ns after the whole control's. The
+   rest at slow is the SDF, whose slow Liberty (ss, 1.60 V, -40 C) is slower than the
+   transistors at 0 C and 1.62 V. Every bench on the cut now fails on a message of the shim.
+
+Routed netlist in the logic bench
+   The self-checking logic bench on the routed netlist first gave 49 failures against 0 on the
+   RTL (``signoff sim signoff/oripstat.toml logic``). Forty-eight were the check that nothing
+   moves while RESET_N is low: the kit's models clear their flops 1 ns (UNIT_DELAY) after
+   RESET_N falls, where the RTL clears in the same instant. The last was a runt case, RESET_N
+   10 ps before a CLK edge, which let the comparator's clock gate pass one whole pulse because
+   run cleared 1 ns later. Every count, OVF and OVR matched. On the routed netlist the bench
+   now takes RESET_N to act 1 ns after it falls, and the RTL keeps its zero-time check.
+
 Real-number model
 -----------------
 

@@ -11,7 +11,10 @@ for the loop, the modes and CI was read against the built circuit, which added P
 drawn channel was reviewed with its configurations, the flow's results and a simulation of the
 flow's netlist, which added F1 and two minor points, here FM1 and FM2 to keep them apart from
 M1 and M2 above. The plan for the macro was read against signoff's checks for drawn blocks and
-the flow as installed, which added G1 to G5. The table keeps each case that held, with the fix that the design carries and the test or run
+the flow as installed, which added G1 to G5. The macro was reviewed with a clean-clone CI run,
+held-out runs of the loop and a trial of the routed control inside ngspice, which added H1 to
+H5, of which H1 is taken up here. The plan for the co-simulated control was read against the
+routed netlist and that trial, which added K1 to K5. The table keeps each case that held, with the fix that the design carries and the test or run
 that covers it. No limit of the specification was changed.
 
 .. list-table::
@@ -321,11 +324,13 @@ that covers it. No limit of the specification was changed.
        control's path from FIRE to RST_B in the bench fixture, so a change to that path in the
        RTL does not reach them.
      - minor
-     - Open. The path also runs through the counter's full-count term, so it cannot be cut from
-       the routed netlist by name. It needs the path as a module of its own kept through
-       synthesis and a proof that the cut equals it.
-     - Not covered. The hand-written path uses only cells that the routed netlist holds, and the
-       ``agreement`` bench at typical gave the model's count (205) with it.
+     - The hand-written path is gone. Both benches run the routed control cut at its analog
+       boundary (H1), so the whole path from FIRE to RST_B is the routed netlist, partly as
+       transistors and partly as the kit's Verilog models with the flow's delays. No cut by
+       name and no proof of a separate module are needed.
+     - ``tests/test_cut_control.py`` (the two parts hold every placed cell once), the
+       ``agreement`` and ``decision`` benches, and the ``fidelity`` bench against the whole
+       control as transistors.
    * - G1
      - LVS fails on ideal elements, and the channel's schematic carried ten estimated wire loads
        while the control's simulated netlist carries its SPEF capacitance.
@@ -358,5 +363,59 @@ that covers it. No limit of the specification was changed.
        tree synthesis add buffers without the module's prefix and the path runs through the
        counter's full-count term.
      - minor
-     - Open, as FM2.
-     - Not covered.
+     - Closed with FM2. The cut follows the analog boundary nets, not a module's name.
+     - As FM2.
+   * - H1
+     - CI cannot land from a 2-core machine. ``.ci/run`` on 77aa1be used 248 minutes of user
+       CPU, 160 of them in the three 250-clock ``channel`` transients at about 13 s a clock, and
+       an array of four channels multiplies it.
+     - serious
+     - The control is cut at its analog boundary, and its logic runs in Icarus inside ngspice
+       through d_cosim in the ``channel``, ``agreement`` and ``decision`` benches. ``supply``
+       and ``standby`` keep the whole control as transistors. A short bench at every corner
+       runs one decision and reset both ways and holds them together.
+     - ``make slice`` and the CI time and CPU in the README, the ``fidelity`` bench's rows.
+   * - K1
+     - A kit Verilog model that differs from its transistors, or a COUNT bridge on the wrong
+       bit, passes a comparison of RST_B and Z alone, and 2,030 counts leave COUNT_11 to
+       COUNT_14 and OVF at 0.
+     - serious
+     - The ``fidelity`` bench compares every output and cut net a quarter clock after each CLK
+       edge. signoff's ``logic`` check holds each kit cell type of the logic part to its
+       Verilog model at every corner. The logic bench runs on the routed netlist as well, with
+       its 1 nA and stall cases. A walking one checks the wrapper's port order.
+     - The ``fidelity_mismatches`` row, ``signoff run build/control/cut/logic_cells.toml
+       --only logic`` in CI, the ``logic_bench_routed`` row, ``tests/test_cut_control.py``.
+   * - K2
+     - Unit delays put the cut's RST_B edge 1.5 to 2 ns ahead of the transistors' at slow, the
+       whole 2 ns tolerance.
+     - serious
+     - The logic takes each corner's cell delays from an SDF that OpenROAD writes from the
+       routed database with the kit's Liberty nearest that corner, annotated in the wrapper.
+       ``make control`` fails when Icarus reports any SDF message.
+     - The ``fidelity_rst_b_edges`` row at every corner.
+   * - K3
+     - Two 30-clock whole-transistor runs at three corners cost about 45 minutes beside the cut
+       runs.
+     - moderate
+     - The short bench runs about eight clocks. The cut channel was timed with ``make slice``
+       before the rest, and the README lists each bench's CPU.
+     - The README's CPU table and the ``ci:`` rows of ``signoff/pending``.
+   * - K4
+     - A bridge band of 30% to 70% of the supply turned every output unknown in the trial, and
+       no run failed on an unknown at the cut.
+     - serious
+     - Every bridge into the logic switches at half the supply, out of it at 0 and the supply,
+       with delays of 1 ps and edges of 50 ps. The wrapper reports each unknown or floating
+       state on a cut net after RESET_N's release.
+     - The ``channel_unknown_events``, ``agreement_unknown_events``,
+       ``decision_unknown_events`` and ``fidelity_unknown_events`` rows.
+   * - K5
+     - RST_B coupling 20 fF into Z on the macro passes a one-clock, 5 mV reset, and Z a few
+       millivolts above VCMP cannot come from a real operating point while the closed switch
+       holds it at VRST.
+     - serious
+     - The short bench holds VRST's source at VCMP plus 2 mV during reset and raises it to
+       1.3 V after release, with a reset-swing row. The macro's half of the case is the next
+       step's.
+     - The ``fidelity_reset_swing`` row.

@@ -3,6 +3,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -15,6 +16,9 @@ CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs
 LIBRARY = [str(CELLS / "primitives.v"), str(CELLS / "sky130_fd_sc_hd.v")]
 ROUTED = pathlib.Path("build/control/6_final.v")
 TIMEOUT_S = 600
+
+# cases that take the counter to its top bits and to OVF
+TOP_CASES = ("1 nA", "stall")
 
 
 class BenchError(Exception):
@@ -36,30 +40,74 @@ def run(command, log, **options):
     return result.stdout
 
 
-def simulate(work, label, sources):
+def simulate(work, label, sources, defines=()):
     """Compile the sources with the kit's cell models, run them and return the log."""
     for path in LIBRARY:
         if not pathlib.Path(path).exists():
             raise BenchError(f"{path} is missing")
     binary = work / f"{label}.vvp"
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", f"-I{CELLS}", "-o", str(binary),
-         *sources, *LIBRARY], work / f"{label}.compile.log")
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", *(f"-D{name}" for name in defines),
+         f"-I{CELLS}", "-o", str(binary), *sources, *LIBRARY], work / f"{label}.compile.log")
     return run(["vvp", "-n", str(binary)], work / f"{label}.log")
 
 
-def logic(work):
-    output = simulate(work, "logic", ["bench/logic_tb.sv", "rtl/control.sv", "model/analog.sv"])
+def require_routed():
+    """Stop unless make control has copied the routed netlist out of the flow."""
+    if not ROUTED.exists():
+        raise BenchError(f"{ROUTED} is missing; run make control first")
+
+
+def case_results(text, label):
+    """Count and OVF of every result that the logic bench printed for one case."""
+    results = []
+    prefix = f"{label}: "
+    for line in text.splitlines():
+        if not line.startswith(prefix):
+            continue
+        match = re.fullmatch(r"(?:conversion \d+ )?count (\d+) ovf ([01]) ovr [01]\b.*", line[len(prefix):])
+        if not match:
+            raise MeasurementError(f"garbled result '{line.strip()}'")
+        results.append((int(match.group(1)), match.group(2) == "1"))
+    if not results:
+        raise MeasurementError(f"no result of the '{label}' case in the log")
+    return results
+
+
+def highest_result(text, label):
+    """Highest count that one case printed, with its OVF."""
+    return max(case_results(text, label))
+
+
+def echo(output, label):
     for line in output.splitlines():
         if not line.startswith("failures ="):
-            print(f"  {line}")
+            print(f"  {label}: {line}")
+
+
+def logic(work):
+    require_routed()
+
+    # run the bench on the RTL
+    output = simulate(work, "logic", ["bench/logic_tb.sv", "rtl/control.sv", "model/analog.sv"])
+    echo(output, "rtl")
     failures = read_figure(output, "failures")
     print(f"failures = {failures}")
 
+    # run the same bench on the routed netlist
+    output = simulate(work, "logic_routed", ["bench/logic_tb.sv", str(ROUTED), "model/analog.sv"],
+                      defines=["ROUTED"])
+    echo(output, "routed")
+    routed_failures = read_figure(output, "failures")
+
+    # show that the counter's top bits and OVF ran on the routed netlist
+    for label in TOP_CASES:
+        count, ovf = highest_result(output, label)
+        print(f"  routed: {label} case reached count {count} (binary {count:015b}), OVF {int(ovf)}")
+    print(f"routed_failures = {routed_failures}")
+
 
 def reset(work):
-    # take the routed netlist that make control copied out of the flow
-    if not ROUTED.exists():
-        raise BenchError(f"{ROUTED} is missing; run make control first")
+    require_routed()
 
     # run the test on the RTL and on the routed netlist
     total = 0

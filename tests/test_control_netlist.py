@@ -13,7 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 ROUTED_DEF = ROOT / "build/control/6_final.def"
 FILL = re.compile(r"^sky130_fd_sc_hd__fill_\d+$")
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
-CONFIGURATIONS = sorted((ROOT / "signoff").glob("*.toml")) + [ROOT / "bench/crossings.toml"]
+CONFIGURATIONS = sorted((ROOT / "signoff").glob("*.toml")) + [ROOT / "bench/crossings.toml",
+                                                          ROOT / "bench/transistors.toml"]
 
 
 def read(path):

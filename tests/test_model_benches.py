@@ -35,7 +35,7 @@ def test_decks_take_every_field():
                            early_s="1e-06", late_s="1.1e-05", wire_f="1.6e-14", stop_s="1.47e-05", **paths),
         decks.COMPARATOR.format(ramp_high=0.83, ramp_low=0.77, ramp_start_s="2e-06", ramp_end_s="5.2e-05",
                                 stop_s="5.4e-05", **paths),
-        decks.CHANNEL.format(current_a="1e-07", stop_s="0.0001275", **paths),
+        decks.CHANNEL.format(current_a="1e-07", stop_s="0.0001275", channel="/c.spice", **paths),
     ]
     for text in texts:
         assert "num_threads=1" in text

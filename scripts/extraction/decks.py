@@ -243,13 +243,13 @@ echo "trip_v = $&trip"
 .end
 """
 
-# The interval needs only the path from FIRE to RST_B of the control, so its kit cells stand in
-# for the routed control, which costs seconds of CPU a clock. The blocks are wired and
-# loaded as in the channel.
+# The channel as the channel bench wires it, with the control cut at its analog boundary, so
+# that its logic runs in Icarus and a clock costs a fraction of a second.
 CHANNEL = """oripstat channel, one conversion after RESET_N
 .include {header}
 .include {netlist}
 .include {fixture}
+.include {channel}
 .option num_threads=1
 
 * use KLU, as the channel bench does
@@ -273,29 +273,18 @@ rclk clk_source clk 50
 vreset reset_source 0 pwl(0 0 1.125u 0 1.13u {{vdd}})
 rreset reset_source reset_n 50
 
-* blocks as the channel wires them, with its wire estimates
-xbias vdd 0 ibias pbias pcas ncas nbias bias
-xcore vdd 0 vset we vrst rst_b z x x pbias pcas ncas nbias core
-xcomparator vdd 0 clk z vcmp 0 fire comparator
-xreset vdd 0 clk reset_n fire rst_b reset_path
-cw_z z 0 16f
-cw_rst_b rst_b 0 16f
-cw_fire fire 0 8f
-cw_clk clk 0 20f
-cw_pbias pbias 0 10f
-cw_pcas pcas 0 10f
-cw_ncas ncas 0 10f
-cw_nbias nbias 0 10f
+xchannel vdd 0 we vset vrst vcmp ibias clk reset_n fire
++ count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid channel_cut
 xcell we 0 randles iana={current_a}
 
 .control
 set num_threads=1
-save v(rst_b) v(vdd_source)
+save v(xchannel.rst_b) v(vdd_source)
 tran 20n {stop_s}
 meas tran supply_level avg v(vdd_source)
 let half = supply_level / 2
-meas tran release_time when v(rst_b)=$&half rise=1
-meas tran assertion_time when v(rst_b)=$&half fall=1
+meas tran release_time when v(xchannel.rst_b)=$&half rise=1
+meas tran assertion_time when v(xchannel.rst_b)=$&half fall=1
 echo "release_s = $&release_time"
 echo "assertion_s = $&assertion_time"
 .endc

@@ -27,10 +27,11 @@ def corner_paths():
     return header, netlist, folder
 
 
-def run_deck(name, text, folder, names):
+def run_deck(name, text, folder, names, with_log=False):
     """Write a deck into folder/name, run ngspice on it and return the named figures.
 
-    A non-zero exit, a failure in the log or a missing figure raises MeasurementError.
+    A non-zero exit, a failure in the log or a missing figure raises MeasurementError. With
+    with_log, the log is returned beside the figures.
     """
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
@@ -47,13 +48,18 @@ def run_deck(name, text, folder, names):
     if result.returncode != 0:
         raise MeasurementError(f"{name}: ngspice exited with status {result.returncode}, see {work}")
     try:
-        return figures(log, names)
+        found = figures(log, names)
     except MeasurementError as error:
         raise MeasurementError(f"{name}: {error}, see {work}") from error
+    return (found, log) if with_log else found
 
 
-def fixture_path():
-    path = ROOT / "bench" / "fixture.spice"
+def bench_file(name):
+    path = ROOT / "bench" / name
     if not path.is_file():
         raise MeasurementError(f"{path} does not exist; run from the project root")
     return path
+
+
+def fixture_path():
+    return bench_file("fixture.spice")

@@ -391,10 +391,57 @@ either counter edge. Only the two flip-flops of the RESET_N synchroniser see CLK
 
 You run the two Icarus benches with `signoff sim signoff/oripstat.toml logic --corner typical`
 and `... reset ...`. `bench/logic_tb.sv` runs the control around the real-number model and
-checks every count against the model's own equation and parameters. `bench/reset_tb.sv`
+checks every count against the model's own equation and parameters, once on the RTL
+(`logic_bench` row) and once on the routed `6_final.v` with the kit's cell models
+(`logic_bench_routed` row). On the routed netlist its 1 nA case reads 19,902 counts, with
+bits 8 to 14 in use, and its stall case reaches the full count 32,767 with OVF. There the bench
+takes RESET_N to act 1 ns after it falls, the kit models' unit delay. `bench/reset_tb.sv`
 counts the unknown output bits after RESET_N is asserted from power-up, on the RTL and on the
 routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter at 0, which the
 `logic_bench` row catches.
+
+### Co-simulated control
+
+A clock of the channel with the whole routed control as kit transistors costs about 13 s of
+CPU, and the analog blocks alone cost a fraction of that. The `channel`, `agreement`,
+`decision` and `fidelity` benches therefore run the control cut at its analog boundary, as
+mixed-signal sign-off does. `make control` writes the cut with `scripts/cut_control.py` from
+the routed netlist, so the cut follows any change of the RTL or the flow.
+
+| Part | Cells (routed netlist of this release) | Simulated as |
+|---|---|---|
+| Boundary | Every cell with a pin on FIRE, RST_B, COMPARE_CLK, FIRE_RESET or CLK: the RST_B driver (buf_2), the comparator's clock gate, the VALID flop, the FIRE_RESET inverter, the NAND that reads FIRE, the NOR that takes FIRE_RESET and the clock's first buffer. 7 cells | Kit transistor cells with each net's extracted capacitance |
+| Logic | The other 134 cells: synchroniser, clock tree below its first buffer, counter, output latches and their gates | The kit's Verilog models in Icarus inside ngspice (d_cosim), with the corner's cell delays from an SDF that OpenROAD writes from the routed database |
+
+The clock's first buffer is on the boundary because the bench drives CLK with 5 ns edges, and a
+bridge sees a crossing only at the next time point of ngspice, up to 3 ns late. Each net that
+crosses the cut has one bridge. Into the logic it switches at half the supply, out of it at 0
+and the supply, with 1 ps of delay and 50 ps edges, because XSPICE's defaults of 1 ns would move
+every edge that crosses. The logic's own outputs take 300 ps. With 100 ps, ngspice stepped
+back behind Icarus's time after a truncated time step at the slow corner. A net that the boundary cells or a port drive into the
+logic keeps its extracted capacitance and the Liberty input capacitance of the logic pins on
+it. FIRE reaches the logic through its transistor NAND, and RST_B, COMPARE_CLK and FIRE_RESET
+leave through their transistor drivers, so no bridge stands between two analog blocks. Each
+corner takes the kit Liberty nearest to it (typical tt_025C_1v80, slow ss_n40C_1v60, fast
+ff_100C_1v95), and the SDF keeps the cells' path delays only, because Icarus reads neither
+interconnect delays nor timing checks and the transistor side carries no wire resistance.
+`make control` fails when a bare Icarus run of the logic reports any SDF message. The wrapper
+prints every unknown or floating state on a cut net after RESET_N's release, and every bench
+on the cut prints their count as `unknown_events`, whose rows are 0.
+
+Three checks hold the cut to the whole control. signoff's own `logic` check drives the
+transistors of each kit cell type of the logic part (22 types) through every input vector and
+state at the three corners and compares them with the cell's Verilog model. `make control`
+writes its configuration, `build/control/cut/logic_cells.toml`, and CI runs it with
+`--only logic`. Its `liberty` and `arcs` checks would judge the kit's own timing tables, which
+differ from ngspice by 6 to 13% in leakage and some delays and are not the project's to mend,
+so they are not run. The logic bench runs on the routed netlist (above). The `fidelity` bench
+runs one decision and one reset at every corner twice, with the whole control as transistors
+and with the cut control, and compares every output and cut net a quarter clock after each
+CLK edge and RST_B's edges. `make channel-transistors` runs the `channel` bench with the whole
+control as transistors at the three corners outside CI (`bench/transistors.toml`). The
+`supply` and `standby` benches keep the whole control as transistors, because they measure
+its current.
 
 ## Blocks
 
