@@ -458,8 +458,13 @@ violation and 0.143 ns of hold slack at worst over the slow and fast corners wit
 (``make control`` on commit e00c476). The worst setup slack is 0 on the output latches, whose
 data arrive while they are open, and the next path has about 8 ns. Its routed netlist, 142
 cells and the tap cells on 1,339 um2 of cell area, is the control that every transistor bench
-simulates, with the extracted capacitance of each net. ``make flow-picture`` redraws the
-picture below from that run.
+simulates, with the extracted capacitance of each net. The ``supply`` and ``standby`` benches
+simulate all of it as kit transistors. The conversion benches cut it at its analog boundary:
+the 16 cells on FIRE, RST_B, COMPARE_CLK and FIRE_RESET, the registers that drive them and
+their clock path stay kit transistors, and the rest runs as the kit's Verilog models in Icarus
+inside ngspice with the corner's cell delays.
+Converting 100 nA with the whole control as transistors gave the same counts at the three
+corners. ``make flow-picture`` redraws the picture below from that run.
 
 .. image:: control_layout.png
    :alt: Routed control

@@ -726,11 +726,12 @@ Co-simulated control
 --------------------
 
 The ``channel``, ``agreement`` and ``decision`` benches run the control cut at its analog
-boundary (``scripts/cut_control.py``, written by ``make control``). The six cells with a pin on
-FIRE, RST_B, COMPARE_CLK or FIRE_RESET stay kit transistor cells, and the other 135 run in
-Icarus as the kit's Verilog models inside ngspice, with each corner's delays from an SDF that
-OpenROAD writes from the routed database. A clock of the channel then costs 0.71 s of CPU at
-typical instead of about 13 s (``make slice``). The notes below record what failed on the way.
+boundary (``scripts/cut_control.py``, written by ``make control``). The 16 cells with a pin
+on FIRE, RST_B, COMPARE_CLK or FIRE_RESET, the registers that drive them and the clock path to
+their clock pins stay kit transistor cells, and the other 125 run in Icarus as the kit's
+Verilog models inside ngspice, with each corner's delays from an SDF that OpenROAD writes from
+the routed database. A clock of the channel then costs 1.74 s of CPU at typical instead of
+13.6 s (``make slice``). The notes below record what failed on the way.
 
 SDF that Icarus could not read
    The flow's SDF, as OpenSTA writes it, gave Icarus four kinds of error: interconnect entries
@@ -755,7 +756,7 @@ The SDF's path in the model line
 Kit cells of the cut netlist
    signoff includes a per-corner netlist as it is and adds no kit cells for it, so the first
    run stopped on ``unknown subckt ... sky130_fd_sc_hd__nand2_1``. The cut netlist carries the
-   kit's own subcircuits of its six cell types. A deck that also holds the whole control defines
+   kit's own subcircuits of its cell types. A deck that also holds the whole control defines
    them twice, and ngspice keeps the first of two identical definitions with a warning.
 
 The clock's slow edge at a bridge
@@ -764,18 +765,30 @@ The clock's slow edge at a bridge
    at fast the cut lost one low pulse of the clock tree, missed the first COMPARE_CLK pulse and
    decided one clock early (36 mismatches). The bench drives CLK with 5 ns edges, and an
    adc_bridge sees a crossing only at the next time point of ngspice, which can lie 2 to 3 ns
-   past it. The clock's first buffer (clkbuf_0_clk) now stays transistors, so the clock enters
-   the logic with that buffer's own edge of about 100 ps.
+   past it. With the clock's first buffer as transistors the mismatches went, and the RST_B
+   edges came 1.1 to 2.0 ns late (2.006 ns at slow).
 
 Output delay of the co-simulation
-   With the clock's first buffer on the boundary the cut's RST_B edges were still 1.1 to 2.0 ns
-   late, 2.006 ns at slow. d_cosim delays every output of the logic by its ``delay`` parameter,
-   1 ns by default, on top of the SDF's cell delays. At 1 ps and 10 ps the Icarus shim
-   reported tens of time reversals in a run, because ngspice stepped back behind the logic's
-   time after a truncated step, and at 100 ps it still did once at slow. At 300 ps no run
-   reported one, and the cut's RST_B edges came 0.3 to 1.1 ns after the whole control's. The
-   rest at slow is the SDF, whose slow Liberty (ss, 1.60 V, -40 C) is slower than the
-   transistors at 0 C and 1.62 V. Every bench on the cut now fails on a message of the shim.
+   d_cosim delays every output of the logic by its ``delay`` parameter, 1 ns by default, on
+   top of the SDF's cell delays, and the rest of the lateness at slow is the SDF, whose slow
+   Liberty (ss, 1.60 V, -40 C) is slower than the transistors at 0 C and 1.62 V. A shorter
+   delay did not hold. At 1 ps and 10 ps the Icarus shim reported tens of time reversals in a
+   run, because ngspice stepped back behind the logic's time after a truncated step, at 100 ps
+   it still did once in the ``fidelity`` bench at slow, and at 300 ps three times in the 500
+   clocks of the ``decision`` bench at slow. The cut now keeps every edge that leaves the
+   control towards the analog blocks out of the logic: the registers that drive a boundary
+   cell (switch_open, run and done) and the clock path from CLK to every clock pin of the
+   transistor part stay transistors as well, 16 cells in all, and the logic's outputs keep
+   the 1 ns. The RST_B edges then agree within 0.06, 0.10 and 0.04 ns at typical, slow and fast.
+   A clock of the cut channel costs 1.74 s of CPU against 0.71 s with six cells on the
+   boundary (``make slice``). Every bench on the cut fails on a message of the shim.
+
+A schematic for the cut at slow and fast
+   The first whole CI run with the cut (clean clone of 7fa696e) measured the ``channel`` bench
+   at typical only. At slow and fast signoff stopped with ``schematic of control_cut: there is
+   no file ip/control_cut.spice``, the library's schematic pattern applied to a cell that has
+   only a per-corner netlist. A ``signoff sim`` run at one corner had not shown it. The cell now
+   names the typical cut netlist as its schematic, and the runs start at every corner.
 
 Routed netlist in the logic bench
    The self-checking logic bench on the routed netlist first gave 49 failures against 0 on the

@@ -384,7 +384,7 @@ that covers it. No limit of the specification was changed.
        edge. signoff's ``logic`` check holds each kit cell type of the logic part to its
        Verilog model at every corner. The logic bench runs on the routed netlist as well, with
        its 1 nA and stall cases. A walking one checks the wrapper's port order.
-     - The ``fidelity_mismatches`` row, ``signoff run build/control/cut/logic_cells.toml
+     - The ``fidelity_levels`` row, ``signoff run build/control/cut/logic_cells.toml
        --only logic`` in CI, the ``logic_bench_routed`` row, ``tests/test_cut_control.py``.
    * - K2
      - Unit delays put the cut's RST_B edge 1.5 to 2 ns ahead of the transistors' at slow, the
@@ -392,7 +392,10 @@ that covers it. No limit of the specification was changed.
      - serious
      - The logic takes each corner's cell delays from an SDF that OpenROAD writes from the
        routed database with the kit's Liberty nearest that corner, annotated in the wrapper.
-       ``make control`` fails when Icarus reports any SDF message.
+       ``make control`` fails when Icarus reports any SDF message. The registers that drive
+       the boundary cells and the clock path from CLK to every clock pin of the transistor
+       part stay transistors too, so no edge that leaves the control towards the analog blocks
+       passes a bridge or d_cosim's 1 ns output delay.
      - The ``fidelity_rst_b_edges`` row at every corner.
    * - K3
      - Two 30-clock whole-transistor runs at three corners cost about 45 minutes beside the cut

@@ -12,11 +12,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from cdl_to_control import (ConversionError, parse_cdl, parse_spef, plain_name, port_key,  # noqa: E402
                             read_cell_pins, read_text, spice_value, SUPPLY_PINS)
 
-# nets that an analog block drives or reads, and the bench's clock
-# The bench drives CLK with 5 ns edges, and a bridge sees a threshold crossing only at the next
-# time point, which can lie 2 to 3 ns past it. The clock's first buffer stays transistors, so
-# the clock enters the logic with the buffer's own sharp edge.
-BOUNDARY = ("fire", "rst_b", "compare_clk", "fire_reset", "clk")
+# nets that an analog block drives or reads
+BOUNDARY = ("fire", "rst_b", "compare_clk", "fire_reset")
 FILL = re.compile(r"^sky130_fd_sc_hd__(fill|decap|tapvpwrvgnd)_\d+$")
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+|\S+)\s*\((.*?)\);", re.S | re.M)
 PIN = re.compile(r"\.(\w+)\s*\(\s*(\\\S+\s|[^()\s]*)\s*\)")
@@ -90,7 +87,7 @@ def block(text, start):
 
 
 def read_liberty_pins(text, cells, source="Liberty"):
-    """Map each cell to {pin: (direction, capacitance in F)} from a Liberty library."""
+    """Map each cell to {pin: (direction, capacitance in F, clock)} from a Liberty library."""
     unit = re.search(r'capacitive_load_unit\s*\(\s*([\d.]+)\s*,\s*"?(\w+)"?\s*\)', text)
     if not unit or unit.group(2).lower() not in ("ff", "pf"):
         raise ConversionError(f"{source}: no capacitive_load_unit in fF or pF")
@@ -109,24 +106,60 @@ def read_liberty_pins(text, cells, source="Liberty"):
                 raise ConversionError(f"{source}: pin {pin.group(1)} of {cell} has no direction")
             capacitance = re.search(r'^\s*capacitance\s*:\s*([\d.eE+-]+)', contents, re.M)
             farads = float(capacitance.group(1)) * scale if capacitance else 0.0
-            pins[pin.group(1)] = (direction.group(1), farads)
+            clock = re.search(r'^\s*clock\s*:\s*"?true"?', contents, re.M) is not None
+            pins[pin.group(1)] = (direction.group(1), farads, clock)
         found[cell] = pins
     return found
 
 
-def partition(instances, ports, boundary=BOUNDARY):
+def partition(instances, ports, pins, boundary=BOUNDARY):
     """Split the instances into the transistor part and the logic part.
 
-    Every cell with a pin on a boundary net stays transistors. Returns the two lists of
-    instance names.
+    Every cell with a pin on a boundary net stays transistors, with every register that drives
+    one of them and the clock path from CLK to each of their clock pins, so that every edge
+    that leaves the control towards the analog blocks comes from transistors. pins maps each
+    cell type to {pin: (direction, capacitance, clock)}. Returns the two lists of instance
+    names, in the netlist's order.
     """
     missing = [net for net in boundary if net not in ports and not any(
         net in instance["pins"].values() for instance in instances)]
     if missing:
         raise ConversionError(f"boundary nets {missing} are not in the netlist")
-    transistor = [instance["name"] for instance in instances
-                  if any(net in boundary for net in instance["pins"].values())]
-    logic = [instance["name"] for instance in instances if instance["name"] not in transistor]
+    driver = {}
+    for instance in instances:
+        for pin, net in instance["pins"].items():
+            if net is not None and pins[instance["cell"]][pin][0] == "output":
+                driver[net] = instance
+    chosen = {instance["name"] for instance in instances
+              if any(net in boundary for net in instance["pins"].values())}
+
+    # add the registers that drive the boundary cells
+    def inputs(instance, clock=None):
+        return [net for pin, net in instance["pins"].items() if net is not None
+                and pins[instance["cell"]][pin][0] != "output"
+                and (clock is None or pins[instance["cell"]][pin][2] == clock)]
+
+    def is_register(instance):
+        return any(value[2] for value in pins[instance["cell"]].values())
+
+    by_name = {instance["name"]: instance for instance in instances}
+    for name in sorted(chosen):
+        for net in inputs(by_name[name]):
+            if net in driver and is_register(driver[net]):
+                chosen.add(driver[net]["name"])
+
+    # add the clock path back to CLK or to a transistor cell
+    for name in sorted(chosen):
+        for net in inputs(by_name[name], clock=True):
+            while net in driver and driver[net]["name"] not in chosen:
+                cell = driver[net]
+                chosen.add(cell["name"])
+                through = inputs(cell, clock=True) or inputs(cell)
+                if len(through) != 1:
+                    raise ConversionError(f"{cell['name']} on the clock path of {name} has {len(through)} inputs")
+                net = through[0]
+    transistor = [instance["name"] for instance in instances if instance["name"] in chosen]
+    logic = [instance["name"] for instance in instances if instance["name"] not in chosen]
     return transistor, logic
 
 
@@ -307,7 +340,7 @@ def cut_netlist(cdl_instances, cell_pins, verilog_instances, transistor, logic_p
         if instance["name"] in transistor:
             continue
         for pin, net in instance["pins"].items():
-            direction, farads = logic_pins[instance["cell"]][pin]
+            direction, farads, _ = logic_pins[instance["cell"]][pin]
             if net in inward and direction != "output":
                 reader_load[net] = reader_load.get(net, 0.0) + farads
     capacitors = []
@@ -331,13 +364,14 @@ def cut_netlist(cdl_instances, cell_pins, verilog_instances, transistor, logic_p
         f"* Icarus as the kit's Verilog models with the delays of {sdf_path}.",
         "",
         "* Bridges switch at half the supply with near-zero delays, because XSPICE's 1 ns defaults",
-        "* would shift every edge that crosses the cut. The logic's outputs take 300 ps, because",
-        "* with 100 ps or less ngspice stepped back behind the logic's own time after a truncated",
-        "* time step, which the Icarus shim reports as a time reversal.",
+        "* would shift every edge that crosses the cut. The logic's own outputs keep d_cosim's 1 ns,",
+        "* because with 300 ps or less ngspice stepped back behind the logic's time after a",
+        "* truncated time step (a time reversal in the Icarus shim). No edge that leaves the",
+        "* control towards the analog blocks comes from the logic.",
         ".model cut_into_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model cut_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}",
         "+ t_rise=50e-12 t_fall=50e-12 input_load=1e-15",
-        f".model control_logic d_cosim simulation=\"ivlng\" delay=300e-12",
+        f".model control_logic d_cosim simulation=\"ivlng\" delay=1e-9",
         f"+ sim_args=[\"{model_path}\" \"+sdf+{sdf_path}\"]",
         "",
         f".subckt {subckt} {' '.join(order)}",
@@ -512,11 +546,12 @@ def cut(arguments):
     print(f"cut_control: {len(instances)} placed cells in {arguments.verilog}")
 
     # split at the boundary nets
-    transistor, logic = partition(instances, ports)
     used = sorted({instance["cell"] for instance in instances})
     pins = {corner: read_liberty_pins(read_text(path), used, path) for corner, path in libraries.items()}
+    first = next(iter(pins.values()))
+    transistor, logic = partition(instances, ports, first)
     directions = {cell: {pin: value[0] for pin, value in cell_pins_.items()}
-                  for cell, cell_pins_ in next(iter(pins.values())).items()}
+                  for cell, cell_pins_ in first.items()}
     inward, outward = crossings(instances, ports, transistor, directions)
     if "reset_n" not in inward:
         raise ConversionError("RESET_N does not enter the logic, so the wrapper cannot watch its release")

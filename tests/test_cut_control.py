@@ -23,26 +23,35 @@ SMALL = """module control (clk, fire, rst_b, count);
 
  wire a;
  wire \\b[0] ;
+ wire c;
+ wire q;
 
  sky130_fd_sc_hd__inv_1 first (.A(clk), .Y(a));
  sky130_fd_sc_hd__nand2_1 reader (.A(fire), .B(a), .Y(\\b[0] ));
  sky130_fd_sc_hd__inv_1 \\bit$[0]  (.A(\\b[0] ), .Y(count[0]));
- sky130_fd_sc_hd__buf_2 driver (.A(a), .X(rst_b));
+ sky130_fd_sc_hd__clkbuf_1 buffer (.A(clk), .X(c));
+ sky130_fd_sc_hd__dfrtp_1 state (.CLK(c), .D(\\b[0] ), .RESET_B(a), .Q(q));
+ sky130_fd_sc_hd__buf_2 driver (.A(q), .X(rst_b));
  sky130_fd_sc_hd__conb_1 tie (.HI(count[1]), .LO());
 endmodule
 """
 
-DIRECTIONS = {
-    "sky130_fd_sc_hd__inv_1": {"A": "input", "Y": "output"},
-    "sky130_fd_sc_hd__nand2_1": {"A": "input", "B": "input", "Y": "output"},
-    "sky130_fd_sc_hd__buf_2": {"A": "input", "X": "output"},
-    "sky130_fd_sc_hd__conb_1": {"HI": "output", "LO": "output"},
+PINS = {
+    "sky130_fd_sc_hd__inv_1": {"A": ("input", 2e-15, False), "Y": ("output", 0, False)},
+    "sky130_fd_sc_hd__nand2_1": {"A": ("input", 2e-15, False), "B": ("input", 2e-15, False),
+                                 "Y": ("output", 0, False)},
+    "sky130_fd_sc_hd__buf_2": {"A": ("input", 2e-15, False), "X": ("output", 0, False)},
+    "sky130_fd_sc_hd__clkbuf_1": {"A": ("input", 2e-15, False), "X": ("output", 0, False)},
+    "sky130_fd_sc_hd__dfrtp_1": {"CLK": ("input", 2e-15, True), "D": ("input", 2e-15, False),
+                                 "RESET_B": ("input", 2e-15, False), "Q": ("output", 0, False)},
+    "sky130_fd_sc_hd__conb_1": {"HI": ("output", 0, False), "LO": ("output", 0, False)},
 }
+DIRECTIONS = {cell: {pin: value[0] for pin, value in pins.items()} for cell, pins in PINS.items()}
 
 
 def small_cut():
     _, ports, instances = cut_control.read_verilog(SMALL)
-    transistor, logic = cut_control.partition(instances, ports, boundary=("fire", "rst_b"))
+    transistor, logic = cut_control.partition(instances, ports, PINS, boundary=("fire", "rst_b"))
     inward, outward = cut_control.crossings(instances, ports, transistor, DIRECTIONS)
     return ports, instances, transistor, logic, inward, outward
 
@@ -60,10 +69,20 @@ def test_small_netlist_is_cut_at_its_boundary_cells():
     ports, _, transistor, logic, inward, outward = small_cut()
     assert ports == {"clk": "input", "fire": "input", "rst_b": "output", "count[0]": "output",
                      "count[1]": "output"}
-    assert transistor == ["reader", "driver"]
+    assert transistor == ["reader", "buffer", "state", "driver"]
     assert logic == ["first", "bit$[0]", "tie"]
     assert inward == ["b[0]", "clk"]
     assert outward == ["a", "count[0]", "count[1]"]
+
+
+def test_register_and_its_clock_path_follow_the_boundary():
+    _, ports, instances = cut_control.read_verilog(SMALL)
+    no_register = {**PINS, "sky130_fd_sc_hd__dfrtp_1": {
+        pin: (value[0], value[1], False) for pin, value in PINS["sky130_fd_sc_hd__dfrtp_1"].items()}}
+    transistor, _ = cut_control.partition(instances, ports, no_register, boundary=("fire", "rst_b"))
+    assert transistor == ["reader", "driver"]
+    transistor, _ = cut_control.partition(instances, ports, PINS, boundary=("fire",))
+    assert transistor == ["reader"]
 
 
 def test_small_logic_module_keeps_the_logic_cells_with_plain_names():
@@ -79,7 +98,7 @@ def test_small_logic_module_keeps_the_logic_cells_with_plain_names():
 def test_a_net_with_two_drivers_fails():
     text = SMALL.replace(".Y(count[0])", ".Y(a)")
     _, ports, instances = cut_control.read_verilog(text)
-    transistor, _ = cut_control.partition(instances, ports, boundary=("fire", "rst_b"))
+    transistor, _ = cut_control.partition(instances, ports, PINS, boundary=("fire", "rst_b"))
     with pytest.raises(ConversionError, match="2 drivers"):
         cut_control.crossings(instances, ports, transistor, DIRECTIONS)
 
@@ -87,7 +106,7 @@ def test_a_net_with_two_drivers_fails():
 def test_a_missing_boundary_net_fails():
     _, ports, instances = cut_control.read_verilog(SMALL)
     with pytest.raises(ConversionError, match="boundary nets"):
-        cut_control.partition(instances, ports, boundary=("fire", "compare_clk"))
+        cut_control.partition(instances, ports, PINS, boundary=("fire", "compare_clk"))
 
 
 @pytest.mark.parametrize("text", ["", "module a (x);\n input x;\nendmodule\n",

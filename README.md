@@ -410,15 +410,15 @@ the routed netlist, so the cut follows any change of the RTL or the flow.
 
 | Part | Cells (routed netlist of this release) | Simulated as |
 |---|---|---|
-| Boundary | Every cell with a pin on FIRE, RST_B, COMPARE_CLK, FIRE_RESET or CLK: the RST_B driver (buf_2), the comparator's clock gate, the VALID flop, the FIRE_RESET inverter, the NAND that reads FIRE, the NOR that takes FIRE_RESET and the clock's first buffer. 7 cells | Kit transistor cells with each net's extracted capacitance |
-| Logic | The other 134 cells: synchroniser, clock tree below its first buffer, counter, output latches and their gates | The kit's Verilog models in Icarus inside ngspice (d_cosim), with the corner's cell delays from an SDF that OpenROAD writes from the routed database |
+| Boundary | Every cell with a pin on FIRE, RST_B, COMPARE_CLK or FIRE_RESET (the RST_B driver, the comparator's clock gate, the VALID flop, the FIRE_RESET inverter, the NAND that reads FIRE and the NOR that takes FIRE_RESET), the registers that drive them (switch_open, run and done), and the clock path from CLK to every clock pin among them (four clock buffers, an inverter and the counter's clock gate). 16 cells | Kit transistor cells with each net's extracted capacitance |
+| Logic | The other 125 cells: synchroniser, the clock tree's other branches, counter, output latches and their gate | The kit's Verilog models in Icarus inside ngspice (d_cosim), with the corner's cell delays from an SDF that OpenROAD writes from the routed database |
 
-The clock's first buffer is on the boundary because the bench drives CLK with 5 ns edges, and a
-bridge sees a crossing only at the next time point of ngspice, up to 3 ns late. Each net that
-crosses the cut has one bridge. Into the logic it switches at half the supply, out of it at 0
-and the supply, with 1 ps of delay and 50 ps edges, because XSPICE's defaults of 1 ns would move
-every edge that crosses. The logic's own outputs take 300 ps. With 100 ps, ngspice stepped
-back behind Icarus's time after a truncated time step at the slow corner. A net that the boundary cells or a port drive into the
+Every edge that leaves the control towards the analog blocks therefore comes from transistors
+on both its clock and its data side. Each net that crosses the cut has one bridge. Into the
+logic it switches at half the supply, out of it at 0 and the supply, with 1 ps of delay and
+50 ps edges, because XSPICE's defaults of 1 ns would move every edge that crosses. The logic's
+own outputs keep d_cosim's output delay of 1 ns, because shorter ones let ngspice step back
+behind Icarus's time (design notes, Co-simulated control). A net that the boundary cells or a port drive into the
 logic keeps its extracted capacitance and the Liberty input capacitance of the logic pins on
 it. FIRE reaches the logic through its transistor NAND, and RST_B, COMPARE_CLK and FIRE_RESET
 leave through their transistor drivers, so no bridge stands between two analog blocks. Each
