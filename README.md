@@ -250,6 +250,7 @@ bench's time-out is 300 minutes.
 | View | File | Made by |
 |---|---|---|
 | Schematic | `ip/channel.spice` with `ip/core.spice`, `ip/bias.spice`, `ip/comparator.spice` and the control's routed netlist | committed; `make control` writes the control's `build/control/control.spice` (with each net's capacitance) and `control_lvs.spice` (without) |
+| Cut control | `build/control/cut/CORNER/control_cut.spice` with `control_cut.vvp`, `control_logic.v` and each corner's `control_logic.sdf` | `make control` |
 | GDS | `build/layout/channel.gds` | `make layout` |
 | LEF | `build/layout/channel.lef` | `make macro` |
 | Extracted netlists | `build/extracted/BLOCK.spice` and the channel's in `build/signoff/channel/` | `signoff extract signoff/BLOCK.toml BLOCK`, `signoff run signoff/channel.toml` |
@@ -312,9 +313,10 @@ Set up the Python tools, then run the tests and the whole sign-off:
 blocks' configurations start at once, and the channel's configuration follows the tests, with
 the macro's beside it.
 `make channel` runs the main job alone: the whole channel converting 100 nA at the typical
-corner. `make test` runs the tests only, `make control` routes the control and writes its
-SPICE, and `make plots` runs the loop and model benches at every corner and redraws the
-datasheet's curves. `.ci/run` installs what it needs and calls the same two commands. KLayout's Python module and matplotlib come from PyPI through
+corner with the cut control. `make test` runs the tests only, `make control` routes the control
+and writes its SPICE and its cut, `make channel-transistors` converts at the three corners with
+the whole control as transistors (about an hour), and `make plots` runs the loop and model
+benches at every corner and redraws the datasheet's curves. `.ci/run` installs what it needs and calls the same two commands. KLayout's Python module and matplotlib come from PyPI through
 `requirements.txt`.
 
 ## Layout of the repository
@@ -325,11 +327,11 @@ datasheet's curves. `.ci/run` installs what it needs and calls the same two comm
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
 | `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), the macro's script (`channel.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings, the control's reset path), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, and the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `channel_cut.spice` (the channel wired with the cut control), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the control's cut (`cut_control.py`), the configuration of the kit cells' logic check (`logic_cells.py`), the unknown-state count of the cut (`cut_events.py`), the `fidelity` bench (`fidelity_bench.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
 | `signoff/` | The five sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks, `channel.toml` for the macro), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
-| `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints |
+| `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints, and `sdf.tcl`, which writes the routed control's delays at one corner |
 | `doc/` | The datasheet with its curves, the design review, the design notes and the pictures of the drawn blocks, the macro and the routed control |
 
 ## Ports of `channel`
