@@ -124,11 +124,12 @@ flow-picture: $(VENV)/.installed control
 
 # Run every configuration, then print the open rows
 # The drawn blocks' configurations start at once. The channel's configuration waits for the
-# routed control (and, in check, for the tests) and runs beside them, because its whole-channel
-# transients leave most cores idle for their last minutes. The macro's configuration needs the
-# routed control too, so it starts beside the channel's. Their logs are printed when they end.
+# routed control (and, in check, for the tests) and runs beside them. The blocks end in about four
+# minutes, and the channel's configuration then runs alone for over twenty, so it takes every core.
+# The macro's configuration needs the routed control too, so it starts beside the channel's.
+# Their logs are printed when they end.
 CORES := $(shell nproc)
-CHANNEL_CORES := $(shell n=$(CORES); [ $$n -gt 3 ] && echo $$((n - 2)) || echo $$n)
+CHANNEL_CORES := $(CORES)
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 CELLS_CONFIG := $(CONTROL)/cut/logic_cells.toml
 FIRST_signoff := control
