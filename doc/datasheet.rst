@@ -61,10 +61,10 @@ CLK.
      - typical
      - Run
    * - Supply current
-     - 0.96 uA
+     - 0.95 uA
      - ``standby`` (``idd_ua``)
    * - CLK pin, drawn from your clock driver
-     - 0.14 uA
+     - 0.02 uA
      - ``standby`` (``clock_ua``), not in the row above
    * - WE
      - 0.4980 V
@@ -73,13 +73,14 @@ CLK.
      - 1.2999 V
      - ``standby``, VRST 1.3 V
    * - FIRE, highest level
-     - 0.4 mV
+     - 0.6 mV
      - ``standby`` (``fire_v``)
 
-The figures come from the ``standby`` bench at typical in the CI run of commit e2ad991, with
-the drawn blocks. The ``standby`` row holds the supply current to 1.2 uA at typical, and the
-``standby_fire`` row holds FIRE below 0.2 V at every corner. The same run read 0.91 uA at
-slow and 1.11 uA at fast, with FIRE at 0.3 and 0.7 mV at most.
+The figures come from the ``standby`` bench at typical in the CI run of commit 4b84a6a, with
+the drawn blocks and the whole control as transistors. The ``standby`` row holds the supply
+current to 1.2 uA at typical, and the ``standby_fire`` row holds FIRE below 0.2 V at every
+corner. The same run read 0.90 uA at slow and 1.11 uA at fast, with FIRE at 0.3 and 0.9 mV at
+most.
 
 You leave standby by releasing RESET_N. The release is synchronised to the falling CLK edge.
 The comparator's clock gate opens on the second falling edge after the release, so the
@@ -151,8 +152,11 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
-a clean clone in CI (commit e2ad991), from the bench named in the last column. Blank cells are
-corners at which the row is not judged.
+a clean clone in CI (commit 4b84a6a), from the bench named in the last column. Blank cells are
+corners at which the row is not judged. In the Source column, "extracted" means the drawn
+analog blocks from their extraction, "whole control" the routed control as kit transistors,
+and "cut control" the routed control with its cells on the analog nets as kit transistors and
+the rest as the kit's logic models inside ngspice (see Layout below).
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +170,9 @@ corners at which the row is not judged.
      - Run
    * - Count at 100 nA
      - 205
-     - 230
-     - 183
-     - extracted
+     - 229
+     - 182
+     - extracted, cut control
      - ``channel``
    * - Count at 100 nA, steady conversion
      - 205
@@ -190,9 +194,9 @@ corners at which the row is not judged.
      - ``model``
    * - Model against transistors at 100 nA (limit 2%)
      - 0%
-     - 0.43%
-     - 0.55%
-     - model, extracted
+     - 0%
+     - 0%
+     - model; extracted, cut control
      - ``agreement``
    * - Average reading, 20 nA with 10 mV at 10 Hz on SOL (limit 5%)
      - 0.06%
@@ -249,16 +253,16 @@ corners at which the row is not judged.
      - extracted
      - ``comparator``
    * - Supply current at 10 nA (limit 4 uA)
-     - 2.35 uA
+     - 2.31 uA
      -
      -
-     - extracted
+     - extracted, whole control
      - ``supply``
    * - Supply current in standby (limit 1.2 uA)
-     - 0.96 uA
+     - 0.95 uA
      -
      -
-     - extracted
+     - extracted, whole control
      - ``standby``
 
 The count moves with the kit's MIM capacitance corners by about 11% each way. Your
@@ -329,17 +333,21 @@ Supply current
      - 0.41 uA
      - ``comparator`` (``comparator.toml``)
    * - Control at 2 MHz, with the comparator's clock
-     - 1.23 uA
+     - 1.19 uA
      - ``supply`` less the two rows above
    * - Channel at 10 nA
-     - 2.35 uA
+     - 2.31 uA
      - ``supply``
    * - Channel in standby, RESET_N low
-     - 0.96 uA
+     - 0.95 uA
      - ``standby``
    * - CLK pin, drawn from your clock driver
-     - 0.12 uA
+     - 0.02 uA
      - ``supply`` (``clock_ua``), not in the rows above
+
+The channel's, the control's, the standby and the CLK pin's figures are from the CI run of
+commit 4b84a6a, with the whole control as transistors; the block rows are from their own
+benches.
 
 The control's output register, OVF and OVR are 17 latches behind the kit's clock gate, so
 only its 20 flip-flops see every clock.
@@ -464,7 +472,9 @@ the 16 cells on FIRE, RST_B, COMPARE_CLK and FIRE_RESET, the registers that driv
 their clock path stay kit transistors, and the rest runs as the kit's Verilog models in Icarus
 inside ngspice with the corner's cell delays.
 Converting 100 nA with the whole control as transistors gave the same counts at the three
-corners. ``make flow-picture`` redraws the picture below from that run.
+corners, 205, 229 and 182 (``make channel-transistors`` on commit 7fa696e, against the cut
+control in CI on commit 4b84a6a), and one decision and reset run both ways agreed on every
+output and RST_B edge within 0.11 ns (``fidelity`` bench, same CI run). ``make flow-picture`` redraws the picture below from that run.
 
 .. image:: control_layout.png
    :alt: Routed control

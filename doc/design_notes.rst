@@ -730,8 +730,9 @@ boundary (``scripts/cut_control.py``, written by ``make control``). The 16 cells
 on FIRE, RST_B, COMPARE_CLK or FIRE_RESET, the registers that drive them and the clock path to
 their clock pins stay kit transistor cells, and the other 125 run in Icarus as the kit's
 Verilog models inside ngspice, with each corner's delays from an SDF that OpenROAD writes from
-the routed database. A clock of the channel then costs 1.74 s of CPU at typical instead of
-13.6 s (``make slice``). The notes below record what failed on the way.
+the routed database. A clock of the channel then costs 2.12 s of CPU at typical instead of
+8.24 s (``make slice`` on the CI clone of 4b84a6a with nothing else running; an earlier slice
+of the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s). The notes below record what failed on the way.
 
 SDF that Icarus could not read
    The flow's SDF, as OpenSTA writes it, gave Icarus four kinds of error: interconnect entries
@@ -798,6 +799,17 @@ Routed netlist in the logic bench
    10 ps before a CLK edge, which let the comparator's clock gate pass one whole pulse because
    run cleared 1 ns later. Every count, OVF and OVR matched. On the routed netlist the bench
    now takes RESET_N to act 1 ns after it falls, and the RTL keeps its zero-time check.
+
+CI over its 30 minutes with the cut
+   The first green CI run with the cut (clean clone of 472e21c) took 31.2 minutes of wall
+   time on 8 cores and 117.9 minutes of CPU. The ``decision`` bench, 500 clocks of the cut
+   control and 16.3 minutes of CPU at typical, started 11 minutes into the channel's
+   configuration, because signoff starts the benches in the order of the rows that read them
+   and its row was near the end, and it ran alone for its last 9 minutes. The channel's
+   configuration also ran on 6 of the 8 cores, so that the blocks' configurations had two,
+   although those end in about four minutes. Its row now leads the project rows and the
+   channel's configuration takes every core: the next run (clean clone of 4b84a6a) took 23.0
+   minutes and 118.7 minutes of CPU.
 
 Real-number model
 -----------------

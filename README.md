@@ -36,26 +36,31 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 77aa1be (empty HOME, 8 cores). `signoff
+Figures from `.ci/run` on a clean clone of commit 4b84a6a (empty HOME, 8 cores). `signoff
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
 for `comparator.toml`, and "SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty,
-arcs, reference, rebuilt, goals" (25 of 25 spec items, 3 of 3 planted faults caught) for
+arcs, reference, rebuilt, goals" (35 of 35 spec items, 3 of 3 planted faults caught) for
 `oripstat.toml`, and "SIGNOFF PASS channel: 7 passed; not applicable: rebuilt, goals" (the
-`z_coupling` row, 1 of 1 planted fault caught) for the macro's `channel.toml`. 202 tests
-passed. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and
-C) and fast (ff, 1.98 V, 70 C, low R and C). A blank cell is a corner at which the row is not
-judged. In the Netlist column, "extracted blocks" means that the drawn core, bias and
-comparator were simulated from their capacitance-only extractions, and "control netlist" the
-routed control as kit cells with its extracted wire capacitance. signoff's own table labels
-some of these rows "schematic", because the control and the benches' kit cells are not drawn.
+`z_coupling` row, 1 of 1 planted fault caught) for the macro's `channel.toml`. The logic check
+of the cut control's kit cells passed 144 of 144 items ("SIGNOFF PARTIAL", because CI runs it
+with `--only logic`; see Co-simulated control). 266 tests passed. The corners are typical (tt,
+1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
+A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
+blocks" means that the drawn core, bias and comparator were simulated from their
+capacitance-only extractions. "Whole control" means the routed control as kit transistor cells
+with its extracted wire capacitance, and "cut control" the same routed control cut at its
+analog boundary: its 16 boundary cells as kit transistor cells with their wire capacitance and
+its other 125 cells as the kit's Verilog models in Icarus inside ngspice, with the corner's
+cell delays (Co-simulated control). signoff's own table labels some of these rows "schematic",
+because the control and the benches' kit cells are not drawn.
 
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 229 | 182 | `channel` | extracted blocks, control netlist |
-| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0004 | 1.0008 | 1.0003 | `channel` | extracted blocks, control netlist |
-| Z against VRST at the end of that reset | within 5 mV | -0.06 mV | 0.65 mV | 1.20 mV | `channel` | extracted blocks, control netlist |
+| Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 229 | 182 | `channel` | extracted blocks, cut control |
+| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0004 | 1.0008 | 1.0003 | `channel` | extracted blocks, cut control |
+| Z against VRST at the end of that reset | within 5 mV | -0.06 mV | 0.59 mV | 1.04 mV | `channel` | extracted blocks, cut control |
 | Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core and bias |
 | Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core, bias schematic |
 | Transfer offset current, Z at 0.8 and 1.3 V | within 10 pA | 2.61 pA | 2.96 pA | 3.11 pA | `transfer` | extracted core and bias |
@@ -68,11 +73,11 @@ some of these rows "schematic", because the control and the benches' kit cells a
 | Loop phase margin at 0.3, 1, 10 and 20 uA | at least 45 deg | 59.9 deg | 65.8 deg | 49.6 deg | `loop` | extracted core and bias |
 | OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core and bias |
 | IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | extracted core and bias |
-| Supply current at 10 nA | at most 4 uA | 2.31 uA |  |  | `supply` | extracted blocks, control netlist |
-| Supply current in standby, RESET_N low | at most 1.2 uA | 0.950 uA |  |  | `standby` | extracted blocks, control netlist |
-| FIRE in standby, highest level | at most 0.2 V | 0.6 mV | 0.3 mV | 0.9 mV | `standby` | extracted blocks, control netlist |
+| Supply current at 10 nA | at most 4 uA | 2.31 uA |  |  | `supply` | extracted blocks, whole control |
+| Supply current in standby, RESET_N low | at most 1.2 uA | 0.950 uA |  |  | `standby` | extracted blocks, whole control |
+| FIRE in standby, highest level | at most 0.2 V | 0.6 mV | 0.3 mV | 0.9 mV | `standby` | extracted blocks, whole control |
 | Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.123% | 0.148% | 0.146% | `model` | model from extracted blocks |
-| Model against transistors at 100 nA | at most 2% | 0.00% | 0.43% | 0.55% | `agreement` | model, extracted blocks with the reset path |
+| Model against transistors at 100 nA | at most 2% | 0.00% | 0.00% | 0.00% | `agreement` | model, extracted blocks, cut control |
 | Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.062% | 0.103% | 0.121% | `model` | model from extracted blocks |
 | Bias start-up into a cascoded sink (`bias.toml`) | at most 5 mV | 0.014 mV | 0.044 mV | 0.083 mV | `startup` | extracted bias |
 | Comparator trip offset, 3 sigma of 30 samples (`comparator.toml`) | within 10 mV | 9.40 mV |  |  | `comparator` | extracted comparator |
@@ -82,10 +87,21 @@ some of these rows "schematic", because the control and the benches' kit cells a
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 0 ns |  |  | `flow` | routed control |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
 | Coupling from Z to the clock and logic nets (`channel.toml`) | at most 5 fF | 0.542 fF |  |  | `coupling` | extracted macro |
+| Logic testbench failures on the routed netlist | 0 | 0 |  |  | `logic` | routed netlist, kit cell models |
+| Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `channel` | extracted blocks, cut control |
+| Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `agreement` | extracted blocks, cut control |
+| Unknown states on the cut nets after RESET_N | 0 | 0 |  |  | `decision` | extracted comparator, cut control |
+| Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `fidelity` | extracted blocks, cut control |
+| Reset after a decision from VCMP plus 2 mV, RST_B low | 0.99 to 1.01 clocks | 1.00035 | 1.00067 | 1.00033 | `fidelity` | extracted blocks, whole control |
+| Z against VRST at the end of that reset | within 5 mV | 0.61 mV | 0.53 mV | 0.78 mV | `fidelity` | extracted blocks, whole control |
+| Rise of Z over that reset | at least 0.45 V | 0.504 V | 0.502 V | 0.505 V | `fidelity` | extracted blocks, whole control |
+| Outputs and cut nets that differ, whole against cut control | 0 | 0 | 0 | 0 | `fidelity` | extracted blocks, whole and cut control |
+| RST_B edges, whole against cut control | within 2 ns | 0.058 ns | 0.103 ns | 0.044 ns | `fidelity` | extracted blocks, whole and cut control |
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `loop_margin_low_current`, `loop_margin_cells`,
 `loop_margin_high_current`, `transfer_offset`, `reset_clocks`, `reset_level`, `standby`,
-`standby_fire`, `startup`, `comparator_offset` and `z_coupling` are project rows. The
+`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `logic_bench_routed`, the four
+`unknown_events` rows and the five `fidelity` rows are project rows. The
 coupling is read from the extraction, which is the same at every corner. The flow's slack is the
 worst over its own slow and fast corners, and the setup slack of 0 is on the output latches,
 whose data arrive while they are open (the next path has about 8 ns). The count moves with the kit's MIM capacitance corners (about 11% each
@@ -93,19 +109,40 @@ way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 
 gain error of each channel of about 0.5%, which its calibration absorbs as well.
 `doc/datasheet.rst` gives these figures as a user guide.
 
-A clock of the whole channel costs about 13 s of CPU at typical with the standby control
-(13.1 s, `make slice` on the comparator's schematic, commit f59de4c; 12.0 s in slices on a loaded
-machine with the drawn comparator, commit f5113c0), against 9.5 s for the control before it.
-The 3 s that CI's budget aims at is not reached and stands in `signoff/pending` (design notes,
-Cost of a clock of the whole channel, Cost of a clock with the standby control). The `channel`
-bench reads the first conversion after RESET_N (250 clocks), the `supply` bench 88 clocks, the
-`standby` bench 20 clocks, and the `agreement` bench times its interval with the control's
-reset path alone. `.ci/run` on the clone of 77aa1be returned 0 after 4,229 s (70 minutes) of
-wall time, over the 30 minutes aimed at, because the three `channel` transients set it (the
-`oripstat` spec check took 4,035 s). `make macro-count` ran beside it on one core for its first
-58 minutes. The run used 248.4 minutes of user and 2.0 minutes of system CPU (its own `times`
-line), over the 180 minutes that a 2-core machine can finish
-inside CI's two hours. Both misses stand in `signoff/pending`.
+`.ci/run` on the clean clone of 4b84a6a returned 0 after 1,379 s (23.0 minutes) of wall time
+on 8 cores and used 116.7 minutes of user and 2.0 minutes of system CPU (its own `times`
+line), inside the 30 minutes and 120 minutes that CI aims at; the `oripstat` spec check took
+1,186 s of it. A 2-core machine should need about an hour. The table gives the CPU (user and
+system) of each part, each run again alone with `/usr/bin/time` on the built clone after CI
+(`signoff sim signoff/oripstat.toml BENCH` at the rows' corners for a bench, `signoff run` for a
+configuration). The last row is CI's total less the others: the Python set-up and the block
+layouts, signoff's own extractions and the planted faults of `oripstat.toml`, and the
+difference between runs.
+
+| Part | Control in it | CPU (minutes) |
+|---|---|---|
+| `agreement`, three corners | cut | 27.2 |
+| `channel`, three corners, 250 clocks each | cut | 25.6 |
+| `decision`, typical, 500 clocks | cut | 16.5 |
+| `supply`, typical, 88 clocks | whole | 13.1 |
+| `fidelity`, three corners, twice 11 clocks | whole and cut | 6.1 |
+| `standby`, three corners, 20 clocks | whole | 4.3 |
+| `model`, three corners | RTL | 1.7 |
+| `flow` | routed | 1.4 |
+| `loop`, `offset`, `transfer`, `leakage`, `logic`, `reset` | none or RTL | 2.8 |
+| `comparator.toml` | | 6.7 |
+| `core.toml`, `bias.toml`, `channel.toml`, the kit cells' logic check | | 1.4 |
+| `make control`, `make test` | | 1.8 |
+| Rest of the CI run, by difference | | 10.1 |
+| Total | | 118.7 |
+
+A clock of the channel costs 2.12 s of CPU with the cut control and 8.24 s with the
+whole control as transistors (`make slice` and `make slice CONFIG=bench/transistors.toml` at
+typical, one after the other on the same clone with nothing else running; an earlier slice of
+the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s). Before the cut, the three `channel` transients took 123 of the 163
+CPU minutes of CI (commit 680a744). The `channel` bench reads the first conversion after
+RESET_N (250 clocks), the `supply` bench 88 clocks and the `standby` bench 20 clocks. Each
+bench's time-out is about three times its cost.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
@@ -279,7 +316,8 @@ The `model` bench then runs `model/conversion_bench.sv` with `rtl/control.sv` at
 from 1 to 100 nA and prints `linearity_pct` from the calibration line. It writes the points
 to `linearity.csv` in its run folder. It also prints `ac_error_pct`, the average reading at
 20 nA with 10 mV at 10 Hz on SOL over two probe periods. The `agreement` bench compares the
-model's count at 100 nA with the first conversion of the transistor channel after RESET_N.
+model's count at 100 nA with the first conversion of the transistor channel after RESET_N,
+with the analog blocks extracted and the control cut at its analog boundary.
 Both benches fail when any simulation fails.
 
 The figures below are from the CI run of the Results section.
@@ -289,8 +327,8 @@ The figures below are from the CI run of the Results section.
 | `model` | `linearity_pct` | 0.123% | 0.148% | 0.146% |
 | `model` | `ac_error_pct` | 0.062% | 0.103% | 0.121% |
 | `model` | count at 100 nA | 205 | 229 | 182 |
-| `agreement` | transistor count, first conversion | 205 | 230 | 183 |
-| `agreement` | `error_pct` | 0% | 0.435% | 0.546% |
+| `agreement` | transistor count, first conversion, cut control | 205 | 229 | 182 |
+| `agreement` | `error_pct` | 0% | 0% | 0% |
 
 The planted fault `fault_pass_dummies.patch` gives the pass device an end dummy on each side
 of its own diffusion. The off nfet_01v8_lvt dummies draw about 50 pA out of Z at the fast
@@ -404,8 +442,9 @@ routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 
 ### Co-simulated control
 
-A clock of the channel with the whole routed control as kit transistors costs about 13 s of
-CPU, and the analog blocks alone cost a fraction of that. The `channel`, `agreement`,
+A clock of the channel with the whole routed control as kit transistors costs 8.2 s of CPU at
+typical on a quiet machine and about 13 s beside other runs (`make slice`, Results), and the
+analog blocks alone cost a fraction of that. The `channel`, `agreement`,
 `decision` and `fidelity` benches therefore run the control cut at its analog boundary, as
 mixed-signal sign-off does. `make control` writes the cut with `scripts/cut_control.py` from
 the routed netlist, so the cut follows any change of the RTL or the flow.
@@ -445,6 +484,21 @@ control as transistors at the three corners outside CI (`bench/transistors.toml`
 `supply` and `standby` benches keep the whole control as transistors, because they measure
 its current.
 
+In the CI run of commit 4b84a6a, the `fidelity` bench found no output or cut net that differs
+between the two runs at any corner, RST_B's edges within 0.058, 0.103 and 0.044 ns of each
+other (typical, slow, fast), and no unknown state on the cut. The counts of the two controls
+at 100 nA:
+
+| Control | Run | typical | slow | fast | RST_B low (clocks) | Z against VRST at its end |
+|---|---|---|---|---|---|---|
+| Whole, kit transistors | `make channel-transistors`, commit 7fa696e | 205 | 229 | 182 | 1.0004, 1.0008, 1.0003 | -0.06, 0.65, 1.20 mV |
+| Cut at the analog boundary | `channel` bench, CI run of commit 4b84a6a | 205 | 229 | 182 | 1.0004, 1.0008, 1.0003 | -0.06, 0.59, 1.04 mV |
+
+The routed control, `bench/channel.spice` and `bench/transistors.toml` are the same on both
+commits. No count differs, so no finding stands in `signoff/pending`. `make
+channel-transistors` took 62.5 minutes of wall time and 169.6 minutes of CPU (its three
+corners in parallel, on a machine loaded with other runs).
+
 ## Blocks
 
 | Block | Contents | Supply current, typical |
@@ -452,14 +506,16 @@ its current.
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 20 kOhm, lead network on the OTA output. Drawn and extracted | (with `bias`) |
 | `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR3 SR latch with a reset input, no static current. Drawn and extracted | 0.41 uA |
-| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, clock gates of the comparator, counter and output latches, one-clock reset pulse, 15-bit counter, output latches and VALID strobe | 1.23 uA |
+| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, clock gates of the comparator, counter and output latches, one-clock reset pulse, 15-bit counter, output latches and VALID strobe | 1.19 uA |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
 the extracted core and bias (`signoff sim signoff/oripstat.toml offset --corner typical
 --samples 0`). The comparator figure is the mean supply of the drawn comparator in its own
 `comparator` bench at typical, over the 30 samples of `signoff run signoff/comparator.toml`. The
-control's figure is what remains of the `supply` bench at typical (2.35 uA for the whole
-channel at 10 nA, CI run of commit e2ad991) after the other two rows. It
+control's figure is what remains of the `supply` bench at typical (2.31 uA for the whole
+channel at 10 nA, CI run of commit 4b84a6a) after the other two rows. It
 now includes the charge of the comparator's clock, which the control's clock gate drives, and
 was 0.97 uA with the control before standby (commit 5b01a06). The bench clock charges the CLK
-pin of the control, 0.12 uA at 2 MHz (`clock_ua` of the same run), which your clock driver supplies and the supply row does not include.
+pin of the control, 0.02 uA at 2 MHz (`clock_ua` of the same run; 0.12 uA in the CI run of commit e2ad991,
+and the control has been routed again since), which your clock driver supplies and the supply
+row does not include.
