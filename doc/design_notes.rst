@@ -811,6 +811,16 @@ CI over its 30 minutes with the cut
    channel's configuration takes every core: the next run (clean clone of 4b84a6a) took 23.0
    minutes and 118.7 minutes of CPU.
 
+CI's CPU at its limit
+   The run after that (clean clone of d867b63, which changed only time-outs and documents)
+   took 22.6 minutes and 120.3 minutes of CPU, 0.3 over the 120 aimed at: the same work
+   varies by about 1.5%. The ``channel`` and ``agreement`` transients ran to the end of 250
+   and 253 clocks whatever the count. They now stop once their conversion is read (ngspice's
+   ``stop when``, then ``resume`` to 400 ns past VALID's rise or 100 ns past RST_B's
+   assertion), 212 and 208 clocks at typical and 189 and 185 at fast. At typical and fast the
+   counts, reset rows and unknown states came out as before (``signoff sim`` of both benches
+   on the built clone of d867b63 with the change applied).
+
 Real-number model
 -----------------
 

@@ -280,7 +280,24 @@ xcell we 0 randles iana={current_a}
 .control
 set num_threads=1
 save v(xchannel.rst_b) v(vdd_source)
+* Run to RST_B's release, then on to its first assertion, and end 100 ns after it
+* A clock costs about 2 s of CPU, so the run ends with the conversion: 208 clocks at typical and
+* 185 at fast instead of 253. 0.8 V lies below half the supply at every corner.
+stop when v(xchannel.rst_b) > 0.8
 tran 20n {stop_s}
+let t_stop = time[length(time) - 1]
+if t_stop < {stop_s} - 1e-9
+  delete all
+  stop when v(xchannel.rst_b) < 0.8
+  resume
+end
+let t_stop = time[length(time) - 1]
+if t_stop < {stop_s} - 1e-9
+  delete all
+  let t_end = t_stop + 100n
+  stop when time > $&t_end
+  resume
+end
 meas tran supply_level avg v(vdd_source)
 let half = supply_level / 2
 meas tran release_time when v(xchannel.rst_b)=$&half rise=1
