@@ -35,7 +35,7 @@ save v(xchannel.rst_b) v(xchannel.z) v(vrst) i(vvrst) v(fire) v(vdd_source) v(va
 + v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5) v(count_6) v(count_7) v(count_8) v(count_9) v(count_10) v(count_11) v(count_12) v(count_13) v(count_14)
 * Run one conversion, at most 250 clocks, and end 400 ns after VALID first rises
 * A clock costs about 2 s of CPU with the cut control, so the run stops once COUNT can be read
-* in the middle of the first VALID pulse: 212 clocks at typical and 189 at fast instead of 250.
+* in the middle of the first VALID pulse: 210 clocks at typical and 187 at fast instead of 250.
 * 0.8 V lies below half the supply at every corner, and VALID's edge is 50 ps.
 stop when v(valid) > 0.8
 tran 20n 125u

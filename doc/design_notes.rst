@@ -817,9 +817,16 @@ CI's CPU at its limit
    varies by about 1.5%. The ``channel`` and ``agreement`` transients ran to the end of 250
    and 253 clocks whatever the count. They now stop once their conversion is read (ngspice's
    ``stop when``, then ``resume`` to 400 ns past VALID's rise or 100 ns past RST_B's
-   assertion), 212 and 208 clocks at typical and 189 and 185 at fast. At typical and fast the
+   assertion), 210 clocks at typical and 187 and 186 at fast. At typical and fast the
    counts, reset rows and unknown states came out as before (``signoff sim`` of both benches
    on the built clone of d867b63 with the change applied).
+   The CI run of that change (clean clone of 7423be4) gave every figure as before, took 26.1
+   minutes, and used 131.3 minutes of CPU. The machine ran slower in that run: the
+   ``decision`` bench, whose deck did not change, took 1,143 s of CPU against 980 s on
+   472e21c, and the ``supply`` bench 21.7 minutes of wall time against 13.5. The CPU row
+   stays in ``signoff/pending`` with these figures. What is left to cut lies in the cost of a
+   clock of the cut control, whose transient takes about 950 time points a clock against 580
+   for the whole control as transistors.
 
 Real-number model
 -----------------

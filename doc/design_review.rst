@@ -375,7 +375,9 @@ that covers it. No limit of the specification was changed.
        and ``standby`` keep the whole control as transistors. A short bench at every corner
        runs one decision and reset both ways and holds them together.
      - ``make slice`` and the CI time and CPU in the README (clean clone of 4b84a6a: 23.0
-       minutes on 8 cores, 118.7 minutes of CPU), the ``fidelity`` bench's rows.
+       minutes on 8 cores, 118.7 minutes of CPU; 7423be4 on a slower machine: 26.1 minutes,
+       131.3 minutes of CPU, in the ``ci:cpu_time`` row of ``signoff/pending``), the
+       ``fidelity`` bench's rows.
    * - K1
      - A kit Verilog model that differs from its transistors, or a COUNT bridge on the wrong
        bit, passes a comparison of RST_B and Z alone, and 2,030 counts leave COUNT_11 to

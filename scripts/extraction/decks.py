@@ -281,8 +281,8 @@ xcell we 0 randles iana={current_a}
 set num_threads=1
 save v(xchannel.rst_b) v(vdd_source)
 * Run to RST_B's release, then on to its first assertion, and end 100 ns after it
-* A clock costs about 2 s of CPU, so the run ends with the conversion: 208 clocks at typical and
-* 185 at fast instead of 253. 0.8 V lies below half the supply at every corner.
+* A clock costs about 2 s of CPU, so the run ends with the conversion: 210 clocks at typical and
+* 186 at fast instead of 253. 0.8 V lies below half the supply at every corner.
 stop when v(xchannel.rst_b) > 0.8
 tran 20n {stop_s}
 let t_stop = time[length(time) - 1]

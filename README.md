@@ -36,7 +36,8 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 4b84a6a (empty HOME, 8 cores). `signoff
+Figures from `.ci/run` on a clean clone of commit 7423be4 (empty HOME, 8 cores); the run of
+4b84a6a gave the same figures and the same verdicts. `signoff
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
@@ -109,40 +110,53 @@ way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 
 gain error of each channel of about 0.5%, which its calibration absorbs as well.
 `doc/datasheet.rst` gives these figures as a user guide.
 
-`.ci/run` on the clean clone of 4b84a6a returned 0 after 1,379 s (23.0 minutes) of wall time
-on 8 cores and used 116.7 minutes of user and 2.0 minutes of system CPU (its own `times`
-line), inside the 30 minutes and 120 minutes that CI aims at; the `oripstat` spec check took
-1,186 s of it. A 2-core machine should need about an hour. The table gives the CPU (user and
-system) of each part, each run again alone with `/usr/bin/time` on the built clone after CI
-(`signoff sim signoff/oripstat.toml BENCH` at the rows' corners for a bench, `signoff run` for a
-configuration). The last row is CI's total less the others: the Python set-up and the block
-layouts, signoff's own extractions and the planted faults of `oripstat.toml`, and the
-difference between runs.
+`.ci/run` on the clean clone of 7423be4 returned 0 after 1,563 s (26.1 minutes) of wall time
+on 8 cores, inside the 30 minutes aimed at, and used 129.0 minutes of user and 2.3 minutes of
+system CPU (its own `times` line), over the 120 minutes aimed at; the `oripstat` spec check
+took 1,333 s of it. The run before, on 4b84a6a, whose `channel` and `agreement` transients ran
+to 250 and 253 clocks whatever the count, took 23.0 minutes and 118.7 minutes of CPU (116.7
+user, 2.0 system). The machine ran slower in the last run: the `decision` bench, unchanged,
+took 21.8 minutes of CPU run alone on its clone against 16.5 on the clone of 4b84a6a. The CPU
+row stands in `signoff/pending`. A 2-core machine should need a little over an hour.
 
-| Part | Control in it | CPU (minutes) |
-|---|---|---|
-| `agreement`, three corners | cut | 27.2 |
-| `channel`, three corners, 250 clocks each | cut | 25.6 |
-| `decision`, typical, 500 clocks | cut | 16.5 |
-| `supply`, typical, 88 clocks | whole | 13.1 |
-| `fidelity`, three corners, twice 11 clocks | whole and cut | 6.1 |
-| `standby`, three corners, 20 clocks | whole | 4.3 |
-| `model`, three corners | RTL | 1.7 |
-| `flow` | routed | 1.4 |
-| `loop`, `offset`, `transfer`, `leakage`, `logic`, `reset` | none or RTL | 2.8 |
-| `comparator.toml` | | 6.7 |
-| `core.toml`, `bias.toml`, `channel.toml`, the kit cells' logic check | | 1.4 |
-| `make control`, `make test` | | 1.8 |
-| Rest of the CI run, by difference | | 10.1 |
-| Total | | 118.7 |
+The table gives the CPU (user and system) of each part, each run again alone with
+`/usr/bin/time` on the built clone after CI (`signoff sim signoff/oripstat.toml BENCH` at the
+rows' corners for a bench, `signoff run` for a configuration). The first column of figures is
+from the clone of 4b84a6a; the last CI row of it is that run's total less the others: the
+Python set-up and the block layouts, signoff's own extractions and the planted faults of
+`oripstat.toml`, and the difference between runs. The second column has the three longest
+benches again on the clone of 7423be4, on the slower machine.
+
+| Part | Control in it | CPU (minutes), 4b84a6a | CPU (minutes), 7423be4 |
+|---|---|---|---|
+| `agreement`, three corners | cut | 27.2 (253 clocks each) | 31.6 (186 to 234 clocks) |
+| `channel`, three corners | cut | 25.6 (250 clocks each) | 30.6 (187 to 235 clocks) |
+| `decision`, typical, 500 clocks | cut | 16.5 | 21.8 |
+| `supply`, typical, 88 clocks | whole | 13.1 | |
+| `fidelity`, three corners, twice 11 clocks | whole and cut | 6.1 | |
+| `standby`, three corners, 20 clocks | whole | 4.3 | |
+| `model`, three corners | RTL | 1.7 | |
+| `flow` | routed | 1.4 | |
+| `loop`, `offset`, `transfer`, `leakage`, `logic`, `reset` | none or RTL | 2.8 | |
+| `comparator.toml` | | 6.7 | |
+| `core.toml`, `bias.toml`, `channel.toml`, the kit cells' logic check | | 1.4 | |
+| `make control`, `make test` | | 1.8 | |
+| Rest of the CI run, by difference | | 10.1 | |
+| Total | | 118.7 | |
+
+Scaled by the `decision` bench's ratio of 1.32, the shorter transients of 7423be4 would take
+about 5.7 minutes less than on 4b84a6a on the same machine, an estimate from these runs and
+not a measurement.
 
 A clock of the channel costs 2.12 s of CPU with the cut control and 8.24 s with the
 whole control as transistors (`make slice` and `make slice CONFIG=bench/transistors.toml` at
 typical, one after the other on the same clone with nothing else running; an earlier slice of
 the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s). Before the cut, the three `channel` transients took 123 of the 163
 CPU minutes of CI (commit 680a744). The `channel` bench reads the first conversion after
-RESET_N (250 clocks), the `supply` bench 88 clocks and the `standby` bench 20 clocks. Each
-bench's time-out is about three times its cost.
+RESET_N and stops 400 ns after VALID rises (at most 250 clocks), the `agreement` bench stops
+100 ns after the first reset (at most 253), the `supply` bench runs 88 clocks and the `standby`
+bench 20. Each bench's time-out is about three times its wall time in the CI run of 7423be4,
+the slower of the last two.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
