@@ -117,7 +117,10 @@ took 1,333 s of it. The run before, on 4b84a6a, whose `channel` and `agreement` 
 to 250 and 253 clocks whatever the count, took 23.0 minutes and 118.7 minutes of CPU (116.7
 user, 2.0 system). The machine ran slower in the last run: the `decision` bench, unchanged,
 took 21.8 minutes of CPU run alone on its clone against 16.5 on the clone of 4b84a6a. The CPU
-row stands in `signoff/pending`. A 2-core machine should need a little over an hour.
+row stands in `signoff/pending`. The run of 3e75634, which changed only time-outs, comments
+and documents, returned 0 after 1,782 s (29.7 minutes) with 147.3 minutes of user and 2.6 of
+system CPU, on a machine slower again: its `decision` bench took 1,329 s of CPU against 980 s
+in the run of 472e21c. A 2-core machine should need over an hour.
 
 The table gives the CPU (user and system) of each part, each run again alone with
 `/usr/bin/time` on the built clone after CI (`signoff sim signoff/oripstat.toml BENCH` at the
