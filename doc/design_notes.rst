@@ -824,7 +824,9 @@ CI's CPU at its limit
    minutes, and used 131.3 minutes of CPU. The machine ran slower in that run: the
    ``decision`` bench, whose deck did not change, took 1,143 s of CPU against 980 s on
    472e21c, and the ``supply`` bench 21.7 minutes of wall time against 13.5. The CPU row
-   stays in ``signoff/pending`` with these figures. What is left to cut lies in the cost of a
+   stays in ``signoff/pending`` with these figures. The next run (clean clone of 3e75634,
+   time-outs and documents only) took 29.7 minutes and 149.9 minutes of CPU, with the
+   ``decision`` bench at 1,329 s. What is left to cut lies in the cost of a
    clock of the cut control, whose transient takes about 950 time points a clock against 580
    for the whole control as transistors.
 
