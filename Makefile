@@ -129,7 +129,6 @@ flow-picture: $(VENV)/.installed control
 # The macro's configuration needs the routed control too, so it starts beside the channel's.
 # Their logs are printed when they end.
 CORES := $(shell nproc)
-CHANNEL_CORES := $(CORES)
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 CELLS_CONFIG := $(CONTROL)/cut/logic_cells.toml
 FIRST_signoff := control
@@ -140,7 +139,7 @@ signoff check: setup $(LAYOUTS)
 	($(MAKE) --no-print-directory $(FIRST_$@) && $(MAKE) --no-print-directory macro && \
 		signoff run -j 2 $(CELLS_CONFIG) --only logic && \
 		{ signoff run -j 2 $(MACRO_CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
-		signoff run -j $(CHANNEL_CORES) $(CONFIG); result=$$?; wait $$macro || result=1; exit $$result; }) \
+		signoff run -j $(CORES) $(CONFIG); result=$$?; wait $$macro || result=1; exit $$result; }) \
 		> build/signoff-channel.log 2>&1 & channel=$$!; \
 	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
 	wait $$channel || status=1; \
