@@ -158,8 +158,8 @@ the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s)
 CPU minutes of CI (commit 680a744). The `channel` bench reads the first conversion after
 RESET_N and stops 400 ns after VALID rises (at most 250 clocks), the `agreement` bench stops
 100 ns after the first reset (at most 253), the `supply` bench runs 88 clocks and the `standby`
-bench 20. Each bench's time-out is about three times its wall time in the CI run of 7423be4,
-the slower of the last two.
+bench 20. Each bench's time-out is at least three times its wall time in the CI run of
+3e75634, the slowest so far.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
