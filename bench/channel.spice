@@ -31,6 +31,9 @@ xcell we 0 randles iana=100n
 
 .control
 set num_threads=1
+* Keep ngspice's own truncation-error factor of 7, which it drops to 1 once a deck holds XSPICE
+* devices. The benches of the whole control run at 7 as well, and 1 doubled the cost of a clock.
+set xtrtol=7
 save v(xchannel.rst_b) v(xchannel.z) v(vrst) i(vvrst) v(fire) v(vdd_source) v(valid)
 + v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5) v(count_6) v(count_7) v(count_8) v(count_9) v(count_10) v(count_11) v(count_12) v(count_13) v(count_14)
 * Run one conversion, at most 250 clocks, and end 400 ns after VALID first rises

@@ -37,8 +37,8 @@ rrst rst_source vrst 10
 xswitch z rst_b vrst vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * connect the blocks under test
-* The control is cut at its analog boundary. Its six boundary cells are transistors on their own
-* ammeter, and its logic runs in Icarus and draws nothing.
+* The control is cut at its analog boundary. Its seven transistor cells are on their own ammeter,
+* and its logic runs in Icarus and draws nothing.
 xcomparator vdd_comparator 0 compare_clk z vcmp fire_reset fire comparator
 xcontrol vdd_control 0 clk reset_n fire rst_b compare_clk fire_reset
 + count_0 count_1 count_2 count_3 count_4 count_5 count_6 count_7 count_8 count_9 count_10 count_11 count_12 count_13 count_14 ovf ovr valid control_cut
@@ -52,6 +52,14 @@ rprobe_ref cmp_source probe_ref 1k
 xprobe vdd 0 clk probe_in probe_ref 0 probe_fire comparator
 
 .tran 20n 250u
+
+* Keep ngspice's own truncation-error factor of 7, which it drops to 1 once a deck holds XSPICE
+* devices, as in the channel bench
+.control
+set num_threads=1
+set xtrtol=7
+run
+.endc
 
 * measure the conversion interval and the reset pulse
 .meas tran reset_first when v(rst_b)={vdd/2} fall=1

@@ -468,9 +468,9 @@ data arrive while they are open, and the next path has about 8 ns. Its routed ne
 cells and the tap cells on 1,339 um2 of cell area, is the control that every transistor bench
 simulates, with the extracted capacitance of each net. The ``supply`` and ``standby`` benches
 simulate all of it as kit transistors. The conversion benches cut it at its analog boundary:
-the 16 cells on FIRE, RST_B, COMPARE_CLK and FIRE_RESET, the registers that drive them and
-their clock path stay kit transistors, and the rest runs as the kit's Verilog models in Icarus
-inside ngspice with the corner's cell delays.
+the 6 cells on FIRE, RST_B, COMPARE_CLK and FIRE_RESET and the clock buffer that CLK drives
+stay kit transistors, and the rest runs as the kit's Verilog models in Icarus inside ngspice
+with the corner's cell delays.
 Converting 100 nA with the whole control as transistors gave the same counts at the three
 corners, 205, 229 and 182 (``make channel-transistors`` on commit 7fa696e, against the cut
 control in CI on commit 4b84a6a), and one decision and reset run both ways agreed on every

@@ -726,13 +726,14 @@ Co-simulated control
 --------------------
 
 The ``channel``, ``agreement`` and ``decision`` benches run the control cut at its analog
-boundary (``scripts/cut_control.py``, written by ``make control``). The 16 cells with a pin
-on FIRE, RST_B, COMPARE_CLK or FIRE_RESET, the registers that drive them and the clock path to
-their clock pins stay kit transistor cells, and the other 125 run in Icarus as the kit's
-Verilog models inside ngspice, with each corner's delays from an SDF that OpenROAD writes from
-the routed database. A clock of the channel then costs 2.12 s of CPU at typical instead of
-8.24 s (``make slice`` on the CI clone of 4b84a6a with nothing else running; an earlier slice
-of the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s). The notes below record what failed on the way.
+boundary (``scripts/cut_control.py``, written by ``make control``). The 6 cells with a pin
+on FIRE, RST_B, COMPARE_CLK or FIRE_RESET and the clock buffer that CLK drives stay kit
+transistor cells, and the other 134 run in Icarus as the kit's Verilog models inside ngspice,
+with each corner's delays from an SDF that OpenROAD writes from the routed database, less
+d_cosim's output delay on the logic's clock tree. The notes below record what failed on the
+way, in the order met: the cut first kept 16 cells as transistors, and a clock of the channel
+then cost 2.12 s of CPU at typical against 8.24 s for the whole control (``make slice`` on
+the CI clone of 4b84a6a with nothing else running).
 
 SDF that Icarus could not read
    The flow's SDF, as OpenSTA writes it, gave Icarus four kinds of error: interconnect entries
@@ -829,6 +830,34 @@ CI's CPU at its limit
    ``decision`` bench at 1,329 s. What is left to cut lies in the cost of a
    clock of the cut control, whose transient takes about 950 time points a clock against 580
    for the whole control as transistors.
+
+XSPICE's truncation-error factor
+   ngspice lowers trtol from 7 to 1 in any deck that holds an XSPICE device (its log says
+   "Reducing trtol to 1 for xspice 'A' devices"), so the cut runs took their time steps
+   seven times tighter than the whole control's runs. That was the 950 time points a clock.
+   The decks of the cut now set ``xtrtol=7``, ngspice's variable for that factor, and keep
+   reltol=1e-4 and chgtol=1e-15. Looser tolerances stay out, because they moved Z and the
+   flip-flops (Whole-channel runs with the synthesised control). In 20 us decks run side by
+   side, a clock then cost 1.67 s of CPU against 2.80 s, at about 490 time points. The
+   ``fidelity`` bench at slow gave the same figures as before (RST_B edges 0.099 ns apart,
+   reset 1.00067 clocks), and the ``channel`` bench at typical read 205 counts, 1.0004 clocks
+   and -0.06 mV, as in CI.
+
+Registers of the boundary in the logic
+   The 16 cells of the cut still took most of a clock's cost, because its edge passes nine of
+   them in a row. A cut of the boundary cells and the buffer that CLK drives (7 cells) cost
+   0.90 s a clock against 1.67 s (20 us decks side by side, ``xtrtol=7``), but the
+   ``fidelity`` bench put the cut's RST_B edges 2.006 ns after the whole control's at slow,
+   over the 2 ns limit, and 1.29 and 1.14 ns at typical and fast. d_cosim adds its 1 ns to
+   every output of the logic, and the slow Liberty (-40 C) is slower than the transistors at
+   0 C. The cut script now takes that 1 ns off the logic's clock tree, root first, as far as
+   each cell's shorter arc allows, so no delay turns negative and a rising and a falling edge
+   move alike. A first trial also shortened the registers' clock-to-output arcs, and at fast
+   COUNT_1 then read 0 where the transistors read 1 after the decision (8 mismatches):
+   switch_open changed before the counter's bits and moved ``transfer`` against the load
+   gate's latch. Only the clock tree gives up delay now. With it the ``fidelity`` bench gave
+   RST_B edges 0.70, 1.00 and 0.73 ns apart (typical, slow, fast) and no mismatch or unknown
+   state (``signoff sim`` of the bench at each corner on the built tree).
 
 Real-number model
 -----------------

@@ -21,6 +21,9 @@ MODULE = re.compile(r"^\s*module\s+(\w+)\s*\((.*?)\);", re.S | re.M)
 DECLARATION = re.compile(r"^\s*(input|output|inout|wire)\s+(\[\d+:\d+\]\s+)?(\\\S+|\w+)\s*;", re.M)
 SDF_TIMEOUT_S = 120
 
+# d_cosim's delay on every output of the logic, in the SDF's unit of 1 ns
+OUTPUT_DELAY_NS = 1.0
+
 
 def net_name(text):
     """Verilog or CDL net name with escapes dropped, so that both netlists agree."""
@@ -112,55 +115,64 @@ def read_liberty_pins(text, cells, source="Liberty"):
     return found
 
 
-def partition(instances, ports, pins, boundary=BOUNDARY):
+def partition(instances, ports, pins, boundary=BOUNDARY, clock="clk"):
     """Split the instances into the transistor part and the logic part.
 
-    Every cell with a pin on a boundary net stays transistors, with every register that drives
-    one of them and the clock path from CLK to each of their clock pins, so that every edge
-    that leaves the control towards the analog blocks comes from transistors. pins maps each
-    cell type to {pin: (direction, capacitance, clock)}. Returns the two lists of instance
-    names, in the netlist's order.
+    Every cell with a pin on a boundary net stays transistors, and so does every cell that reads
+    the clock port: an adc_bridge sees a crossing only at ngspice's next time point, which on the
+    bench's 5 ns clock edge can lie 2 to 3 ns late. pins maps each cell type to
+    {pin: (direction, capacitance, clock)}. Returns the two lists of instance names, in the
+    netlist's order.
     """
     missing = [net for net in boundary if net not in ports and not any(
         net in instance["pins"].values() for instance in instances)]
     if missing:
         raise ConversionError(f"boundary nets {missing} are not in the netlist")
+    if clock not in ports:
+        raise ConversionError(f"the clock port {clock} is not in the netlist")
+    chosen = {instance["name"] for instance in instances
+              if any(net in boundary for net in instance["pins"].values())}
+
+    # add the cells that read the clock port
+    for instance in instances:
+        if any(net == clock and pins[instance["cell"]][pin][0] != "output"
+               for pin, net in instance["pins"].items()):
+            chosen.add(instance["name"])
+    transistor = [instance["name"] for instance in instances if instance["name"] in chosen]
+    logic = [instance["name"] for instance in instances if instance["name"] not in chosen]
+    return transistor, logic
+
+
+def clock_tree(instances, logic, pins):
+    """Map each logic cell on a clock path to the logic cell that drives its clock input.
+
+    The walk starts at the clock pin of every register or clock gate, of either part, and goes
+    back through the logic cells that drive it. A cell at the root maps to None: a net that
+    enters the logic drives it.
+    """
     driver = {}
     for instance in instances:
         for pin, net in instance["pins"].items():
             if net is not None and pins[instance["cell"]][pin][0] == "output":
                 driver[net] = instance
-    chosen = {instance["name"] for instance in instances
-              if any(net in boundary for net in instance["pins"].values())}
 
-    # add the registers that drive the boundary cells
     def inputs(instance, clock=None):
         return [net for pin, net in instance["pins"].items() if net is not None
                 and pins[instance["cell"]][pin][0] != "output"
                 and (clock is None or pins[instance["cell"]][pin][2] == clock)]
 
-    def is_register(instance):
-        return any(value[2] for value in pins[instance["cell"]].values())
-
-    by_name = {instance["name"]: instance for instance in instances}
-    for name in sorted(chosen):
-        for net in inputs(by_name[name]):
-            if net in driver and is_register(driver[net]):
-                chosen.add(driver[net]["name"])
-
-    # add the clock path back to CLK or to a transistor cell
-    for name in sorted(chosen):
-        for net in inputs(by_name[name], clock=True):
-            while net in driver and driver[net]["name"] not in chosen:
+    tree = {}
+    for instance in instances:
+        for net in inputs(instance, clock=True):
+            while net in driver and driver[net]["name"] in logic and driver[net]["name"] not in tree:
                 cell = driver[net]
-                chosen.add(cell["name"])
                 through = inputs(cell, clock=True) or inputs(cell)
                 if len(through) != 1:
-                    raise ConversionError(f"{cell['name']} on the clock path of {name} has {len(through)} inputs")
+                    raise ConversionError(f"{cell['name']} on a clock path has {len(through)} inputs")
                 net = through[0]
-    transistor = [instance["name"] for instance in instances if instance["name"] in chosen]
-    logic = [instance["name"] for instance in instances if instance["name"] not in chosen]
-    return transistor, logic
+                parent = driver.get(net)
+                tree[cell["name"]] = parent["name"] if parent and parent["name"] in logic else None
+    return tree
 
 
 def crossings(instances, ports, transistor, directions):
@@ -366,12 +378,13 @@ def cut_netlist(cdl_instances, cell_pins, verilog_instances, transistor, logic_p
         "* Bridges switch at half the supply with near-zero delays, because XSPICE's 1 ns defaults",
         "* would shift every edge that crosses the cut. The logic's own outputs keep d_cosim's 1 ns,",
         "* because with 300 ps or less ngspice stepped back behind the logic's time after a",
-        "* truncated time step (a time reversal in the Icarus shim). No edge that leaves the",
-        "* control towards the analog blocks comes from the logic.",
+        "* truncated time step (a time reversal in the Icarus shim). The logic's clock tree gives",
+        "* up as much of that 1 ns as its cells' delays allow, so its outputs leave near their",
+        "* routed time.",
         ".model cut_into_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12",
         ".model cut_out_of_logic dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}",
         "+ t_rise=50e-12 t_fall=50e-12 input_load=1e-15",
-        f".model control_logic d_cosim simulation=\"ivlng\" delay=1e-9",
+        f".model control_logic d_cosim simulation=\"ivlng\" delay={OUTPUT_DELAY_NS:g}e-9",
         f"+ sim_args=[\"{model_path}\" \"+sdf+{sdf_path}\"]",
         "",
         f".subckt {subckt} {' '.join(order)}",
@@ -451,6 +464,83 @@ def clean_sdf(text, logic, timed, source="SDF"):
     if len(names) != len(set(names)):
         raise ConversionError(f"{source}: an instance has two CELL entries")
     return header + "\n " + "\n ".join(cell for _, cell in kept) + "\n)\n", len(kept)
+
+
+def advance_clock_tree(text, tree, advance_ns, source="SDF"):
+    """Take advance_ns off the logic's clock tree, root first, so its outputs leave on time.
+
+    tree maps each cell of the tree, by its name in the SDF, to its parent or None.
+
+    d_cosim delays every output of the logic by its own delay. Each cell of the tree gives up
+    as much of the rest as its shortest arc allows, so that a rising and a falling clock edge
+    move alike and no delay turns negative. A branch whose cells are too fast keeps the rest
+    of the delay. Returns the SDF and the advance of each cell.
+    """
+    if "(TIMESCALE 1ns)" not in text:
+        raise ConversionError(f"{source}: the clock tree is advanced in ns, and the timescale is not 1ns")
+    cells = {}
+    for match in re.finditer(r"\(INSTANCE\s+([^)\s]*)\)(.*?)(?=\n \(CELL\b|\Z)", text, flags=re.S):
+        cells[match.group(1)] = (match.start(2), match.end(2))
+    arc = re.compile(r"\(IOPATH\s+(\S+)\s+(\S+)\s+\(([^)]*)\)\s+\(([^)]*)\)\)")
+
+    def values(body):
+        found = [float(value.split(":")[0]) for match in arc.finditer(body)
+                 for value in match.group(3, 4) if value]
+        if not found:
+            raise ConversionError(f"{source}: a cell of the clock tree has no delay")
+        return found
+
+    rest = {}
+    advance = {}
+
+    def settle(name):
+        if name in rest:
+            return rest[name]
+        if name not in cells:
+            raise ConversionError(f"{source}: {name} of the clock tree has no delays")
+        parent = tree[name]
+        budget = advance_ns if parent is None else settle(parent)
+        start, end = cells[name]
+        advance[name] = min(budget, min(values(text[start:end])))
+        rest[name] = budget - advance[name]
+        return rest[name]
+
+    for name in tree:
+        settle(name)
+
+    def shorter(match, taken):
+        def one(value):
+            if not value:
+                return value
+            number = max(0.0, float(value.split(":")[0]) - taken)
+            return f"{number:.3f}:{number:.3f}:{number:.3f}"
+        return f"(IOPATH {match.group(1)} {match.group(2)} ({one(match.group(3))}) ({one(match.group(4))}))"
+
+    pieces = []
+    last = 0
+    for name, (start, end) in sorted(cells.items(), key=lambda item: item[1]):
+        if name not in advance:
+            continue
+        pieces.append(text[last:start])
+        pieces.append(arc.sub(lambda match: shorter(match, advance[name]), text[start:end]))
+        last = end
+    pieces.append(text[last:])
+    return "".join(pieces), advance
+
+
+def advance_total(tree, advance):
+    """Advance from the root to each cell of the tree."""
+    total = {}
+
+    def walk(name):
+        if name not in total:
+            parent = tree[name]
+            total[name] = advance[name] + (walk(parent) if parent else 0.0)
+        return total[name]
+
+    for name in tree:
+        walk(name)
+    return total
 
 
 def compile_logic(work, library):
@@ -568,6 +658,8 @@ def cut(arguments):
     image = compile_logic(work, arguments.verilog_library)
 
     # write each corner's delays and netlist
+    tree = {verilog_name(name): verilog_name(parent) if parent else None
+            for name, parent in clock_tree(instances, set(logic), first).items()}
     kit_text = kit_subcircuits(cell_text, {named[name] for name in transistor}, arguments.cells)
     logic_cells = set(logic)
     timed = {name for name in logic
@@ -576,6 +668,9 @@ def cut(arguments):
         folder = work / corner
         folder.mkdir(exist_ok=True)
         sdf_text, count = clean_sdf(read_text(delays[corner]), logic_cells, timed, delays[corner])
+        sdf_text, advance = advance_clock_tree(sdf_text, tree, OUTPUT_DELAY_NS, delays[corner])
+        print(f"cut_control: {corner}: clock tree of {len(tree)} cells advanced by at most "
+              f"{max(advance_total(tree, advance).values(), default=0):.3f} ns")
         sdf = folder / "control_logic.sdf"
         sdf.write_text(sdf_text)
         check_annotation(image, sdf)

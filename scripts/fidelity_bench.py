@@ -75,6 +75,9 @@ xcell we 0 randles iana=100n
 
 .control
 set num_threads=1
+
+* Keep ngspice's own truncation-error factor of 7, as the channel bench does
+set xtrtol=7
 {saves}
 tran 20n {stop_s}
 

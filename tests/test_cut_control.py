@@ -69,27 +69,25 @@ def test_small_netlist_is_cut_at_its_boundary_cells():
     ports, _, transistor, logic, inward, outward = small_cut()
     assert ports == {"clk": "input", "fire": "input", "rst_b": "output", "count[0]": "output",
                      "count[1]": "output"}
-    assert transistor == ["reader", "buffer", "state", "driver"]
-    assert logic == ["first", "bit$[0]", "tie"]
-    assert inward == ["b[0]", "clk"]
-    assert outward == ["a", "count[0]", "count[1]"]
+    assert transistor == ["first", "reader", "buffer", "driver"]
+    assert logic == ["bit$[0]", "state", "tie"]
+    assert inward == ["a", "b[0]", "c"]
+    assert outward == ["count[0]", "count[1]", "q"]
 
 
-def test_register_and_its_clock_path_follow_the_boundary():
+def test_cells_that_read_the_clock_stay_transistors():
     _, ports, instances = cut_control.read_verilog(SMALL)
-    no_register = {**PINS, "sky130_fd_sc_hd__dfrtp_1": {
-        pin: (value[0], value[1], False) for pin, value in PINS["sky130_fd_sc_hd__dfrtp_1"].items()}}
-    transistor, _ = cut_control.partition(instances, ports, no_register, boundary=("fire", "rst_b"))
-    assert transistor == ["reader", "driver"]
     transistor, _ = cut_control.partition(instances, ports, PINS, boundary=("fire",))
-    assert transistor == ["reader"]
+    assert transistor == ["first", "reader", "buffer"]
+    with pytest.raises(ConversionError, match="clock port"):
+        cut_control.partition(instances, ports, PINS, boundary=("fire",), clock="clock")
 
 
 def test_small_logic_module_keeps_the_logic_cells_with_plain_names():
     _, _, transistor, _, inward, outward = small_cut()
     text = cut_control.logic_module(SMALL, set(transistor), inward, outward)
     assert re.findall(r"^ (sky130_fd_sc_hd__\w+) (\w+) ", text, re.M) == [
-        ("sky130_fd_sc_hd__inv_1", "first"), ("sky130_fd_sc_hd__inv_1", "bit__0_"),
+        ("sky130_fd_sc_hd__inv_1", "bit__0_"), ("sky130_fd_sc_hd__dfrtp_1", "state"),
         ("sky130_fd_sc_hd__conb_1", "tie")]
     assert " input b_0_;" in text and " output count_1_;" in text
     assert ".A(b_0_)" in text and ".LO()" in text
@@ -114,6 +112,81 @@ def test_a_missing_boundary_net_fails():
 def test_garbled_verilog_fails(text):
     with pytest.raises(ConversionError):
         cut_control.read_verilog(text)
+
+
+# clock tree of the logic
+
+CLOCKS = """module clocks (clk, d, q0, q1);
+ input clk;
+ input d;
+ output q0;
+ output q1;
+
+ sky130_fd_sc_hd__clkbuf_1 root (.A(clk), .X(n0));
+ sky130_fd_sc_hd__clkbuf_1 left (.A(n0), .X(n1));
+ sky130_fd_sc_hd__clkbuf_1 right (.A(n0), .X(n2));
+ sky130_fd_sc_hd__dlclkp_1 gate (.CLK(n1), .GATE(d), .GCLK(n3));
+ sky130_fd_sc_hd__dfrtp_1 first (.CLK(n3), .D(d), .RESET_B(d), .Q(q0));
+ sky130_fd_sc_hd__dfrtp_1 second (.CLK(n2), .D(q0), .RESET_B(d), .Q(q1));
+endmodule
+"""
+
+CLOCK_PINS = {**PINS, "sky130_fd_sc_hd__dlclkp_1": {
+    "CLK": ("input", 2e-15, True), "GATE": ("input", 2e-15, False), "GCLK": ("output", 0, False)}}
+
+
+def clock_sdf(cells):
+    entries = "".join(f"""
+ (CELL
+  (CELLTYPE "cell")
+  (INSTANCE {name})
+  (DELAY
+   (ABSOLUTE
+    (IOPATH {arc} ({rise:.3f}:{rise:.3f}:{rise:.3f}) ({fall:.3f}:{fall:.3f}:{fall:.3f}))
+   )
+  )
+ )""" for name, arc, rise, fall in cells)
+    return f"(DELAYFILE\n (TIMESCALE 1ns){entries}\n)\n"
+
+
+CLOCK_SDF = clock_sdf([("left", "A X", 0.3, 0.2), ("right", "A X", 0.1, 0.05), ("gate", "CLK GCLK", 0.5, 0.4),
+                       ("first", "CLK Q", 0.4, 0.35)])
+CLOCK_TREE = {"left": None, "gate": "left", "right": None}
+
+
+def test_clock_tree_runs_from_the_registers_back_to_the_cut():
+    _, ports, instances = cut_control.read_verilog(CLOCKS)
+    transistor, logic = cut_control.partition(instances, ports, CLOCK_PINS, boundary=("d",))
+    assert transistor == ["root", "gate", "first", "second"]
+    tree = cut_control.clock_tree(instances, set(logic), CLOCK_PINS)
+    assert tree == {"left": None, "right": None}
+    tree = cut_control.clock_tree(instances, {"left", "right", "gate", "first", "second"}, CLOCK_PINS)
+    assert tree == CLOCK_TREE
+
+
+@pytest.mark.parametrize("tree", [CLOCK_TREE, dict(reversed(CLOCK_TREE.items()))])
+def test_clock_tree_gives_up_the_output_delay_root_first(tree):
+    text, advance = cut_control.advance_clock_tree(CLOCK_SDF, tree, 1.0)
+    assert advance == pytest.approx({"left": 0.2, "gate": 0.4, "right": 0.05})
+    assert cut_control.advance_total(tree, advance) == pytest.approx({"left": 0.2, "gate": 0.6, "right": 0.05})
+    assert "(INSTANCE left)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.100:0.100:0.100) (0.000:0.000:0.000))" in text
+    assert "(IOPATH CLK GCLK (0.100:0.100:0.100) (0.000:0.000:0.000))" in text
+    assert "(IOPATH A X (0.050:0.050:0.050) (0.000:0.000:0.000))" in text
+    assert "(IOPATH CLK Q (0.400:0.400:0.400) (0.350:0.350:0.350))" in text
+
+
+def test_clock_tree_stops_at_its_advance():
+    text, advance = cut_control.advance_clock_tree(CLOCK_SDF, CLOCK_TREE, 0.3)
+    assert advance == pytest.approx({"left": 0.2, "gate": 0.1, "right": 0.05})
+    assert "(IOPATH CLK GCLK (0.400:0.400:0.400) (0.300:0.300:0.300))" in text
+
+
+@pytest.mark.parametrize("text", [CLOCK_SDF.replace("(INSTANCE gate)", "(INSTANCE other)"),
+                                  CLOCK_SDF.replace("TIMESCALE 1ns", "TIMESCALE 1ps"),
+                                  CLOCK_SDF.replace("IOPATH CLK GCLK", "COND CLK GCLK")])
+def test_clock_tree_without_its_delays_fails(text):
+    with pytest.raises(ConversionError):
+        cut_control.advance_clock_tree(text, CLOCK_TREE, 1.0)
 
 
 # delays

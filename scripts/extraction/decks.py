@@ -279,6 +279,9 @@ xcell we 0 randles iana={current_a}
 
 .control
 set num_threads=1
+
+* Keep ngspice's own truncation-error factor of 7, as the channel bench does
+set xtrtol=7
 save v(xchannel.rst_b) v(vdd_source)
 * Run to RST_B's release, then on to its first assertion, and end 100 ns after it
 * A clock costs about 2 s of CPU, so the run ends with the conversion: 210 clocks at typical and

@@ -52,8 +52,8 @@ A blank cell is a corner at which the row is not judged. In the Netlist column, 
 blocks" means that the drawn core, bias and comparator were simulated from their
 capacitance-only extractions. "Whole control" means the routed control as kit transistor cells
 with its extracted wire capacitance, and "cut control" the same routed control cut at its
-analog boundary: its 16 boundary cells as kit transistor cells with their wire capacitance and
-its other 125 cells as the kit's Verilog models in Icarus inside ngspice, with the corner's
+analog boundary: its 7 boundary cells as kit transistor cells with their wire capacitance and
+its other 134 cells as the kit's Verilog models in Icarus inside ngspice, with the corner's
 cell delays (Co-simulated control). signoff's own table labels some of these rows "schematic",
 because the control and the benches' kit cells are not drawn.
 
@@ -468,15 +468,20 @@ the routed netlist, so the cut follows any change of the RTL or the flow.
 
 | Part | Cells (routed netlist of this release) | Simulated as |
 |---|---|---|
-| Boundary | Every cell with a pin on FIRE, RST_B, COMPARE_CLK or FIRE_RESET (the RST_B driver, the comparator's clock gate, the VALID flop, the FIRE_RESET inverter, the NAND that reads FIRE and the NOR that takes FIRE_RESET), the registers that drive them (switch_open, run and done), and the clock path from CLK to every clock pin among them (four clock buffers, an inverter and the counter's clock gate). 16 cells | Kit transistor cells with each net's extracted capacitance |
-| Logic | The other 125 cells: synchroniser, the clock tree's other branches, counter, output latches and their gate | The kit's Verilog models in Icarus inside ngspice (d_cosim), with the corner's cell delays from an SDF that OpenROAD writes from the routed database |
+| Boundary | Every cell with a pin on FIRE, RST_B, COMPARE_CLK or FIRE_RESET (the RST_B driver, the comparator's clock gate, the VALID flop, the FIRE_RESET inverter, the NAND that reads FIRE and the NOR that takes FIRE_RESET) and the clock buffer that CLK drives. 7 cells | Kit transistor cells with each net's extracted capacitance |
+| Logic | The other 134 cells: synchroniser, clock tree, counter, the registers behind the boundary cells, output latches and their gate | The kit's Verilog models in Icarus inside ngspice (d_cosim), with the corner's cell delays from an SDF that OpenROAD writes from the routed database |
 
-Every edge that leaves the control towards the analog blocks therefore comes from transistors
-on both its clock and its data side. Each net that crosses the cut has one bridge. Into the
-logic it switches at half the supply, out of it at 0 and the supply, with 1 ps of delay and
-50 ps edges, because XSPICE's defaults of 1 ns would move every edge that crosses. The logic's
-own outputs keep d_cosim's output delay of 1 ns, because shorter ones let ngspice step back
-behind Icarus's time (design notes, Co-simulated control). A net that the boundary cells or a port drive into the
+CLK enters the logic through its transistor buffer, because an adc_bridge sees a crossing only
+at ngspice's next time point, which on the bench's 5 ns clock edge can lie 2 to 3 ns late.
+Each net that crosses the cut has one bridge. Into the logic it switches at half the supply,
+out of it at 0 and the supply, with 1 ps of delay and 50 ps edges, because XSPICE's defaults
+of 1 ns would move every edge that crosses. The logic's own outputs keep d_cosim's output
+delay of 1 ns, because shorter ones let ngspice step back behind Icarus's time. The cut script
+takes that 1 ns off the logic's clock tree instead, root first and as far as each cell's delay
+allows, so that the registers' outputs leave near their routed time. It gives up at most 0.61
+ns at typical, 1.0 ns at slow and 0.44 ns at fast (design notes, Co-simulated control). The decks of the cut set
+ngspice's `xtrtol` to 7, because ngspice otherwise takes its time steps seven times tighter
+in any deck with an XSPICE device. A net that the boundary cells or a port drive into the
 logic keeps its extracted capacitance and the Liberty input capacitance of the logic pins on
 it. FIRE reaches the logic through its transistor NAND, and RST_B, COMPARE_CLK and FIRE_RESET
 leave through their transistor drivers, so no bridge stands between two analog blocks. Each
