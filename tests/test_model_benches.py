@@ -27,14 +27,6 @@ def test_bench_fails_outside_signoff(tmp_path, script):
 def test_decks_take_every_field():
     paths = {"header": "/h.spice", "netlist": "/n.spice", "fixture": "/f.spice"}
     texts = [
-        decks.Z_NODE.format(levels="0.8 1.3", probe_hz="100000", wire_f="1.6e-14", data="/z.dat", **paths),
-        decks.TRANSFER.format(z_v=1.05, points=11, data="/t.dat", **paths),
-        decks.RESET.format(current_a="1e-07", pull_a="1e-05", pull_s="1.1e-06", pull_length_s="1e-06",
-                           first_open_s="1e-06", first_open_edge_s="1.001e-06", close_s="3e-06",
-                           close_edge_s="3.001e-06", open_s="3.5e-06", open_edge_s="3.501e-06",
-                           early_s="1e-06", late_s="1.1e-05", wire_f="1.6e-14", stop_s="1.47e-05", **paths),
-        decks.COMPARATOR.format(ramp_high=0.83, ramp_low=0.77, ramp_start_s="2e-06", ramp_end_s="5.2e-05",
-                                stop_s="5.4e-05", **paths),
         decks.CHANNEL.format(current_a="1e-07", stop_s="0.0001275", channel="/c.spice", **paths),
     ]
     for text in texts:

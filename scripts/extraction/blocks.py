@@ -4,7 +4,7 @@ from measure import model
 from measure.wrdata import column, read_columns
 
 from . import decks
-from .runner import corner_paths, fixture_path, run_deck
+from .runner import block_deck, corner_paths, fixture_path, run_deck
 
 PERIOD_S = 500e-9
 
@@ -29,8 +29,8 @@ def extract():
     # Capacitance and leakage of Z over the ramp, with its wire and comparator load
     data = folder / "z_node" / "z_node.dat"
     levels = " ".join(f"{level:g}" for level in decks.Z_NODE_VOLTAGES)
-    text = decks.Z_NODE.format(levels=levels, probe_hz=f"{decks.PROBE_HZ:g}", wire_f=f"{decks.Z_WIRE_F:g}",
-                               data=data, **paths)
+    text = block_deck("z_node", dict(levels=levels, probe_hz=f"{decks.PROBE_HZ:g}", wire_f=f"{decks.Z_WIRE_F:g}",
+                                     data=data, **paths))
     run_deck("z_node", text, folder, ["z_node_done"])
     columns = read_columns(data)
     vz = column(columns, "vz", data)
@@ -41,7 +41,8 @@ def extract():
 
     # Conveyor gain and offset with Z mid-ramp
     data = folder / "transfer" / "transfer.dat"
-    text = decks.TRANSFER.format(z_v=decks.TRANSFER_Z_V, points=decks.TRANSFER_POINTS, data=data, **paths)
+    text = block_deck("transfer", dict(z_v=decks.TRANSFER_Z_V, points=decks.TRANSFER_POINTS, data=data,
+                                       **paths))
     run_deck("transfer", text, folder, ["transfer_done"])
     columns = read_columns(data)
     gain, offset = model.conveyor_line(column(columns, "ix", data), column(columns, "iz", data), middle_leak)
@@ -56,7 +57,7 @@ def extract():
     currents, starts = [], []
     for current_a in decks.RESET_CURRENTS_A:
         name = f"reset_{current_a * 1e9:g}na"
-        text = decks.RESET.format(
+        text = block_deck("reset", dict(
             current_a=f"{current_a:g}", pull_a=f"{pull_a:.4g}", pull_s=f"{decks.RESET_PULL_S:g}",
             pull_length_s=f"{decks.RESET_PULL_LENGTH_S:g}",
             first_open_s=f"{decks.RESET_FIRST_OPEN_S:g}", first_open_edge_s=f"{decks.RESET_FIRST_OPEN_S + 1e-9:g}",
@@ -64,7 +65,7 @@ def extract():
             open_s=f"{decks.RESET_OPEN_S:g}", open_edge_s=f"{decks.RESET_OPEN_S + 1e-9:g}",
             early_s=f"{decks.RESET_EARLY_S:g}", late_s=f"{decks.RESET_LATE_S:g}",
             wire_f=f"{decks.Z_WIRE_F:g}", stop_s=f"{decks.RESET_OPEN_S + decks.RESET_LATE_S + 0.2e-6:g}",
-            **paths)
+            **paths))
         found = run_deck(name, text, folder, ["electrode_a", "z_pulled_v", "open_s", "z_early_v", "z_late_v"])
         print(f"extraction: Z pulled to {found['z_pulled_v']:.3f} V before the reset at {current_a * 1e9:g} nA")
         currents.append(parameters["gain"] * found["electrode_a"])
@@ -75,9 +76,9 @@ def extract():
           f"kick worth {parameters['recovery_s'] * 1e9:.1f} ns of the current")
 
     # Comparator trip level and delay
-    text = decks.COMPARATOR.format(
+    text = block_deck("comparator", dict(
         ramp_high=RAMP_HIGH_V, ramp_low=RAMP_LOW_V, ramp_start_s=f"{RAMP_START_S:g}",
-        ramp_end_s=f"{RAMP_END_S:g}", stop_s=f"{RAMP_END_S + 2e-6:g}", **paths)
+        ramp_end_s=f"{RAMP_END_S:g}", stop_s=f"{RAMP_END_S + 2e-6:g}", header=header, netlist=netlist))
     found = run_deck("comparator", text, folder, ["fire_s", "edge_s", "trip_v"])
     parameters["trip_v"] = found["trip_v"]
     parameters["delay_ns"] = model.decision_delay(found["fire_s"], found["edge_s"], PERIOD_S) * 1e9

@@ -2,7 +2,9 @@
 
 import os
 import pathlib
+import re
 import subprocess
+import sys
 
 from measure import MeasurementError
 from measure.spice import figures
@@ -10,6 +12,8 @@ from measure.spice import figures
 from . import decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+DECKS = ROOT / "bench" / "extraction"
+FIELD = re.compile(r"\$\{(\w+)\}")
 
 
 def corner_paths():
@@ -25,6 +29,35 @@ def corner_paths():
         if not path.is_file():
             raise MeasurementError(f"{path} does not exist")
     return header, netlist, folder
+
+
+def fill_deck(path, values):
+    """Return the deck at path with each ${NAME} replaced by values[NAME].
+
+    A field without a value, a value without a field and a field that is not a plain name
+    raise MeasurementError.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the deck {path}: {error}") from error
+    fields = set(FIELD.findall(text))
+    missing = sorted(fields - set(values))
+    if missing:
+        raise MeasurementError(f"{path.name}: no value for {', '.join(missing)}")
+    unused = sorted(set(values) - fields)
+    if unused:
+        raise MeasurementError(f"{path.name}: no field for {', '.join(unused)}")
+    filled = FIELD.sub(lambda match: str(values[match.group(1)]), text)
+    if "${" in filled:
+        raise MeasurementError(f"{path.name}: unreadable field at {filled[filled.index('${'):][:20]!r}")
+    return filled
+
+
+def block_deck(name, values):
+    """Fill the block deck bench/extraction/NAME.spice."""
+    return fill_deck(DECKS / f"{name}.spice", values)
 
 
 def run_deck(name, text, folder, names, with_log=False):
@@ -63,3 +96,21 @@ def bench_file(name):
 
 def fixture_path():
     return bench_file("fixture.spice")
+
+
+def main(arguments):
+    # Print a filled deck, for a run by hand
+    if not arguments or any("=" not in argument for argument in arguments[1:]):
+        print("usage: python3 -m extraction.runner DECK NAME=VALUE ...", file=sys.stderr)
+        return 2
+    values = dict(argument.split("=", 1) for argument in arguments[1:])
+    try:
+        print(fill_deck(arguments[0], values), end="")
+    except MeasurementError as error:
+        print(f"runner.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
