@@ -5,7 +5,8 @@ import os
 import sys
 
 from measure import MeasurementError
-from measure.flow import check_against_metrics, hold_change, read_corner_slacks, route_violations, worst_slacks
+from measure.flow import (check_against_metrics, hold_change, read_corner_slacks, read_latch_margins,
+                          route_violations, worst_latch_margin, worst_slacks)
 
 CORNERS = ("slow", "fast")
 
@@ -18,6 +19,14 @@ def measure(reports, logs):
     worst = worst_slacks(slacks)
     check_against_metrics(worst, os.path.join(logs, "6_report.json"))
 
+    # Read what the output latches have left before they close
+    margins = read_latch_margins(os.path.join(reports, "6_latch_borrow.rpt"), CORNERS)
+    for corner in CORNERS:
+        margin, endpoint = min((margin, endpoint) for endpoint, margin in margins[corner].items())
+        print(f"flow: {corner} latch margin {margin:.2f} ns into {endpoint}, "
+              f"{len(margins[corner])} latches")
+    latch_margin = worst_latch_margin(margins)
+
     # Count what the detailed router left
     violations = route_violations(os.path.join(logs, "5_2_route.json"))
 
@@ -29,6 +38,7 @@ def measure(reports, logs):
         ("route_violations", violations),
         ("setup_slack_ns", worst["setup"][0]),
         ("hold_slack_ns", worst["hold"][0]),
+        ("latch_margin_ns", latch_margin[0]),
     ]
 
 

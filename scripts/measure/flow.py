@@ -108,3 +108,80 @@ def hold_change(logs):
         path = f"{logs}/{stage}"
         slacks.append(metric(read_metrics(path), name, path))
     return tuple(slacks)
+
+
+def _borrow_line(block, label, path, endpoint):
+    found = [line for line in block if line.startswith(label)]
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} '{label}' lines for {endpoint}")
+    text = found[0][len(label):].strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{path}: {label} {text!r} of {endpoint} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{path}: {label} {text!r} of {endpoint} is not finite")
+    return value
+
+
+def read_latch_margins(path, corners):
+    """Time left to each latch's closing edge, in ns, from OpenSTA's paths into the latches.
+
+    Each path of the report must name its endpoint and corner and carry the time borrowing
+    lines, and the margin is the maximum time borrow less the actual one. Every corner named
+    must hold the same endpoints, each once.
+    """
+    try:
+        with open(path) as report:
+            lines = report.read().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the latch report {path}: {error}") from error
+
+    # Split the report into paths
+    blocks = []
+    for number, line in enumerate(lines, 1):
+        if line.startswith("Startpoint:"):
+            blocks.append([])
+        elif not blocks and line.strip():
+            raise MeasurementError(f"{path}:{number}: text before the first path {line!r}")
+        if blocks:
+            blocks[-1].append(line)
+    if not blocks:
+        raise MeasurementError(f"{path}: no latch paths")
+
+    # Read the endpoint, corner and borrowing of each path
+    margins = {}
+    for block in blocks:
+        named = {}
+        for key in ("Endpoint:", "Corner:"):
+            found = [line[len(key):].strip() for line in block if line.startswith(key)]
+            if len(found) != 1 or not found[0]:
+                raise MeasurementError(f"{path}: a path with {len(found)} '{key}' lines")
+            named[key] = found[0]
+        endpoint, corner = named["Endpoint:"], named["Corner:"]
+        if corner not in corners:
+            raise MeasurementError(f"{path}: unexpected corner {corner}")
+        most = _borrow_line(block, "max time borrow", path, endpoint)
+        actual = _borrow_line(block, "actual time borrow", path, endpoint)
+        if endpoint in margins.setdefault(corner, {}):
+            raise MeasurementError(f"{path}: second path into {endpoint} at the {corner} corner")
+        margins[corner][endpoint] = most - actual
+
+    # Hold every corner to the same latches
+    for corner in corners:
+        if corner not in margins:
+            raise MeasurementError(f"{path}: no latch paths at the {corner} corner")
+    first = set(margins[corners[0]])
+    for corner in corners[1:]:
+        if set(margins[corner]) != first:
+            raise MeasurementError(f"{path}: the {corners[0]} and {corner} corners reach different latches")
+    return margins
+
+
+def worst_latch_margin(margins):
+    """Least margin over all corners and latches, with its corner and latch."""
+    found = [(margin, corner, endpoint) for corner, latches in margins.items()
+             for endpoint, margin in latches.items()]
+    if not found:
+        raise MeasurementError("no latch margin")
+    return min(found)
