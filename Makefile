@@ -10,7 +10,7 @@ LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 CONTROL := build/control
 
-.PHONY: setup test layout blocks macro macro-count picture plots control channel channel-transistors slice flow flow-picture signoff check crossings powerup range clean
+.PHONY: setup test layout blocks macro macro-count picture plots control channel channel-transistors slice flow flow-picture signoff check check-blocks check-channel crossings powerup range clean
 
 setup: $(VENV)/.installed
 
@@ -122,31 +122,46 @@ flow-picture: $(VENV)/.installed control
 	$(VENV)/bin/python layout/render.py $(CONTROL)/6_final.gds \
 		doc/control_layout.png --width 600 --height 600
 
-# Run every configuration, then print the open rows
-# The drawn blocks' configurations start at once. The channel's configuration waits for the
-# routed control (and, in check, for the tests) and runs beside them. The blocks end in about four
-# minutes, and the channel's configuration then runs alone for over twenty, so it takes every core.
-# The macro's configuration needs the routed control too, so it starts beside the channel's.
-# Their logs are printed when they end.
+# Run every configuration, then print each log and the open rows
+# Two lanes run side by side, and every step writes its own log into build/check:
+#   blocks    core, bias and comparator, one after another on 2 cores, about four minutes
+#   channel   the tests (check) or the routed control (signoff), the macro's layout, the control's
+#             kit cells on 2 cores, then oripstat on every core beside the macro's channel on 2
+# The channel's configuration runs alone for over twenty minutes once the blocks have ended, so
+# it takes every core. A failed step fails the target once both lanes have ended.
+# SIGNOFF=... runs the configurations with a stand-in, to test this recipe.
+SIGNOFF := signoff
 CORES := $(shell nproc)
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 CELLS_CONFIG := $(CONTROL)/cut/logic_cells.toml
+CHECK_LOGS := build/check
 FIRST_signoff := control
 FIRST_check := test
 
 signoff check: setup $(LAYOUTS)
-	@mkdir -p build; status=0; \
-	($(MAKE) --no-print-directory $(FIRST_$@) && $(MAKE) --no-print-directory macro && \
-		signoff run -j 2 $(CELLS_CONFIG) --only logic && \
-		{ signoff run -j 2 $(MACRO_CONFIG) > build/signoff-macro.log 2>&1 & macro=$$!; \
-		signoff run -j $(CORES) $(CONFIG); result=$$?; wait $$macro || result=1; exit $$result; }) \
-		> build/signoff-channel.log 2>&1 & channel=$$!; \
-	for config in $(BLOCK_CONFIGS); do signoff run -j 2 $$config || status=1; done; \
+	@mkdir -p $(CHECK_LOGS) && rm -f $(CHECK_LOGS)/*.log; \
+	$(MAKE) --no-print-directory check-channel FIRST=$(FIRST_$@) & channel=$$!; \
+	$(MAKE) --no-print-directory check-blocks; status=$$?; \
 	wait $$channel || status=1; \
-	echo "--- $(FIRST_$@), the logic check of the control's kit cells, then signoff run $(CONFIG)"; \
-		cat build/signoff-channel.log; \
-	echo "--- signoff run $(MACRO_CONFIG)"; cat build/signoff-macro.log 2>/dev/null || echo "not run"; \
+	for step in $(notdir $(BLOCK_CONFIGS:.toml=)) $(FIRST_$@) macro cells oripstat channel; do \
+		echo "--- $$step"; cat $(CHECK_LOGS)/$$step.log 2>/dev/null || echo "not run"; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+# Blocks lane: each block runs whatever the one before gave
+check-blocks:
+	@status=0; for config in $(BLOCK_CONFIGS); do \
+		$(SIGNOFF) run -j 2 $$config > $(CHECK_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
+	done; exit $$status
+
+# Channel lane: each step waits for the one before to pass
+check-channel:
+	@$(MAKE) --no-print-directory $(FIRST) > $(CHECK_LOGS)/$(FIRST).log 2>&1
+	@$(MAKE) --no-print-directory macro > $(CHECK_LOGS)/macro.log 2>&1
+	@$(SIGNOFF) run -j 2 $(CELLS_CONFIG) --only logic > $(CHECK_LOGS)/cells.log 2>&1
+	@$(SIGNOFF) run -j 2 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1 & macro=$$!; \
+	$(SIGNOFF) run -j $(CORES) $(CONFIG) > $(CHECK_LOGS)/oripstat.log 2>&1; status=$$?; \
+	wait $$macro || status=1; exit $$status
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control
