@@ -464,7 +464,10 @@ The three analog blocks are drawn by klayout.db scripts and pass the kit's DRC d
 The control is placed and routed by the kit's OpenROAD flow (``flow`` bench) with no routing
 violation and 0.143 ns of hold slack at worst over the slow and fast corners with a 5% derate
 (``make control`` on commit e00c476). The worst setup slack is 0 on the output latches, whose
-data arrive while they are open, and the next path has about 8 ns. Its routed netlist, 142
+data arrive while they are open, and the next path has about 8 ns. The data reach those latches
+243.77 ns before they close at the slow corner and 248.20 ns at the fast one, from OpenSTA's time
+borrowing with the same derate, so they borrow at most 5.5 ns of their open phase
+(``signoff sim signoff/oripstat.toml flow`` on commit 7f1d142). Its routed netlist, 142
 cells and the tap cells on 1,339 um2 of cell area, is the control that every transistor bench
 simulates, with the extracted capacitance of each net. The ``supply`` and ``standby`` benches
 simulate all of it as kit transistors. The conversion benches cut it at its analog boundary:

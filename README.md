@@ -87,6 +87,7 @@ because the control and the benches' kit cells are not drawn.
 | Routing violations of the control | 0 | 0 |  |  | `flow` | routed control |
 | Setup slack, slow and fast with 5% derate | at least 0 ns | 0 ns |  |  | `flow` | routed control |
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
+| Time left before the output latches close, slow and fast with 5% derate | at least 0 ns | 243.77 ns |  |  | `flow` | routed control |
 | Coupling from Z to the clock and logic nets (`channel.toml`) | at most 5 fF | 0.542 fF |  |  | `coupling` | extracted macro |
 | Logic testbench failures on the routed netlist | 0 | 0 |  |  | `logic` | routed netlist, kit cell models |
 | Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `channel` | extracted blocks, cut control |
@@ -101,11 +102,14 @@ because the control and the benches' kit cells are not drawn.
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `loop_margin_low_current`, `loop_margin_cells`,
 `loop_margin_high_current`, `transfer_offset`, `reset_clocks`, `reset_level`, `standby`,
-`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `logic_bench_routed`, the four
+`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `logic_bench_routed`, `flow_latch_margin`, the four
 `unknown_events` rows and the five `fidelity` rows are project rows. The
 coupling is read from the extraction, which is the same at every corner. The flow's slack is the
 worst over its own slow and fast corners, and the setup slack of 0 is on the output latches,
-whose data arrive while they are open (the next path has about 8 ns). The count moves with the kit's MIM capacitance corners (about 11% each
+whose data arrive while they are open (the next path has about 8 ns). OpenSTA's time borrowing
+on those latches leaves 243.77 ns from the data's arrival to the closing edge at the slow corner
+and 248.20 ns at the fast one, so they borrow at most 5.5 ns of their open phase. That row's
+figure is from `signoff sim signoff/oripstat.toml flow` on commit 7f1d142, not from the CI run. The count moves with the kit's MIM capacitance corners (about 11% each
 way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 1 sigma) is a
 gain error of each channel of about 0.5%, which its calibration absorbs as well.
 `doc/datasheet.rst` gives these figures as a user guide.
@@ -319,7 +323,11 @@ The GDS, the LEF and the extracted netlists are build outputs and are not commit
 (gain I + offset + leakage) dt / C, and the comparator decides on CLK rising at its trip level.
 Its figures come from block simulations that the `model` and `agreement` command benches run
 in ngspice at the corner of the run, on the extracted core, bias and comparator
-(`scripts/extraction`).
+(`scripts/extraction`). Each block deck is a plain ngspice deck in `bench/extraction`, whose
+fields in dollar braces (`${header}`, `${current_a}`) the extraction fills in. The filled deck
+is kept beside its log in the run folder, where `ngspice -b` runs it again by hand, and
+`python3 -m extraction.runner DECK NAME=VALUE ...`, run in `scripts/`, prints a filled deck for
+values of your own. A field left without a value stops the run.
 
 | Figure | Block deck |
 |---|---|
@@ -364,9 +372,11 @@ Set up the Python tools, then run the tests and the whole sign-off:
     make check
 
 `make check` draws the blocks and routes the control first, because every bench of
-`signoff/oripstat.toml` simulates the blocks' extractions and the routed control. The drawn
-blocks' configurations start at once, and the channel's configuration follows the tests, with
-the macro's beside it.
+`signoff/oripstat.toml` simulates the blocks' extractions and the routed control. It then runs
+two lanes side by side. The drawn blocks' configurations run one after another in the first. The
+second runs the tests, draws the macro, checks the control's kit cells and then runs the
+channel's configuration with the macro's beside it. Each step writes its log into `build/check`,
+and the logs and `signoff/pending` are printed once both lanes have ended.
 `make channel` runs the main job alone: the whole channel converting 100 nA at the typical
 corner with the cut control. `make test` runs the tests only, `make control` routes the control
 and writes its SPICE and its cut, `make channel-transistors` converts at the three corners with
@@ -382,7 +392,7 @@ benches at every corner and redraws the datasheet's curves. `.ci/run` installs w
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
 | `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), the macro's script (`channel.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `channel_cut.spice` (the channel wired with the cut control), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), the model's block decks (`extraction/`), `channel_cut.spice` (the channel wired with the cut control), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
 | `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the control's cut (`cut_control.py`), the configuration of the kit cells' logic check (`logic_cells.py`), the unknown-state count of the cut (`cut_events.py`), the `fidelity` bench (`fidelity_bench.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
 | `signoff/` | The five sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks, `channel.toml` for the macro), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
