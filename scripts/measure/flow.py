@@ -8,6 +8,16 @@ from . import MeasurementError
 CHECKS = ("setup", "hold")
 
 
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"{where} {text!r} is not finite")
+    return value
+
+
 def read_corner_slacks(path, corners):
     """Worst slack in ns of each corner and check, from the flow's corner report.
 
@@ -27,12 +37,7 @@ def read_corner_slacks(path, corners):
         if len(fields) != 4 or fields[1] not in CHECKS:
             raise MeasurementError(f"{path}:{number}: unreadable line {line!r}")
         corner, check, text, _ = fields
-        try:
-            slack = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: slack {text!r} is not a number") from None
-        if not math.isfinite(slack):
-            raise MeasurementError(f"{path}:{number}: slack {text!r} is not finite")
+        slack = _number(text, f"{path}:{number}: slack")
         if (corner, check) in slacks:
             raise MeasurementError(f"{path}:{number}: second {check} line for the {corner} corner")
         slacks[(corner, check)] = slack
@@ -114,14 +119,7 @@ def _borrow_line(block, label, path, endpoint):
     found = [line for line in block if line.startswith(label)]
     if len(found) != 1:
         raise MeasurementError(f"{path}: {len(found)} '{label}' lines for {endpoint}")
-    text = found[0][len(label):].strip()
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{path}: {label} {text!r} of {endpoint} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasurementError(f"{path}: {label} {text!r} of {endpoint} is not finite")
-    return value
+    return _number(found[0][len(label):].strip(), f"{path}: {label} of {endpoint},")
 
 
 def read_latch_margins(path, corners):
