@@ -266,8 +266,16 @@ the rest as the kit's logic models inside ngspice (see Layout below).
      - ``standby``
 
 The count moves with the kit's MIM capacitance corners by about 11% each way. Your
-calibration line absorbs it, as it does the comparator's remaining trip offset (2.5 mV sigma,
-a gain error of about 0.5% for each channel).
+calibration line absorbs it, as it does the comparator's remaining trip offset.
+
+The trip offset is estimated from 30 mismatch samples of the extracted comparator at typical:
+a mean of 1.97 mV and a sigma of 2.48 mV, so 9.40 mV at the mean plus 3 sigma against a limit
+of 10 mV (``signoff run signoff/comparator.toml`` on commit 31e74e5). Thirty samples give the
+sigma a standard error of about 13%, and its 95% confidence interval runs from 1.97 to 3.33
+mV, so the limit lies within the estimate's error. The offset shifts the trip level and so the
+swing of Z from its 500 mV, which makes it a gain error of the channel that does not move with
+the current: 0.5% at one sigma and 1.9% at the mean plus 3 sigma. Each channel's calibration
+line absorbs it.
 
 Calibration
 -----------

@@ -109,9 +109,17 @@ worst over its own slow and fast corners, and the setup slack of 0 is on the out
 whose data arrive while they are open (the next path has about 8 ns). OpenSTA's time borrowing
 on those latches leaves 243.77 ns from the data's arrival to the closing edge at the slow corner
 and 248.20 ns at the fast one, so they borrow at most 5.5 ns of their open phase. That row's
-figure is from `signoff sim signoff/oripstat.toml flow` on commit 7f1d142, not from the CI run. The count moves with the kit's MIM capacitance corners (about 11% each
-way), which the calibration line absorbs. The comparator's trip offset (2.5 mV, 1 sigma) is a
-gain error of each channel of about 0.5%, which its calibration absorbs as well.
+figure is from `signoff sim signoff/oripstat.toml flow` on commit 7f1d142, not from the CI run.
+The count moves with the kit's MIM capacitance corners (about 11% each way), which the
+calibration line absorbs.
+
+The comparator's trip offset row is an estimate from 30 mismatch samples: a mean of 1.97 mV and
+a sigma of 2.48 mV give 9.40 mV at the mean plus 3 sigma (`signoff run signoff/comparator.toml`
+on commit 31e74e5). Thirty samples put a standard error of about 13% on the sigma (95% interval
+1.97 to 3.33 mV), so the 10 mV limit lies within the estimate's error. The offset moves the
+trip level and thus the 500 mV swing of Z, a gain error of the channel that does not depend on
+the current: 0.5% at one sigma and 1.9% at the mean plus 3 sigma, which each channel's
+calibration line absorbs.
 `doc/datasheet.rst` gives these figures as a user guide.
 
 `.ci/run` on the clean clone of 7423be4 returned 0 after 1,563 s (26.1 minutes) of wall time
