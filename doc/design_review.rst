@@ -395,10 +395,9 @@ that covers it. No limit of the specification was changed.
      - serious
      - The logic takes each corner's cell delays from an SDF that OpenROAD writes from the
        routed database with the kit's Liberty nearest that corner, annotated in the wrapper.
-       ``make control`` fails when Icarus reports any SDF message. The registers that drive
-       the boundary cells and the clock path from CLK to every clock pin of the transistor
-       part stay transistors too, so no edge that leaves the control towards the analog blocks
-       passes a bridge or d_cosim's 1 ns output delay.
+       ``make control`` fails when Icarus reports any SDF message. The clock buffer that CLK
+       drives stays transistors, so the slow bench edge reaches no bridge, and the logic's
+       clock tree gives up d_cosim's 1 ns output delay as far as its cells' delays allow.
      - The ``fidelity_rst_b_edges`` row at every corner.
    * - K3
      - Two 30-clock whole-transistor runs at three corners cost about 45 minutes beside the cut
