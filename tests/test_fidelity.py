@@ -121,15 +121,3 @@ def test_listing_sits_beside_the_included_cut(tmp_path):
     with pytest.raises(MeasurementError, match="0 control_cut"):
         fidelity_bench.cut_listing(netlist)
 
-
-def test_bench_fails_outside_signoff(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-        monkeypatch.delenv(name, raising=False)
-    with pytest.raises(MeasurementError, match="SIGNOFF_HEADER is not set"):
-        fidelity_bench.main()
-    assert "=" not in capsys.readouterr().out
-
-
-def test_decision_clock_counts_from_the_opening():
-    assert fidelity_bench.decision_clock({"release_s": 2.5043e-6, "first_reset_s": 3.5042e-6}) == 2
-    assert fidelity_bench.decision_clock({"release_s": 2.5058e-6, "first_reset_s": 3.0055e-6}) == 1

@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import re
 import subprocess
 
 from measure import MeasurementError
@@ -10,6 +11,7 @@ from measure.spice import figures
 from . import decks
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+FIELD = re.compile(r"\$\{(\w+)\}")
 
 
 def corner_paths():
@@ -25,6 +27,30 @@ def corner_paths():
         if not path.is_file():
             raise MeasurementError(f"{path} does not exist")
     return header, netlist, folder
+
+
+def fill_deck(path, values):
+    """Return the deck at path with each ${NAME} replaced by values[NAME].
+
+    A field without a value, a value without a field and a field that is not a plain name
+    raise MeasurementError.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read the deck {path}: {error}") from error
+    fields = set(FIELD.findall(text))
+    missing = sorted(fields - set(values))
+    if missing:
+        raise MeasurementError(f"{path.name}: no value for {', '.join(missing)}")
+    unused = sorted(set(values) - fields)
+    if unused:
+        raise MeasurementError(f"{path.name}: no field for {', '.join(unused)}")
+    filled = FIELD.sub(lambda match: str(values[match.group(1)]), text)
+    if "${" in filled:
+        raise MeasurementError(f"{path.name}: unreadable field at {filled[filled.index('${'):][:20]!r}")
+    return filled
 
 
 def run_deck(name, text, folder, names, with_log=False):

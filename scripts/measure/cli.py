@@ -24,3 +24,12 @@ def run(name, measure, arguments):
     for figure, value in figures:
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def guarded(name, main):
+    """Return main()'s exit status, or 1 after printing a MeasurementError, so that no figure follows it."""
+    try:
+        return main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1

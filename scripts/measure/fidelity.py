@@ -118,3 +118,15 @@ def worst(differences):
     if not differences:
         raise MeasurementError("no difference to judge")
     return max(abs(difference) for difference in differences)
+
+
+def steps(time, values, moments, before, after):
+    """Step of a node at each moment: its value after the moment less its value before it.
+
+    The two reads bracket the edge closely, so that a slow ramp of the node adds little.
+    """
+    if before <= 0 or after <= 0:
+        raise MeasurementError(f"reads {before:.3g} s before and {after:.3g} s after an edge do not bracket it")
+    check_series(time, values)
+    return [value_at(time, values, moment + after) - value_at(time, values, moment - before)
+            for moment in moments]
