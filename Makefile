@@ -31,13 +31,17 @@ blocks: $(LAYOUTS)
 build/layout/%.gds: layout/%.py layout/devices.py $(VENV)/.installed
 	$(VENV)/bin/python layout/$*.py --out $@
 
-MACRO := build/layout/channel.gds build/layout/channel.lef
+MACRO := build/layout/channel.gds build/layout/channel.lef build/layout/control.gds
 OUTPUTS := FIRE $(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14,COUNT_$(bit)) OVF OVR VALID
 
 macro: $(MACRO)
 
 build/layout/channel.gds: layout/channel.py layout/devices.py $(LAYOUTS) $(CONTROL)/control.spice
 	$(VENV)/bin/python layout/channel.py --out $@
+
+# The routed control as a block of its own, which the macro's configuration extracts
+build/layout/control.gds: layout/control.py layout/channel.py $(CONTROL)/control.spice
+	$(VENV)/bin/python layout/control.py --out $@
 
 build/layout/channel.lef: build/layout/channel.gds scripts/write_lef.py
 	$(VENV)/bin/python scripts/write_lef.py $< $@ --cell channel --outputs "$(OUTPUTS)" \

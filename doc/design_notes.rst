@@ -714,6 +714,40 @@ Ground tab merged with the plate
    touches the bottom plate, and the merged shape was the whole plate. The tab is now the part
    of metal 3 inside the ground strap's rows.
 
+Charge tolerance of the macro's configuration
+   The first run of the ``macro_reset`` bench (``signoff sim signoff/channel.toml macro_reset
+   --corner typical``) opened the switch a clock early and gave a reset pulse of 0.003 clocks
+   on the macro and on the schematic alike, in 37 s of CPU a run against 150 s for the same
+   case in the ``fidelity`` bench. ``channel.toml`` set no ngspice options, so the charge
+   tolerance stayed at its default of 10 fC, more than the charge on the comparator's latch
+   nodes. The configuration now takes the options of the models configuration (reltol 1e-4,
+   chgtol 1e-15), and the pulse lasts 1.0004 clocks.
+
+Clock edges at the start of the reset
+   Z's step at the comparator clock's falling edge that starts the reset read 8.2 mV more on
+   the macro than on the schematic at typical, because Z climbs 0.5 V through the closing
+   switch within the step's reads and the two runs close it a fraction of a nanosecond apart.
+   Every other edge differed by 0.024 mV or less. A clock edge whose reads take in an RST_B
+   edge is now left out. At a release the release's own step holds that edge's charge, and at
+   the start of the reset the switch pulls Z to VRST.
+
+A schematic run on a cell without layout
+   The ``macro_reset`` bench first took the routed control's netlist with its SPEF capacitance
+   for the schematic run, as the channel's models configuration does. The first ``signoff run
+   signoff/channel.toml`` failed all three of its rows with ``control has no layout yet; met on
+   the schematic``, because a configuration of kind analog holds every cell of a bench to its
+   layout, although the rows' figures came out within their limits (reset 1.0004 to 1.0008
+   clocks, wire share 0.024 to 0.043 mV). ``layout/control.py`` now writes the routed control as
+   a block of its own, with drawing metal over the flow's pin shapes and the schematic's port
+   names, and the configuration extracts it like the other blocks.
+
+A planted plate beside a thin trunk
+   The first ``fault_rst_b_over_z.patch`` laid RST_B on a metal 4 plate over the core's Z
+   trunk, whose merged outline on metal 3 is 6 um wide. The trunk is a 0.4 um line with a tab at
+   its foot, and the plate added 2.1 fF from RST_B to Z (``coupling`` bench on the faulty
+   macro), about 0.19 mV at a 1.8 V edge and under the row's 0.45 mV. The patch now runs RST_B
+   on metal 5 over the top plate's metal 4 strap, which adds 13.1 fF.
+
 Whole channel
 -------------
 

@@ -59,12 +59,12 @@ def difference(netlist, placed):
 
 
 def simulated_netlists():
-    """Every control netlist that a configuration names."""
+    """Every control netlist that a configuration simulates; a laid-out control runs from its extraction."""
     found = []
     for path in CONFIGURATIONS:
         configuration = tomllib.loads(read(path))
         for cell in configuration.get("cell", []):
-            if cell.get("name") == "control" and "schematic" in cell:
+            if cell.get("name") == "control" and "schematic" in cell and not cell.get("layout"):
                 found.append((path.name, ROOT / cell["schematic"]))
     return found
 

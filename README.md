@@ -238,7 +238,7 @@ own drain, in the schematic and the layout alike, which the `offset_corners` row
 from the flow, and joins them with wires of its own (`make layout` builds the blocks and the
 macro, `make macro` the macro and its LEF alone). The macro is 309.5 um x 185.5 um (57,418
 um2), and `signoff/channel.toml` signs it off as one block: DRC, LVS of the whole channel with
-the control's kit cells, the LEF and one row on its extraction.
+the control's kit cells, the LEF, its coupling row and the rows of its transient.
 
 ![Channel macro](doc/channel_layout.png)
 
@@ -381,9 +381,9 @@ benches at every corner and redraws the datasheet's curves. `.ci/run` installs w
 | `ip/` | One SPICE subcircuit per block: `bias`, `core`, `comparator`, and `channel`, which wires them with the routed `control` |
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
-| `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), the macro's script (`channel.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `channel_cut.spice` (the channel wired with the cut control), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
-| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the control's cut (`cut_control.py`), the configuration of the kit cells' logic check (`logic_cells.py`), the unknown-state count of the cut (`cut_events.py`), the `fidelity` bench (`fidelity_bench.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
+| `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), the macro's script (`channel.py`), the routed control's own view for the macro's configuration (`control.py`), and `render.py`, which renders a GDS to PNG |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `channel_cut.spice` (the channel wired with the cut control), `reset.spice` (the short decision-and-reset case that the `fidelity` and `macro_reset` benches fill), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
+| `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the control's cut (`cut_control.py`), the configuration of the kit cells' logic check (`logic_cells.py`), the unknown-state count of the cut (`cut_events.py`), the `fidelity` bench (`fidelity_bench.py`) and the `macro_reset` bench (`macro_bench.py`) with the case they share (`reset_case.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
 | `signoff/` | The five sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks, `channel.toml` for the macro), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
 | `flow/` | The OpenROAD flow of the control: `run.sh`, its configuration and its constraints, and `sdf.tcl`, which writes the routed control's delays at one corner |
