@@ -278,7 +278,7 @@ metal layer that the macro uses.
 Positions are from the macro's lower left corner and rounded to 1 um. The LEF gives each pin's
 exact box.
 
-The macro's row is the coupling capacitance from Z to every clock and logic net (CLK, the
+The macro's coupling row is the capacitance from Z to every clock and logic net (CLK, the
 comparator's clock, FIRE, RST_B, RESET_N, the comparator's reset, the outputs and every net of
 the control), summed from the extracted channel by `scripts/z_coupling.py`: at most 5 fF, about
 0.1% of the 0.5 V swing. It is 0.542 fF (`signoff run signoff/channel.toml` on commit
@@ -288,6 +288,38 @@ none. The comparator's own internal nodes (the input pair's drains, the tail and
 are not counted, because their coupling to Z is part of the comparator's characterised
 kickback. `fault_z_via_missing.patch` leaves out the one via on Z between the core and the
 comparator, which LVS of `channel.toml` catches.
+
+The macro's transient is the `macro_reset` bench of `channel.toml` (`scripts/macro_bench.py`).
+It runs the short decision-and-reset case of the `fidelity` bench (`bench/reset.spice`, which
+both benches fill in) twice at every corner: on the macro's flat extraction, whose control is
+kit transistors with the macro's drawn wiring, and on `ip/channel.spice` with the core, bias,
+comparator and routed control each from its own extraction. `layout/control.py` writes the
+control's own view for that (`build/layout/control.gds`, made by `make macro`), with drawing
+metal and the schematic's port names over the flow's pin shapes. The two runs then differ by
+the wires that the macro draws between the blocks. Z's step at an edge is Z 10 ns after the
+edge's crossing at half the supply less Z 2 ns before it, so Z's ramp of about 5 uV a ns at
+100 nA adds little and cancels between the runs. The bench compares the steps at each RST_B
+release and each comparator clock edge, and leaves out a clock edge whose reads take in an
+RST_B edge. Its rows hold the macro's reset to one clock within 1%, Z within 5 mV of VRST at the
+end of it, and the macro's step within 0.45 mV of the schematic's at every such edge (about
+5 fF from a 1.8 V edge). `fault_rst_b_over_z.patch` reroutes RST_B on metal 5 over the top
+plate's metal 4 strap, which adds 13.1 fF from RST_B to Z and passes LVS, and the share row
+catches it at every corner.
+
+| Row (`channel.toml`, `macro_reset` bench) | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| Reset after a decision from VCMP plus 2 mV, RST_B low, extracted macro | 0.99 to 1.01 clocks | 1.0004 | 1.00078 | 1.0004 |
+| Z against VRST at the end of that reset, extracted macro | within 5 mV | 0.986 mV | 0.802 mV | 1.314 mV |
+| Z's step at RST_B releases and comparator clock edges, macro less schematic, worst | at most 0.45 mV | 0.022 mV | 0.016 mV | 0.027 mV |
+| CPU of the bench (macro and schematic runs) | | 277 s | 282 s | 267 s |
+
+The figures come from `signoff run signoff/channel.toml -j 3` on commit c028ac1, with the
+three corners beside each other and other work on the machine. The CPU is ngspice's, as the
+bench prints it for each run. With the planted fault the share row read 1.128, 0.863 and
+1.400 mV at typical, slow and fast. The run ended in "SIGNOFF PASS channel: 7 passed; not
+applicable: rebuilt, goals" after 1,021 s, with 26.4 minutes of CPU (1,568.6 s user and 15.3 s
+system), 713 s of the wall time in the two planted faults, which run the new fault's three
+corners one after the other.
 
 `signoff/oripstat.toml` keeps listing the leaf blocks with their layouts, because a listed
 parent hides its children's layouts, and its benches simulate the blocks' extractions with the
