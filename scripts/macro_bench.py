@@ -26,7 +26,7 @@ ENDS = re.compile(r"^\.ends\b", re.I)
 
 
 def split_netlist(text, name):
-    """Return (the subcircuit name, the rest) of a netlist that defines it exactly once."""
+    """Return (the subcircuit called name, the rest of the netlist); it must be defined exactly once."""
     inside = []
     rest = []
     found = 0
