@@ -12,11 +12,11 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # Sources are older than the targets built from them, so that make builds nothing
 SOURCES = ["requirements.txt", "layout/devices.py", "layout/core.py", "layout/bias.py", "layout/comparator.py",
-           "layout/channel.py", "rtl/control.sv", "scripts/cdl_to_control.py", "scripts/cut_control.py",
+           "layout/channel.py", "layout/control.py", "rtl/control.sv", "scripts/cdl_to_control.py", "scripts/cut_control.py",
            "scripts/logic_cells.py", "scripts/write_lef.py", "flow/sdf.tcl"]
 TARGETS = ["build/venv/.installed", "build/layout/core.gds", "build/layout/bias.gds",
            "build/layout/comparator.gds", "build/control/control.spice", "build/control/cut/logic_cells.toml",
-           "build/layout/channel.gds", "build/layout/channel.lef"]
+           "build/layout/channel.gds", "build/layout/channel.lef", "build/layout/control.gds"]
 
 # Each run notes its start and end, and fails when its name is in FAIL
 SIGNOFF = """#!/bin/sh
