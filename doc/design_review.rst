@@ -13,7 +13,7 @@ flow's netlist, which added F1 and two minor points, here FM1 and FM2 to keep th
 M1 and M2 above. The plan for the macro was read against signoff's checks for drawn blocks and
 the flow as installed, which added G1 to G5. The macro was reviewed with a clean-clone CI run,
 held-out runs of the loop and a trial of the routed control inside ngspice, which added H1 to
-H5, of which H1 is taken up here. The plan for the co-simulated control was read against the
+H5, taken up in that order. The plan for the co-simulated control was read against the
 routed netlist and that trial, which added K1 to K5. The table keeps each case that held, with the fix that the design carries and the test or run
 that covers it. No limit of the specification was changed.
 
@@ -378,6 +378,42 @@ that covers it. No limit of the specification was changed.
        minutes on 8 cores, 118.7 minutes of CPU; 7423be4 on a slower machine: 26.1 minutes,
        131.3 minutes of CPU, in the ``ci:cpu_time`` row of ``signoff/pending``), the
        ``fidelity`` bench's rows.
+   * - H2
+     - The macro's top-level wires (Z's route to the comparator, RST_B under the capacitor's
+       plate, FIRE, the comparator's clock, the bias lines) entered no transient that CI ran.
+     - serious
+     - The ``macro_reset`` bench of ``channel.toml`` runs the short decision-and-reset case at
+       every corner on the extracted macro and on the channel's schematic with each leaf block
+       and the routed control from its own extraction, so that the two runs differ by the
+       macro's wires alone.
+     - The ``macro_reset_clocks``, ``macro_reset_level`` and ``macro_wire_share`` rows, and
+       the ``rst_b_over_z`` fault (RST_B on metal 5 over the plate's strap), which the share
+       row catches at every corner.
+   * - H3
+     - At 100 nA the count is about 205, so the routed counter above bit 7, its output register
+       above bit 7 and OVF were used by no transistor or mixed run.
+     - serious
+     - The ``agreement`` bench also converts 10 nA at typical on the cut control (about 2,030
+       counts) and reads COUNT off the output register. The logic bench on the routed netlist
+       reaches OVF and the counter's wrap.
+     - The ``agreement_10na`` row (COUNT within 1% of the model's count of the same run) and
+       the ``logic_bench_routed`` row.
+   * - H4
+     - The flow's setup slack reads exactly 0 ns on output latches whose data arrive while
+       they are open, so the row passes at its bound and shows no margin.
+     - lesser
+     - The flow bench reads OpenSTA's time borrowing on the 17 output latches at slow and fast
+       and prints the time left from the data's arrival to the closing edge.
+     - The ``flow_latch_margin`` row (243.77 ns at slow), ``tests/test_flow.py``.
+   * - H5
+     - The comparator's trip offset of 9.40 mV at the mean plus 3 sigma lies within the
+       sampling error of a 30-sample estimate of the 10 mV row.
+     - lesser
+     - The README and the datasheet give the estimate's mean and sigma, the sigma's standard
+       error of about 13% and its 95% interval, and the offset's effect on the count, a gain
+       error of 0.5% at one sigma that each channel's calibration absorbs.
+     - The README's Results section and the datasheet's table notes
+       (``signoff run signoff/comparator.toml`` on commit 31e74e5).
    * - K1
      - A kit Verilog model that differs from its transistors, or a COUNT bridge on the wrong
        bit, passes a comparison of RST_B and Z alone, and 2,030 counts leave COUNT_11 to
