@@ -10,7 +10,7 @@ LAYOUTS := $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 JOBS ?= 2
 CONTROL := build/control
 
-.PHONY: setup test layout blocks macro macro-count picture plots control channel channel-transistors slice flow flow-picture signoff check check-blocks check-channel crossings powerup range clean
+.PHONY: setup test layout blocks macro macro-count picture plots control channel channel-transistors slice flow flow-picture signoff check check-blocks check-channel check-macro check-oripstat crossings powerup range clean
 
 setup: $(VENV)/.installed
 
@@ -127,12 +127,14 @@ flow-picture: $(VENV)/.installed control
 		doc/control_layout.png --width 600 --height 600
 
 # Run every configuration, then print each log and the open rows
-# Two lanes run side by side, and every step writes its own log into build/check:
+# Three lanes run side by side, and every step writes its own log into build/check:
 #   blocks    core, bias and comparator, one after another on 2 cores, about four minutes
-#   channel   the tests (check) or the routed control (signoff), the macro's layout, the control's
-#             kit cells on 2 cores, then oripstat on every core beside the macro's channel on 2
-# The channel's configuration runs alone for over twenty minutes once the blocks have ended, so
-# it takes every core. A failed step fails the target once both lanes have ended.
+#   channel   the tests (check) or the routed control (signoff), then oripstat on every core
+#   macro     once the channel lane's first step has passed: the macro's layout, the control's
+#             kit cells and the macro's channel, each on 2 cores
+# oripstat starts as early as it can, because its 10 nA conversion is CI's longest run, and it
+# takes every core because it runs alone once the blocks and the macro have ended. A failed step
+# fails the target once every lane has ended.
 # SIGNOFF=... runs the configurations with a stand-in, to test this recipe.
 SIGNOFF := signoff
 CORES := $(shell nproc)
@@ -158,14 +160,21 @@ check-blocks:
 		$(SIGNOFF) run -j 2 $$config > $(CHECK_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; exit $$status
 
-# Channel lane: each step waits for the one before to pass
+# Channel lane: the first step, then oripstat beside the macro lane
 check-channel:
 	@$(MAKE) --no-print-directory $(FIRST) > $(CHECK_LOGS)/$(FIRST).log 2>&1
+	@$(MAKE) --no-print-directory check-macro & macro=$$!; \
+	$(MAKE) --no-print-directory check-oripstat; status=$$?; \
+	wait $$macro || status=1; exit $$status
+
+check-oripstat:
+	@$(SIGNOFF) run -j $(CORES) $(CONFIG) > $(CHECK_LOGS)/oripstat.log 2>&1
+
+# Macro lane: each step waits for the one before to pass
+check-macro:
 	@$(MAKE) --no-print-directory macro > $(CHECK_LOGS)/macro.log 2>&1
 	@$(SIGNOFF) run -j 2 $(CELLS_CONFIG) --only logic > $(CHECK_LOGS)/cells.log 2>&1
-	@$(SIGNOFF) run -j 2 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1 & macro=$$!; \
-	$(SIGNOFF) run -j $(CORES) $(CONFIG) > $(CHECK_LOGS)/oripstat.log 2>&1; status=$$?; \
-	wait $$macro || status=1; exit $$status
+	@$(SIGNOFF) run -j 2 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control

@@ -98,12 +98,16 @@ def test_dry_listing_shows_lanes(tree):
     assert first("signoff run -j 2 $config") > first(
         "for config in signoff/core.toml signoff/bias.toml signoff/comparator.toml; do")
 
-    # Channel lane: tests, macro, kit cells, then the macro's configuration beside oripstat
-    order = [first("make --no-print-directory test >"), first("make --no-print-directory macro >"),
-             first("signoff run -j 2 build/control/cut/logic_cells.toml --only logic"),
-             first("signoff run -j 2 signoff/channel.toml > build/check/channel.log 2>&1 & macro=$!"),
-             first(f"signoff run -j {os.cpu_count()} signoff/oripstat.toml > build/check/oripstat.log"),
+    # Channel lane: tests, then oripstat beside the macro lane
+    order = [first("make --no-print-directory test >"), first("make --no-print-directory check-macro & macro=$!"),
              first("wait $macro || status=1")]
+    assert order == sorted(order)
+    assert f"signoff run -j {os.cpu_count()} signoff/oripstat.toml > build/check/oripstat.log" in result.stdout
+
+    # Macro lane: macro, kit cells, then the macro's configuration
+    order = [first("make --no-print-directory macro >"),
+             first("signoff run -j 2 build/control/cut/logic_cells.toml --only logic"),
+             first("signoff run -j 2 signoff/channel.toml > build/check/channel.log 2>&1")]
     assert order == sorted(order)
 
 
@@ -130,8 +134,8 @@ def test_every_log_is_printed_in_order(tree):
     times = events(tree)
     assert times[("end", "core")] < times[("start", "bias")] < times[("end", "bias")] < times[("start", "comparator")]
     assert times[("end", "tests")] < times[("start", "logic_cells")] < times[("end", "logic_cells")]
-    assert times[("end", "logic_cells")] < times[("start", "oripstat")]
-    assert times[("start", "channel")] < times[("end", "oripstat")]
+    assert times[("end", "logic_cells")] < times[("start", "channel")]
+    assert times[("end", "tests")] < times[("start", "oripstat")] < times[("end", "logic_cells")]
     assert times[("start", "oripstat")] < times[("end", "channel")]
     assert times[("start", "core")] < times[("end", "logic_cells")]
     assert times[("start", "logic_cells")] < times[("end", "comparator")]
@@ -142,7 +146,7 @@ def test_every_log_is_printed_in_order(tree):
     ("bias", []),
     ("comparator", []),
     ("tests", ["macro", "cells", "oripstat", "channel"]),
-    ("logic_cells", ["oripstat", "channel"]),
+    ("logic_cells", ["channel"]),
     ("oripstat", []),
     ("channel", []),
 ])
