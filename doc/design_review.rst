@@ -397,7 +397,7 @@ that covers it. No limit of the specification was changed.
        counts) and reads COUNT off the output register. The logic bench on the routed netlist
        already reaches every bit: 19,902 counts at 1 nA, and in its stall case the full count of
        32,767 with OVF, twice in a row while the current stays off
-       (``signoff sim signoff/oripstat.toml logic`` on commit 31e74e5).
+       (``signoff sim signoff/oripstat.toml logic`` on commit 470fa9b).
      - The ``agreement_10na`` row (COUNT within 1% of the model's count of the same run) and
        the ``logic_bench_routed`` row.
    * - H4
