@@ -33,31 +33,9 @@ xcell we 0 randles iana=100n
 set num_threads=1
 save v(xchannel.rst_b) v(xchannel.z) v(vrst) i(vvrst) v(fire) v(vdd_source) v(valid)
 + v(count_0) v(count_1) v(count_2) v(count_3) v(count_4) v(count_5) v(count_6) v(count_7) v(count_8) v(count_9) v(count_10) v(count_11) v(count_12) v(count_13) v(count_14)
-* Run one conversion, at most 250 clocks, and end 400 ns after VALID first rises
-* A clock costs about 2 s of CPU with the cut control, so the run stops once COUNT can be read
-* in the middle of the first VALID pulse: 210 clocks at typical and 187 at fast instead of 250.
-* 0.8 V lies below half the supply at every corner, and VALID's edge is 50 ps.
-stop when v(valid) > 0.8
-tran 20n 125u
-let t_valid = time[length(time) - 1]
-if t_valid < 124.9e-6
-  delete all
-  let t_end = t_valid + 400n
-  stop when time > $&t_end
-  resume
-end
-
-* Read COUNT in the middle of the first VALID pulse
-* The first conversion after RESET_N counts like every other.
-meas tran supply_level avg v(vdd_source)
-let half = supply_level / 2
-let word_low = 1*(v(count_0) gt half) + 2*(v(count_1) gt half) + 4*(v(count_2) gt half) + 8*(v(count_3) gt half) + 16*(v(count_4) gt half)
-let word_middle = 32*(v(count_5) gt half) + 64*(v(count_6) gt half) + 128*(v(count_7) gt half) + 256*(v(count_8) gt half) + 512*(v(count_9) gt half)
-let word_high = 1024*(v(count_10) gt half) + 2048*(v(count_11) gt half) + 4096*(v(count_12) gt half) + 8192*(v(count_13) gt half) + 16384*(v(count_14) gt half)
-let word = word_low + word_middle + word_high
-meas tran first_valid when v(valid)=$&half rise=1
-let first_sample = first_valid + 250n
-meas tran count find word at=$&first_sample
+* Run one conversion, at most 250 clocks, and read COUNT 250 ns after VALID first rises
+let stop_time = 125u
+source $ROOT/bench/first_conversion.control
 
 * Swing of Z over the conversion
 meas tran release when v(xchannel.rst_b)=$&half rise=1

@@ -6,7 +6,7 @@ import pytest
 
 from measure import MeasurementError
 from measure.conversion import (average_reading, calibration, channel_count, read_model_output,
-                                relative_error_pct)
+                                register_count, relative_error_pct)
 from measure.model import capacitance, conveyor_line, decision_delay, ramp_average, reset_kick, reset_level
 from measure.spice import figures
 
@@ -245,3 +245,15 @@ def test_channel_count_refuses_swapped_or_stray_edges():
         channel_count(100e-6, 2e-6)
     with pytest.raises(MeasurementError):
         channel_count(2e-6, 2e-6 + 205.5 * 500e-9)
+
+
+def test_register_count_reads_a_whole_word():
+    assert register_count(2030.0) == 2030
+    assert register_count(32767) == 32767
+    assert register_count(0.0) == 0
+
+
+@pytest.mark.parametrize("value", [2030.5, 1015.0001, -1.0, 32768.0, math.nan, math.inf])
+def test_register_count_refuses_a_garbled_word(value):
+    with pytest.raises(MeasurementError):
+        register_count(value)

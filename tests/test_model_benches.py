@@ -35,7 +35,6 @@ def test_decks_take_every_field():
                            early_s="1e-06", late_s="1.1e-05", wire_f="1.6e-14", stop_s="1.47e-05", **paths),
         decks.COMPARATOR.format(ramp_high=0.83, ramp_low=0.77, ramp_start_s="2e-06", ramp_end_s="5.2e-05",
                                 stop_s="5.4e-05", **paths),
-        decks.CHANNEL.format(current_a="1e-07", stop_s="0.0001275", channel="/c.spice", **paths),
     ]
     for text in texts:
         assert "num_threads=1" in text
@@ -66,3 +65,42 @@ def test_model_counts_its_known_answer(tmp_path, monkeypatch):
                            tmp_path)
         points, _ = read_model_output(icarus.finish(run, tmp_path / "recovery.log"))
         assert points[0][1] == expected
+
+
+@pytest.mark.parametrize("corner, judged", [("typical", True), ("slow", False)])
+def test_agreement_bench_judges_10na_by_count_at_typical(monkeypatch, capsys, tmp_path, corner, judged):
+    # stand-ins for the simulations: the model counts 205 and 2030, the transistors 205 and 2040
+    import agreement_bench
+
+    events = "cut: annotating control_logic.sdf\ncut: watching 28 nets from 1127.956 ns\n"
+    release = 2.504475e-6
+    runs = {}
+
+    def fake_deck(name, text, folder, names, with_log=False):
+        runs[name] = text
+        count = 205 if "iana=1e-07" in text else 2040
+        found = {"release_s": release, "assertion_s": release + (count - 1) * 500e-9, "count_word": float(count)}
+        return found, events
+
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setattr(agreement_bench, "corner_paths", lambda: ("/h.spice", "/n.spice", tmp_path))
+    monkeypatch.setattr(agreement_bench, "extract", lambda: {})
+    monkeypatch.setattr(agreement_bench, "print_parameters", lambda parameters: None)
+    monkeypatch.setattr(agreement_bench, "model_counts",
+                        lambda parameters, folder, currents: [205, 2030][:len(currents)])
+    monkeypatch.setattr(agreement_bench, "run_deck", fake_deck)
+    assert agreement_bench.main() == 0
+    output = capsys.readouterr().out
+
+    assert "error_pct = 0\n" in output
+    assert "unknown_events = 0\n" in output
+    if judged:
+        assert sorted(runs) == ["channel_100na", "channel_10na"]
+        assert "error_10na_pct = 0.492611\n" in output
+        assert "transistor_count_10na = 2040\n" in output
+        assert "edge_count_10na = 2040\n" in output
+        # the 10 nA run stops 2% past the model's count
+        assert "let stop_time = 0.00103792\n" in runs["channel_10na"]
+    else:
+        assert sorted(runs) == ["channel_100na"]
+        assert "10na" not in output

@@ -102,3 +102,12 @@ def channel_count(release_s, assertion_s, period_s=PERIOD_S):
     if abs(periods - round(periods)) > 0.25:
         raise MeasurementError(f"RST_B edges are {periods:.3f} periods apart, not on clock edges")
     return round(periods) + 1
+
+
+def register_count(value, bits=15):
+    """Return COUNT as a whole number from the word that a deck read off the output pins."""
+    if not math.isfinite(value) or abs(value - round(value)) > 1e-6:
+        raise MeasurementError(f"COUNT read as {value!r}, not a whole word")
+    if not 0 <= round(value) < 2 ** bits:
+        raise MeasurementError(f"COUNT read as {value:g}, outside {bits} bits")
+    return round(value)

@@ -101,8 +101,9 @@ because the control and the benches' kit cells are not drawn.
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `loop_margin_low_current`, `loop_margin_cells`,
 `loop_margin_high_current`, `transfer_offset`, `reset_clocks`, `reset_level`, `standby`,
-`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `logic_bench_routed`, the four
-`unknown_events` rows and the five `fidelity` rows are project rows. The
+`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `logic_bench_routed`,
+`agreement_10na`, the five `unknown_events` rows and the five `fidelity` rows are project
+rows. The
 coupling is read from the extraction, which is the same at every corner. The flow's slack is the
 worst over its own slow and fast corners, and the setup slack of 0 is on the output latches,
 whose data arrive while they are open (the next path has about 8 ns). The count moves with the kit's MIM capacitance corners (about 11% each
@@ -156,9 +157,9 @@ whole control as transistors (`make slice` and `make slice CONFIG=bench/transist
 typical, one after the other on the same clone with nothing else running; an earlier slice of
 the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s). Before the cut, the three `channel` transients took 123 of the 163
 CPU minutes of CI (commit 680a744). The `channel` bench reads the first conversion after
-RESET_N and stops 400 ns after VALID rises (at most 250 clocks), the `agreement` bench stops
-100 ns after the first reset (at most 253), the `supply` bench runs 88 clocks and the `standby`
-bench 20. Each bench's time-out is at least three times its wall time in the CI run of
+RESET_N and stops 400 ns after VALID rises (at most 250 clocks), and the `agreement` bench's
+conversions stop the same way (at most 253 clocks at 100 nA, and 2% past the model's count at
+10 nA), the `supply` bench runs 88 clocks and the `standby` bench 20. Each bench's time-out is at least three times its wall time in the CI run of
 3e75634, the slowest so far.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
@@ -334,8 +335,15 @@ from 1 to 100 nA and prints `linearity_pct` from the calibration line. It writes
 to `linearity.csv` in its run folder. It also prints `ac_error_pct`, the average reading at
 20 nA with 10 mV at 10 Hz on SOL over two probe periods. The `agreement` bench compares the
 model's count at 100 nA with the first conversion of the transistor channel after RESET_N,
-with the analog blocks extracted and the control cut at its analog boundary.
-Both benches fail when any simulation fails.
+with the analog blocks extracted and the control cut at its analog boundary. At typical it also
+converts 10 nA, about 2,030 clocks, in the model and on the transistors, and reads that count
+off COUNT_0 to COUNT_14 in the first VALID pulse, so the routed counter's and output register's
+bits above bit 7 are used in ngspice. The two transistor conversions run side by side, one
+single-threaded ngspice each. Their deck is `bench/conversion.spice`, which the bench fills
+with the corner's header and netlist, the current and the length of the run. The filled copy
+in the run folder runs by hand with `ngspice -b`. It shares its run to the first VALID pulse
+and its reading of COUNT with the `channel` bench through `bench/first_conversion.control`,
+an ngspice script that both `source`. Both benches fail when any simulation fails.
 
 The figures below are from the CI run of the Results section.
 
@@ -382,7 +390,7 @@ benches at every corner and redraws the datasheet's curves. `.ci/run` installs w
 | `rtl/` | The conversion control in SystemVerilog |
 | `model/` | The real-number model of the analog channel |
 | `layout/` | The three block scripts (`core.py`, `bias.py`, `comparator.py`), their shared drawing steps (`devices.py`), the macro's script (`channel.py`), and `render.py`, which renders a GDS to PNG |
-| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `channel_cut.spice` (the channel wired with the cut control), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
+| `bench/` | ngspice testbenches, one per figure group, the bench fixture (Randles cell, bias source, the core's surroundings), `channel_cut.spice` (the channel wired with the cut control), `conversion.spice` (the `agreement` bench's conversion deck) and `first_conversion.control` (the run to the first VALID pulse that it shares with `channel.spice`), `crossings.toml` for `make crossings`, `macro.toml` for `make macro-count`, `transistors.toml` for `make channel-transistors`, the Icarus benches of the control, the power-up deck with its `powerup.toml` for `make powerup`, and `range.toml` for `make range` |
 | `scripts/` | Post scripts of the benches (`transfer_fit.py`, `loop_margin.py`), the model benches (`model_bench.py`, `agreement_bench.py`), the block decks of the model (`extraction`), the `measure` package, the routed control's SPICE writer (`cdl_to_control.py`), the control's cut (`cut_control.py`), the configuration of the kit cells' logic check (`logic_cells.py`), the unknown-state count of the cut (`cut_events.py`), the `fidelity` bench (`fidelity_bench.py`), the flow's figures, the slice timer, the Icarus bench runner (`logic_bench.py`), the power-up measurement (`powerup_settle.py`) the sum of the extracted coupling from Z to the clock and logic nets (`z_coupling.py`) and the macro's LEF writer (`write_lef.py`) |
 | `signoff/` | The five sign-off configurations (`oripstat.toml` for the channel, `core.toml`, `bias.toml` and `comparator.toml` for the drawn blocks, `channel.toml` for the macro), the locked limits and the pending list |
 | `tests/` | Tests of the measurement code and of the routed control's netlists; `tests/cases/` holds inputs written for them and the planted faults |
@@ -451,7 +459,10 @@ and `... reset ...`. `bench/logic_tb.sv` runs the control around the real-number
 checks every count against the model's own equation and parameters, once on the RTL
 (`logic_bench` row) and once on the routed `6_final.v` with the kit's cell models
 (`logic_bench_routed` row). On the routed netlist its 1 nA case reads 19,902 counts, with
-bits 8 to 14 in use, and its stall case reaches the full count 32,767 with OVF. There the bench
+bits 8 to 14 in use, and its stall case reaches the full count 32,767 with OVF. The conversion
+after that OVF transfer restarts at 1 and runs to the full count and OVF again, so the counter's
+top and its restart after 32,767 clocks without a decision are both used (`signoff sim
+signoff/oripstat.toml logic --corner typical`, commit 26db305). There the bench
 takes RESET_N to act 1 ns after it falls, the kit models' unit delay. `bench/reset_tb.sv`
 counts the unknown output bits after RESET_N is asserted from power-up, on the RTL and on the
 routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter at 0, which the
