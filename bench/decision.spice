@@ -55,10 +55,11 @@ xprobe vdd 0 clk probe_in probe_ref 0 probe_fire comparator
 
 * Keep ngspice's own truncation-error factor of 7, which it drops to 1 once a deck holds XSPICE
 * devices, as in the channel bench
+* In batch mode ngspice runs this block first and then the .tran line above, so the block must not
+* run it again: the co-simulation cannot start twice in one deck.
 .control
 set num_threads=1
 set xtrtol=7
-run
 .endc
 
 * measure the conversion interval and the reset pulse

@@ -877,6 +877,12 @@ XSPICE's truncation-error factor
    reset 1.00067 clocks), and the ``channel`` bench at typical read 205 counts, 1.0004 clocks
    and -0.06 mV, as in CI.
 
+A decision deck that ran twice
+   The ``decision`` deck has no control block of its own, so ``xtrtol`` came in a block with
+   ``run``. In batch mode ngspice ran that block and then the deck's ``.tran`` once more, and
+   the second run stopped with "This VVP simulation has already run and can not be reused",
+   which failed the bench's row. The block now sets the variable alone, and the deck runs once.
+
 Registers of the boundary in the logic
    The 16 cells of the cut still took most of a clock's cost, because its edge passes nine of
    them in a row. A cut of the boundary cells and the buffer that CLK drives (7 cells) cost
