@@ -131,7 +131,7 @@ flow-picture: $(VENV)/.installed control
 #   blocks    core, bias and comparator, one after another on 2 cores, about four minutes
 #   channel   the tests (check) or the routed control (signoff), then oripstat on every core
 #   macro     once the channel lane's first step has passed: the macro's layout, the control's
-#             kit cells and the macro's channel, each on 2 cores
+#             kit cells on 2 cores, and the macro's channel on 3, one core for each corner
 # oripstat starts as early as it can, because its 10 nA conversion is CI's longest run, and it
 # takes every core because it runs alone once the blocks and the macro have ended. A failed step
 # fails the target once every lane has ended.
@@ -174,7 +174,7 @@ check-oripstat:
 check-macro:
 	@$(MAKE) --no-print-directory macro > $(CHECK_LOGS)/macro.log 2>&1
 	@$(SIGNOFF) run -j 2 $(CELLS_CONFIG) --only logic > $(CHECK_LOGS)/cells.log 2>&1
-	@$(SIGNOFF) run -j 2 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1
+	@$(SIGNOFF) run -j 3 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control

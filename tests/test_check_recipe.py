@@ -107,7 +107,7 @@ def test_dry_listing_shows_lanes(tree):
     # Macro lane: macro, kit cells, then the macro's configuration
     order = [first("make --no-print-directory macro >"),
              first("signoff run -j 2 build/control/cut/logic_cells.toml --only logic"),
-             first("signoff run -j 2 signoff/channel.toml > build/check/channel.log 2>&1")]
+             first("signoff run -j 3 signoff/channel.toml > build/check/channel.log 2>&1")]
     assert order == sorted(order)
 
 
