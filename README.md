@@ -386,8 +386,9 @@ model's count at 100 nA with the first conversion of the transistor channel afte
 with the analog blocks extracted and the control cut at its analog boundary. At typical it also
 converts 10 nA, about 2,030 clocks, in the model and on the transistors, and reads that count
 off COUNT_0 to COUNT_14 in the first VALID pulse, so the routed counter's and output register's
-bits above bit 7 are used in ngspice. The two transistor conversions run side by side, one
-single-threaded ngspice each. Their deck is `bench/conversion.spice`, which the bench fills
+bits above bit 7 are used in ngspice. The 10 nA conversion is the longest run of CI, so it
+starts first and runs beside the block decks, the model and the 100 nA conversion, as a second
+single-threaded ngspice. Their deck is `bench/conversion.spice`, which the bench fills
 with the corner's header and netlist, the current and the length of the run. The filled copy
 in the run folder runs by hand with `ngspice -b`. It shares its run to the first VALID pulse
 and its reading of COUNT with the `channel` bench through `bench/first_conversion.control`,
