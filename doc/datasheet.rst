@@ -152,7 +152,7 @@ Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
-a clean clone in CI (commit 4b84a6a), from the bench named in the last column. Blank cells are
+a clean clone in CI (commit 2b23fa1), from the bench named in the last column. Blank cells are
 corners at which the row is not judged. In the Source column, "extracted" means the drawn
 analog blocks from their extraction, "whole control" the routed control as kit transistors,
 and "cut control" the routed control with its cells on the analog nets as kit transistors and
@@ -196,6 +196,12 @@ the rest as the kit's logic models inside ngspice (see Layout below).
      - 0%
      - 0%
      - 0%
+     - model; extracted, cut control
+     - ``agreement``
+   * - Model against transistors at 10 nA, 2,030 against 2,032 counts (limit 1%)
+     - 0.10%
+     -
+     -
      - model; extracted, cut control
      - ``agreement``
    * - Average reading, 20 nA with 10 mV at 10 Hz on SOL (limit 5%)
@@ -484,8 +490,11 @@ stay kit transistors, and the rest runs as the kit's Verilog models in Icarus in
 with the corner's cell delays.
 Converting 100 nA with the whole control as transistors gave the same counts at the three
 corners, 205, 229 and 182 (``make channel-transistors`` on commit 7fa696e, against the cut
-control in CI on commit 4b84a6a), and one decision and reset run both ways agreed on every
-output and RST_B edge within 0.11 ns (``fidelity`` bench, same CI run). ``make flow-picture`` redraws the picture below from that run.
+control in CI on commit 2b23fa1), and one decision and reset run both ways agreed on every
+output, with the cut's RST_B edges at most 1.01 ns late (``fidelity`` bench, same CI run).
+On the drawn macro the same decision and reset gave a reset of 1.0004 to 1.0008 clocks, and
+the macro's wires added at most 0.027 mV to Z's step at any RST_B release or comparator clock
+edge (``macro_reset`` bench of ``signoff/channel.toml``, same CI run). ``make flow-picture`` redraws the picture below from that run.
 
 .. image:: control_layout.png
    :alt: Routed control

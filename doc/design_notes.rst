@@ -883,6 +883,17 @@ A decision deck that ran twice
    the second run stopped with "This VVP simulation has already run and can not be reused",
    which failed the bench's row. The block now sets the variable alone, and the deck runs once.
 
+CI with the macro bench and the 10 nA conversion
+   With the 7-cell cut and ``xtrtol=7``, the first CI run that held the ``macro_reset`` bench
+   and the 10 nA conversion (clean clone of 2b23fa1) returned 0 after 28.3 minutes on 8 cores
+   and used 95.6 minutes of CPU, both inside CI's aims, where the run of 3e75634 had needed
+   29.7 minutes and 149.9 minutes of CPU without them. The 10 nA conversion set the wall time:
+   it started about five minutes into the run, shared the cores with the other benches for
+   about eleven minutes, and ran alone for its last thirteen (its process's CPU time, read with
+   ``ps`` during the run). The ``oripstat`` configuration starts right after the tests, with
+   the macro's layout and configuration beside it, and the ``agreement`` bench starts its
+   10 nA run before its block decks, so that nothing waits in front of it.
+
 Registers of the boundary in the logic
    The 16 cells of the cut still took most of a clock's cost, because its edge passes nine of
    them in a row. A cut of the boundary cells and the buffer that CLK drives (7 cells) cost

@@ -36,17 +36,17 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 7423be4 (empty HOME, 8 cores); the run of
-4b84a6a gave the same figures and the same verdicts. `signoff
+Figures from `.ci/run` on a clean clone of commit 2b23fa1 (empty HOME, 8 cores). `signoff
 run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
 for `comparator.toml`, and "SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty,
-arcs, reference, rebuilt, goals" (35 of 35 spec items, 3 of 3 planted faults caught) for
+arcs, reference, rebuilt, goals" (38 of 38 spec items, 3 of 3 planted faults caught) for
 `oripstat.toml`, and "SIGNOFF PASS channel: 7 passed; not applicable: rebuilt, goals" (the
-`z_coupling` row, 1 of 1 planted fault caught) for the macro's `channel.toml`. The logic check
-of the cut control's kit cells passed 144 of 144 items ("SIGNOFF PARTIAL", because CI runs it
-with `--only logic`; see Co-simulated control). 266 tests passed. The corners are typical (tt,
+`z_coupling` row and the three `macro_reset` rows, 2 of 2 planted faults caught) for the
+macro's `channel.toml`. The logic check of the cut control's kit cells passed 144 of 144 items
+("SIGNOFF PARTIAL", because CI runs it with `--only logic`; see Co-simulated control). 344
+tests passed. The corners are typical (tt,
 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
 blocks" means that the drawn core, bias and comparator were simulated from their
@@ -60,8 +60,8 @@ because the control and the benches' kit cells are not drawn.
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | Counts per conversion at 100 nA, COUNT at VALID | 190 to 220 (typical), 160 to 240 | 205 | 229 | 182 | `channel` | extracted blocks, cut control |
-| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0004 | 1.0008 | 1.0003 | `channel` | extracted blocks, cut control |
-| Z against VRST at the end of that reset | within 5 mV | -0.06 mV | 0.59 mV | 1.04 mV | `channel` | extracted blocks, cut control |
+| First reset after a decision, RST_B low | 0.99 to 1.01 clocks | 1.0000 | 1.0004 | 1.0001 | `channel` | extracted blocks, cut control |
+| Z against VRST at the end of that reset | within 5 mV | -0.57 mV | 0.70 mV | 0.79 mV | `channel` | extracted blocks, cut control |
 | Conveyor transfer, worst deviation | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core and bias |
 | Conveyor transfer, core alone (`core.toml`) | at most 1% | 0.0004% | 0.0003% | 0.0001% | `transfer` | extracted core, bias schematic |
 | Transfer offset current, Z at 0.8 and 1.3 V | within 10 pA | 2.61 pA | 2.96 pA | 3.11 pA | `transfer` | extracted core and bias |
@@ -79,6 +79,7 @@ because the control and the benches' kit cells are not drawn.
 | FIRE in standby, highest level | at most 0.2 V | 0.6 mV | 0.3 mV | 0.9 mV | `standby` | extracted blocks, whole control |
 | Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.123% | 0.148% | 0.146% | `model` | model from extracted blocks |
 | Model against transistors at 100 nA | at most 2% | 0.00% | 0.00% | 0.00% | `agreement` | model, extracted blocks, cut control |
+| Model against transistors at 10 nA, COUNT in the first VALID pulse | at most 1% | 0.099% |  |  | `agreement` | model, extracted blocks, cut control |
 | Average reading, 20 nA with 10 mV at 10 Hz on SOL (stretch) | at most 5% | 0.062% | 0.103% | 0.121% | `model` | model from extracted blocks |
 | Bias start-up into a cascoded sink (`bias.toml`) | at most 5 mV | 0.014 mV | 0.044 mV | 0.083 mV | `startup` | extracted bias |
 | Comparator trip offset, 3 sigma of 30 samples (`comparator.toml`) | within 10 mV | 9.40 mV |  |  | `comparator` | extracted comparator |
@@ -89,29 +90,34 @@ because the control and the benches' kit cells are not drawn.
 | Hold slack, slow and fast with 5% derate | at least 0 ns | 0.140 ns |  |  | `flow` | routed control |
 | Time left before the output latches close, slow and fast with 5% derate | at least 0 ns | 243.77 ns |  |  | `flow` | routed control |
 | Coupling from Z to the clock and logic nets (`channel.toml`) | at most 5 fF | 0.542 fF |  |  | `coupling` | extracted macro |
+| Reset after a decision from VCMP plus 2 mV, RST_B low (`channel.toml`) | 0.99 to 1.01 clocks | 1.0004 | 1.0008 | 1.0004 | `macro_reset` | extracted macro |
+| Z against VRST at the end of that reset (`channel.toml`) | within 5 mV | 0.99 mV | 0.80 mV | 1.31 mV | `macro_reset` | extracted macro |
+| Z's step at RST_B releases and comparator clock edges, macro less schematic (`channel.toml`) | at most 0.45 mV | 0.022 mV | 0.016 mV | 0.027 mV | `macro_reset` | extracted macro, blocks and control |
 | Logic testbench failures on the routed netlist | 0 | 0 |  |  | `logic` | routed netlist, kit cell models |
 | Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `channel` | extracted blocks, cut control |
 | Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `agreement` | extracted blocks, cut control |
+| Unknown states on the cut nets after RESET_N, 10 nA | 0 | 0 |  |  | `agreement` | extracted blocks, cut control |
 | Unknown states on the cut nets after RESET_N | 0 | 0 |  |  | `decision` | extracted comparator, cut control |
 | Unknown states on the cut nets after RESET_N | 0 | 0 | 0 | 0 | `fidelity` | extracted blocks, cut control |
 | Reset after a decision from VCMP plus 2 mV, RST_B low | 0.99 to 1.01 clocks | 1.00035 | 1.00067 | 1.00033 | `fidelity` | extracted blocks, whole control |
 | Z against VRST at the end of that reset | within 5 mV | 0.61 mV | 0.53 mV | 0.78 mV | `fidelity` | extracted blocks, whole control |
 | Rise of Z over that reset | at least 0.45 V | 0.504 V | 0.502 V | 0.505 V | `fidelity` | extracted blocks, whole control |
 | Outputs and cut nets that differ, whole against cut control | 0 | 0 | 0 | 0 | `fidelity` | extracted blocks, whole and cut control |
-| RST_B edges, whole against cut control | within 2 ns | 0.058 ns | 0.103 ns | 0.044 ns | `fidelity` | extracted blocks, whole and cut control |
+| RST_B edges, whole against cut control | within 2 ns | 0.703 ns | 1.005 ns | 0.732 ns | `fidelity` | extracted blocks, whole and cut control |
 
 `offset_corners`, `ibias_pin`, `ota_gain`, `loop_margin_low_current`, `loop_margin_cells`,
 `loop_margin_high_current`, `transfer_offset`, `reset_clocks`, `reset_level`, `standby`,
-`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `logic_bench_routed`,
-`flow_latch_margin`, `agreement_10na`, the five `unknown_events` rows and the five `fidelity`
-rows are project rows. The
-coupling is read from the extraction, which is the same at every corner. The flow's slack is the
+`standby_fire`, `startup`, `comparator_offset`, `z_coupling`, `macro_reset_clocks`,
+`macro_reset_level`, `macro_wire_share`, `logic_bench_routed`, `flow_latch_margin`,
+`agreement_10na`, the five `unknown_events` rows and the five `fidelity` rows are project rows.
+The coupling is read from the extraction, which is the same at every corner. The flow's slack is the
 worst over its own slow and fast corners, and the setup slack of 0 is on the output latches,
 whose data arrive while they are open (the next path has about 8 ns). OpenSTA's time borrowing
 on those latches leaves 243.77 ns from the data's arrival to the closing edge at the slow corner
-and 248.20 ns at the fast one, so they borrow at most 5.5 ns of their open phase. That row's
-figure is from `signoff sim signoff/oripstat.toml flow` on commit 7f1d142, not from the CI run.
-The count moves with the kit's MIM capacitance corners (about 11% each way), which the
+and 248.20 ns at the fast one, so they borrow at most 5.5 ns of their open phase. At 10 nA
+the model counted 2,030 and COUNT read 2,032. COUNT_11 to COUNT_14 and OVF stay low at that
+count, so only the logic bench on the routed netlist drives them (19,902 counts at 1 nA, and
+32,767 with OVF in its stall case). The count moves with the kit's MIM capacitance corners (about 11% each way), which the
 calibration line absorbs.
 
 The comparator's trip offset row is an estimate from 30 mismatch samples: a mean of 1.97 mV and
@@ -568,18 +574,21 @@ control as transistors at the three corners outside CI (`bench/transistors.toml`
 `supply` and `standby` benches keep the whole control as transistors, because they measure
 its current.
 
-In the CI run of commit 4b84a6a, the `fidelity` bench found no output or cut net that differs
-between the two runs at any corner, RST_B's edges within 0.058, 0.103 and 0.044 ns of each
-other (typical, slow, fast), and no unknown state on the cut. The counts of the two controls
-at 100 nA:
+In the CI run of commit 2b23fa1, the `fidelity` bench found no output or cut net that differs
+between the two runs at any corner, the cut's RST_B edges 0.703, 1.005 and 0.732 ns after the
+whole control's at worst (typical, slow, fast), and no unknown state on the cut. The cut of 16
+cells that CI ran before (commit 4b84a6a) put them within 0.058, 0.103 and 0.044 ns at 2.9
+times the cost of a clock. The counts of the two controls at 100 nA:
 
 | Control | Run | typical | slow | fast | RST_B low (clocks) | Z against VRST at its end |
 |---|---|---|---|---|---|---|
 | Whole, kit transistors | `make channel-transistors`, commit 7fa696e | 205 | 229 | 182 | 1.0004, 1.0008, 1.0003 | -0.06, 0.65, 1.20 mV |
-| Cut at the analog boundary | `channel` bench, CI run of commit 4b84a6a | 205 | 229 | 182 | 1.0004, 1.0008, 1.0003 | -0.06, 0.59, 1.04 mV |
+| Cut at the analog boundary | `channel` bench, CI run of commit 2b23fa1 | 205 | 229 | 182 | 1.0000, 1.0004, 1.0001 | -0.57, 0.70, 0.79 mV |
 
-The routed control, `bench/channel.spice` and `bench/transistors.toml` are the same on both
-commits. No count differs, so no finding stands in `signoff/pending`. `make
+The routed control is the same on both commits. The `channel` deck has since changed in where
+its transient stops and in ngspice's truncation-error factor, which acts only in a deck with
+XSPICE devices. The whole control's run was not repeated. No count differs, so no finding
+stands in `signoff/pending`. `make
 channel-transistors` took 62.5 minutes of wall time and 169.6 minutes of CPU (its three
 corners in parallel, on a machine loaded with other runs).
 
