@@ -40,6 +40,35 @@ class SliceError(Exception):
     """Raised when the deck cannot be sliced or a slice cannot be read."""
 
 
+def expand_sources(text):
+    """Put each control script that the control block sources in place of its source line.
+
+    The channel deck runs its transient from a sourced ngspice script, whose first line
+    (*ng_script) marks it as commands and goes.
+    """
+    out = []
+    in_control = False
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.lower() == ".control":
+            in_control = True
+        elif stripped.lower() == ".endc":
+            in_control = False
+        match = re.match(r"^source\s+(\S+)$", stripped, flags=re.I) if in_control else None
+        if not match:
+            out.append(line)
+            continue
+        path = pathlib.Path(match.group(1))
+        try:
+            sourced = path.read_text().splitlines()
+        except OSError as error:
+            raise SliceError(f"cannot read the sourced script {path}: {error.strerror}") from error
+        if not sourced or sourced[0].strip().lower() != "*ng_script":
+            raise SliceError(f"{path} does not begin with *ng_script")
+        out.extend(sourced[1:])
+    return "\n".join(out) + "\n"
+
+
 def slice_deck(text, stop_s):
     """Cut the deck's transient at stop_s and drop the rest of its control block.
 
@@ -184,6 +213,7 @@ def main(argv=None):
             text = copy_deck(arguments.run, arguments.bench, arguments.corner, folder)
         else:
             text = fetch_deck(arguments.bench, arguments.corner, folder, arguments.config)
+        text = expand_sources(text)
         (folder / "run.sp").write_text(text)
 
         print(f"time_slice: {arguments.bench} at {arguments.corner}, slices of "

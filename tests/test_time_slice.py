@@ -41,6 +41,25 @@ def test_slice_cuts_the_stop_and_keeps_the_rest_of_the_tran_line():
     assert "save v(z)" in text and ".option klu" in text and text.endswith(".end\n")
 
 
+def test_sourced_script_takes_the_place_of_its_source_line(tmp_path):
+    script = tmp_path / "run.control"
+    script.write_text("*ng_script\n* run\ntran 20n $&stop_time\nmeas tran z_low min v(z)\n")
+    deck = DECK.replace("tran 20n 125u 0 100n\nmeas tran z_low min v(z)\n", f"let stop_time = 125u\nsource {script}\n")
+    text = time_slice.expand_sources(deck)
+    assert "source" not in text and "*ng_script" not in text
+    assert "let stop_time = 125u\n* run\ntran 20n $&stop_time\nmeas tran z_low min v(z)\necho" in text
+    assert "tran 20n 2e-05\nrusage all\n.endc" in time_slice.slice_deck(text, 20e-6)
+
+
+def test_missing_or_unmarked_sourced_script_fails(tmp_path):
+    deck = DECK.replace("tran 20n 125u 0 100n\n", f"source {tmp_path / 'none.control'}\n")
+    with pytest.raises(time_slice.SliceError, match="cannot read"):
+        time_slice.expand_sources(deck)
+    (tmp_path / "none.control").write_text("tran 20n 1u\n")
+    with pytest.raises(time_slice.SliceError, match="ng_script"):
+        time_slice.expand_sources(deck)
+
+
 def test_slice_refuses_a_deck_without_a_transient():
     with pytest.raises(time_slice.SliceError):
         time_slice.slice_deck(DECK.replace("tran 20n 125u 0 100n", "op"), 20e-6)

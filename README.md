@@ -398,7 +398,10 @@ single-threaded ngspice. Their deck is `bench/conversion.spice`, which the bench
 with the corner's header and netlist, the current and the length of the run. The filled copy
 in the run folder runs by hand with `ngspice -b`. It shares its run to the first VALID pulse
 and its reading of COUNT with the `channel` bench through `bench/first_conversion.control`,
-an ngspice script that both `source`. Both benches fail when any simulation fails.
+an ngspice script that both `source`. Both benches fail when any simulation fails. Note that
+`signoff sim signoff/oripstat.toml agreement --corner slow` (or `fast`) ends in exit status 1
+with the two 10 nA rows "not measured", because `sim` looks for them at the corner it runs.
+`signoff run` judges them at typical alone, as the rows say.
 
 The figures below are from the CI run of the Results section.
 
@@ -428,10 +431,11 @@ Set up the Python tools, then run the tests and the whole sign-off:
 
 `make check` draws the blocks and routes the control first, because every bench of
 `signoff/oripstat.toml` simulates the blocks' extractions and the routed control. It then runs
-two lanes side by side. The drawn blocks' configurations run one after another in the first. The
-second runs the tests, draws the macro, checks the control's kit cells and then runs the
-channel's configuration with the macro's beside it. Each step writes its log into `build/check`,
-and the logs and `signoff/pending` are printed once both lanes have ended.
+the drawn blocks' configurations one after another in one lane, and the tests in another. Once
+the tests have passed, the channel's configuration starts, because its 10 nA conversion is the
+longest run, and beside it a third lane draws the macro, checks the control's kit cells and
+runs the macro's configuration. Each step writes its log into `build/check`, and the logs and
+`signoff/pending` are printed once every lane has ended.
 `make channel` runs the main job alone: the whole channel converting 100 nA at the typical
 corner with the cut control. `make test` runs the tests only, `make control` routes the control
 and writes its SPICE and its cut, `make channel-transistors` converts at the three corners with
