@@ -129,56 +129,47 @@ the current: 0.5% at one sigma and 1.9% at the mean plus 3 sigma, which each cha
 calibration line absorbs.
 `doc/datasheet.rst` gives these figures as a user guide.
 
-`.ci/run` on the clean clone of 7423be4 returned 0 after 1,563 s (26.1 minutes) of wall time
-on 8 cores, inside the 30 minutes aimed at, and used 129.0 minutes of user and 2.3 minutes of
-system CPU (its own `times` line), over the 120 minutes aimed at; the `oripstat` spec check
-took 1,333 s of it. The run before, on 4b84a6a, whose `channel` and `agreement` transients ran
-to 250 and 253 clocks whatever the count, took 23.0 minutes and 118.7 minutes of CPU (116.7
-user, 2.0 system). The machine ran slower in the last run: the `decision` bench, unchanged,
-took 21.8 minutes of CPU run alone on its clone against 16.5 on the clone of 4b84a6a. The CPU
-row stands in `signoff/pending`. The run of 3e75634, which changed only time-outs, comments
-and documents, returned 0 after 1,782 s (29.7 minutes) with 147.3 minutes of user and 2.6 of
-system CPU, on a machine slower again: its `decision` bench took 1,329 s of CPU against 980 s
-in the run of 472e21c. A 2-core machine should need over an hour.
+`.ci/run` on the clean clone of 2b23fa1 returned 0 after 1,700 s (28.3 minutes) of wall time
+on 8 cores and used 93.6 minutes of user and 2.0 minutes of system CPU (its own `times` line),
+inside both the 30 minutes and the 120 minutes aimed at. The `agreement` bench at typical set
+the wall time: its 10 nA conversion started about five minutes into the run and ended with it,
+the last 13 minutes alone on the machine. The run before, on 3e75634 without the macro's bench
+and the 10 nA conversion, took 29.7 minutes and 149.9 minutes of CPU, with a cut of 16 cells
+and ngspice's trtol of 1 in every deck of the cut (design notes, Co-simulated control). A
+2-core machine should need about an hour.
 
-The table gives the CPU (user and system) of each part, each run again alone with
-`/usr/bin/time` on the built clone after CI (`signoff sim signoff/oripstat.toml BENCH` at the
-rows' corners for a bench, `signoff run` for a configuration). The first column of figures is
-from the clone of 4b84a6a; the last CI row of it is that run's total less the others: the
-Python set-up and the block layouts, signoff's own extractions and the planted faults of
-`oripstat.toml`, and the difference between runs. The second column has the three longest
-benches again on the clone of 7423be4, on the slower machine.
+The table gives the CPU (user and system) of each part of CI. The parts that this release
+changed or added were run again on the built clone of 2b23fa1 after CI with `/usr/bin/time`
+(`signoff sim signoff/oripstat.toml BENCH` at the rows' corners, `signoff run` for the macro's
+configuration), up to eight at a time, so each reads a little above its share of the CI run
+and the column adds up to more than the run's 95.6 minutes. The other parts did not change
+since the clone of 4b84a6a, on which they were measured the same way.
 
-| Part | Control in it | CPU (minutes), 4b84a6a | CPU (minutes), 7423be4 |
+| Part | Control in it | CPU (minutes) | Run |
 |---|---|---|---|
-| `agreement`, three corners | cut | 27.2 (253 clocks each) | 31.6 (186 to 234 clocks) |
-| `channel`, three corners | cut | 25.6 (250 clocks each) | 30.6 (187 to 235 clocks) |
-| `decision`, typical, 500 clocks | cut | 16.5 | 21.8 |
-| `supply`, typical, 88 clocks | whole | 13.1 | |
-| `fidelity`, three corners, twice 11 clocks | whole and cut | 6.1 | |
-| `standby`, three corners, 20 clocks | whole | 4.3 | |
-| `model`, three corners | RTL | 1.7 | |
-| `flow` | routed | 1.4 | |
-| `loop`, `offset`, `transfer`, `leakage`, `logic`, `reset` | none or RTL | 2.8 | |
-| `comparator.toml` | | 6.7 | |
-| `core.toml`, `bias.toml`, `channel.toml`, the kit cells' logic check | | 1.4 | |
-| `make control`, `make test` | | 1.8 | |
-| Rest of the CI run, by difference | | 10.1 | |
-| Total | | 118.7 | |
+| `agreement`, three corners | cut | 31.4 (typical 25.8 with the 10 nA conversion of 2,032 clocks, slow 3.0, fast 2.6) | 2b23fa1 |
+| `channel.toml`: extractions, `macro_reset` at three corners and the two planted faults | whole, flat | 23.1 | 2b23fa1 |
+| `channel`, three corners | cut | 7.1 | 2b23fa1 |
+| `fidelity`, three corners, twice 11 clocks | whole and cut | 7.0 | 2b23fa1 |
+| `decision`, typical, 500 clocks | cut | 3.7 | 2b23fa1 |
+| `supply`, typical, 88 clocks | whole | 13.1 | 4b84a6a |
+| `standby`, three corners, 20 clocks | whole | 4.3 | 4b84a6a |
+| `model`, three corners | RTL | 1.7 | 4b84a6a |
+| `flow` | routed | 2.0 | 7f1d142, `signoff sim` |
+| `loop`, `offset`, `transfer`, `leakage`, `logic`, `reset` | none or RTL | 2.8 | 4b84a6a |
+| `comparator.toml` | | 6.7 | 4b84a6a |
+| `core.toml`, `bias.toml`, the kit cells' logic check | | 1.4 | 4b84a6a, with the macro's configuration of then |
+| `make control`, `make test` | | 1.8 | 4b84a6a |
 
-Scaled by the `decision` bench's ratio of 1.32, the shorter transients of 7423be4 would take
-about 5.7 minutes less than on 4b84a6a on the same machine, an estimate from these runs and
-not a measurement.
-
-A clock of the channel costs 2.12 s of CPU with the cut control and 8.24 s with the
-whole control as transistors (`make slice` and `make slice CONFIG=bench/transistors.toml` at
-typical, one after the other on the same clone with nothing else running; an earlier slice of
-the same cut gave 1.74 s, and one of the whole control beside other runs 13.6 s). Before the cut, the three `channel` transients took 123 of the 163
-CPU minutes of CI (commit 680a744). The `channel` bench reads the first conversion after
-RESET_N and stops 400 ns after VALID rises (at most 250 clocks), and the `agreement` bench's
-conversions stop the same way (at most 253 clocks at 100 nA, and 2% past the model's count at
-10 nA), the `supply` bench runs 88 clocks and the `standby` bench 20. Each bench's time-out is at least three times its wall time in the CI run of
-3e75634, the slowest so far.
+A clock of the channel costs 0.66 s of CPU with the cut control and 11.3 s with the whole
+control as transistors (`make slice` and `make slice CONFIG=bench/transistors.toml` at typical,
+one after the other on the built clone of 2b23fa1 with nothing else running, with the slice
+timer of commit e1257b4). The cut of 16 cells cost 2.12 s a clock and the whole control
+8.24 s in the same slices on the clone of 4b84a6a, on a faster machine. The `channel` bench
+reads the first conversion after RESET_N and stops 400 ns after VALID rises (at most 250
+clocks), and the `agreement` bench's conversions stop the same way (at most 253 clocks at 100
+nA and 2,303 at 10 nA), the `supply` bench runs 88 clocks and the `standby` bench 20. Each
+bench's time-out is about three times its wall time in the CI run of 2b23fa1, or more.
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
@@ -531,9 +522,9 @@ routed netlist. `tests/cases/fault_counter_restart.patch` restarts the counter a
 
 ### Co-simulated control
 
-A clock of the channel with the whole routed control as kit transistors costs 8.2 s of CPU at
-typical on a quiet machine and about 13 s beside other runs (`make slice`, Results), and the
-analog blocks alone cost a fraction of that. The `channel`, `agreement`,
+A clock of the channel with the whole routed control as kit transistors costs 11.3 s of CPU at
+typical on a quiet machine (`make slice`, Results), and the analog blocks alone cost a fraction
+of that. The `channel`, `agreement`,
 `decision` and `fidelity` benches therefore run the control cut at its analog boundary, as
 mixed-signal sign-off does. `make control` writes the cut with `scripts/cut_control.py` from
 the routed netlist, so the cut follows any change of the RTL or the flow.
@@ -581,8 +572,8 @@ its current.
 In the CI run of commit 2b23fa1, the `fidelity` bench found no output or cut net that differs
 between the two runs at any corner, the cut's RST_B edges 0.703, 1.005 and 0.732 ns after the
 whole control's at worst (typical, slow, fast), and no unknown state on the cut. The cut of 16
-cells that CI ran before (commit 4b84a6a) put them within 0.058, 0.103 and 0.044 ns at 2.9
-times the cost of a clock. The counts of the two controls at 100 nA:
+cells that CI ran before (commit 4b84a6a) put them within 0.058, 0.103 and 0.044 ns at about
+three times the cost of a clock. The counts of the two controls at 100 nA:
 
 | Control | Run | typical | slow | fast | RST_B low (clocks) | Z against VRST at its end |
 |---|---|---|---|---|---|---|
