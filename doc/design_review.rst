@@ -374,10 +374,10 @@ that covers it. No limit of the specification was changed.
        through d_cosim in the ``channel``, ``agreement`` and ``decision`` benches. ``supply``
        and ``standby`` keep the whole control as transistors. A short bench at every corner
        runs one decision and reset both ways and holds them together.
-     - ``make slice`` and the CI time and CPU in the README (clean clone of 4b84a6a: 23.0
-       minutes on 8 cores, 118.7 minutes of CPU; 7423be4 on a slower machine: 26.1 minutes,
-       131.3 minutes of CPU, in the ``ci:cpu_time`` row of ``signoff/pending``), the
-       ``fidelity`` bench's rows.
+     - ``make slice`` (0.66 s of CPU a clock with the cut, 11.3 s with the whole control, on
+       the clone of 2b23fa1) and the CI time and CPU in the README (clean clone of 2b23fa1:
+       28.3 minutes on 8 cores, 95.6 minutes of CPU, with the macro's bench and the 10 nA
+       conversion), the ``fidelity`` bench's rows.
    * - H2
      - The macro's top-level wires (Z's route to the comparator, RST_B under the capacitor's
        plate, FIRE, the comparator's clock, the bias lines) entered no transient that CI ran.
