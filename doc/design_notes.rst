@@ -894,6 +894,19 @@ CI with the macro bench and the 10 nA conversion
    the macro's layout and configuration beside it, and the ``agreement`` bench starts its
    10 nA run before its block decks, so that nothing waits in front of it.
 
+A slice timer that lost the transient
+   Once the ``channel`` deck ran its transient from ``bench/first_conversion.control`` through
+   ``source``, ``make slice`` stopped with "no tran line in the deck's control block". The
+   slice timer now puts each sourced script in place of its source line before it cuts the
+   transient.
+
+A dry run of make check that ran signoff
+   The first recipe that started the macro's lane beside the channel's configuration held
+   ``$(MAKE) check-macro &`` and ``signoff run`` on one line. make runs a line that names
+   ``$(MAKE)`` even under ``-n``, so ``make -n check`` ran signoff for real and the recipe's
+   test failed. The channel's configuration now runs from a target of its own, and both
+   lanes start through ``$(MAKE)``.
+
 Registers of the boundary in the logic
    The 16 cells of the cut still took most of a clock's cost, because its edge passes nine of
    them in a row. A cut of the boundary cells and the buffer that CLK drives (7 cells) cost
