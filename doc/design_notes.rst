@@ -877,6 +877,22 @@ XSPICE's truncation-error factor
    reset 1.00067 clocks), and the ``channel`` bench at typical read 205 counts, 1.0004 clocks
    and -0.06 mV, as in CI.
 
+Registers of the boundary in the logic
+   The 16 cells of the cut still took most of a clock's cost, because its edge passes nine of
+   them in a row. A cut of the boundary cells and the buffer that CLK drives (7 cells) cost
+   0.90 s a clock against 1.67 s (20 us decks side by side, ``xtrtol=7``), but the
+   ``fidelity`` bench put the cut's RST_B edges 2.006 ns after the whole control's at slow,
+   over the 2 ns limit, and 1.29 and 1.14 ns at typical and fast. d_cosim adds its 1 ns to
+   every output of the logic, and the slow Liberty (-40 C) is slower than the transistors at
+   0 C. The cut script now takes that 1 ns off the logic's clock tree, root first, as far as
+   each cell's shorter arc allows, so no delay turns negative and a rising and a falling edge
+   move alike. A first trial also shortened the registers' clock-to-output arcs, and at fast
+   COUNT_1 then read 0 where the transistors read 1 after the decision (8 mismatches):
+   switch_open changed before the counter's bits and moved ``transfer`` against the load
+   gate's latch. Only the clock tree gives up delay now. With it the ``fidelity`` bench gave
+   RST_B edges 0.70, 1.00 and 0.73 ns apart (typical, slow, fast) and no mismatch or unknown
+   state (``signoff sim`` of the bench at each corner on the built tree).
+
 A decision deck that ran twice
    The ``decision`` deck has no control block of its own, so ``xtrtol`` came in a block with
    ``run``. In batch mode ngspice ran that block and then the deck's ``.tran`` once more, and
@@ -906,22 +922,6 @@ A dry run of make check that ran signoff
    ``$(MAKE)`` even under ``-n``, so ``make -n check`` ran signoff for real and the recipe's
    test failed. The channel's configuration now runs from a target of its own, and both
    lanes start through ``$(MAKE)``.
-
-Registers of the boundary in the logic
-   The 16 cells of the cut still took most of a clock's cost, because its edge passes nine of
-   them in a row. A cut of the boundary cells and the buffer that CLK drives (7 cells) cost
-   0.90 s a clock against 1.67 s (20 us decks side by side, ``xtrtol=7``), but the
-   ``fidelity`` bench put the cut's RST_B edges 2.006 ns after the whole control's at slow,
-   over the 2 ns limit, and 1.29 and 1.14 ns at typical and fast. d_cosim adds its 1 ns to
-   every output of the logic, and the slow Liberty (-40 C) is slower than the transistors at
-   0 C. The cut script now takes that 1 ns off the logic's clock tree, root first, as far as
-   each cell's shorter arc allows, so no delay turns negative and a rising and a falling edge
-   move alike. A first trial also shortened the registers' clock-to-output arcs, and at fast
-   COUNT_1 then read 0 where the transistors read 1 after the decision (8 mismatches):
-   switch_open changed before the counter's bits and moved ``transfer`` against the load
-   gate's latch. Only the clock tree gives up delay now. With it the ``fidelity`` bench gave
-   RST_B edges 0.70, 1.00 and 0.73 ns apart (typical, slow, fast) and no mismatch or unknown
-   state (``signoff sim`` of the bench at each corner on the built tree).
 
 Real-number model
 -----------------
