@@ -906,9 +906,10 @@ CI with the macro bench and the 10 nA conversion
    29.7 minutes and 149.9 minutes of CPU without them. The 10 nA conversion set the wall time:
    it started about five minutes into the run, shared the cores with the other benches for
    about eleven minutes, and ran alone for its last thirteen (its process's CPU time, read with
-   ``ps`` during the run). The ``oripstat`` configuration starts right after the tests, with
-   the macro's layout and configuration beside it, and the ``agreement`` bench starts its
-   10 nA run before its block decks, so that nothing waits in front of it.
+   ``ps`` during the run). So that nothing waits in front of it, the ``oripstat``
+   configuration of that run already started right after the tests, with the macro's layout
+   and configuration beside it, and the ``agreement`` bench started its 10 nA run before its
+   block decks.
 
 A slice timer that lost the transient
    Once the ``channel`` deck ran its transient from ``bench/first_conversion.control`` through
