@@ -911,6 +911,14 @@ CI with the macro bench and the 10 nA conversion
    and configuration beside it, and the ``agreement`` bench started its 10 nA run before its
    block decks.
 
+   The next run (clean clone of e3b263d, the same benches with shorter time-outs) gave every
+   figure and verdict as before, but took 30.4 minutes and 125.3 minutes of CPU, over both of
+   CI's aims. The benches of the whole control took 40 to 50% more wall time than in the run
+   before (``supply`` 1,304 s against 861 s, the planted faults of ``channel.toml`` 751 s
+   against 425 s), and the benches of the cut under 10% more. The 10 nA conversion still set
+   the wall time, and signoff's planted faults of ``oripstat.toml`` ran for 74 s after it.
+   Both budgets stand in ``signoff/pending`` with the figures of both runs.
+
 A slice timer that lost the transient
    Once the ``channel`` deck ran its transient from ``bench/first_conversion.control`` through
    ``source``, ``make slice`` stopped with "no tran line in the deck's control block". The

@@ -133,7 +133,13 @@ calibration line absorbs.
 on 8 cores and used 93.6 minutes of user and 2.0 minutes of system CPU (its own `times` line),
 inside both the 30 minutes and the 120 minutes aimed at. The `agreement` bench at typical set
 the wall time: its 10 nA conversion started about five minutes into the run and ended with it,
-the last 13 minutes alone on the machine. The run before, on 3e75634 without the macro's bench
+the last 13 minutes alone on the machine. The run of e3b263d, whose benches are the same (it
+changed time-outs, documents and the slice timer), returned 0 with the same figures and
+verdicts after 1,826 s (30.4 minutes) and used 122.9 minutes of user and 2.4 minutes of system
+CPU, over both aims. In it the benches of the whole control took 40 to 50% more wall time than
+in the run before (`supply` 1,304 s against 861 s, the macro configuration's planted faults
+751 s against 425 s), while the benches of the cut moved by under 10%. Both budgets stand in
+`signoff/pending` with these figures. The run before, on 3e75634 without the macro's bench
 and the 10 nA conversion, took 29.7 minutes and 149.9 minutes of CPU, with a cut of 16 cells
 and ngspice's trtol of 1 in every deck of the cut (design notes, Co-simulated control). A
 2-core machine should need about an hour.
