@@ -129,15 +129,17 @@ flow-picture: $(VENV)/.installed control
 # Run every configuration, then print each log and the open rows
 # Three lanes run side by side, and every step writes its own log into build/check:
 #   blocks    core, bias and comparator, one after another on 2 cores, about four minutes
-#   channel   the tests (check) or the routed control (signoff), then oripstat on every core
+#   channel   the tests (check) or the routed control (signoff), then oripstat on all but one
+#             core, because its agreement bench runs a second ngspice at typical
 #   macro     once the channel lane's first step has passed: the macro's layout, the control's
 #             kit cells on 2 cores, and the macro's channel on 3, one core for each corner
-# oripstat starts as early as it can, because its 10 nA conversion is CI's longest run, and it
-# takes every core because it runs alone once the blocks and the macro have ended. A failed step
-# fails the target once every lane has ended.
+# oripstat starts as early as it can, because its 10 nA conversion is CI's longest run, and the
+# other lanes run at a lower priority, so that the conversion keeps a core of its own while
+# the lanes overlap. A failed step fails the target once every lane has ended.
 # SIGNOFF=... runs the configurations with a stand-in, to test this recipe.
 SIGNOFF := signoff
-CORES := $(shell nproc)
+ORIPSTAT_JOBS := $(shell n=$$(nproc); [ $$n -gt 2 ] && echo $$((n - 1)) || echo 2)
+LATER := nice -n 10
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 CELLS_CONFIG := $(CONTROL)/cut/logic_cells.toml
 CHECK_LOGS := build/check
@@ -157,7 +159,7 @@ signoff check: setup $(LAYOUTS)
 # Blocks lane: each block runs whatever the one before gave
 check-blocks:
 	@status=0; for config in $(BLOCK_CONFIGS); do \
-		$(SIGNOFF) run -j 2 $$config > $(CHECK_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
+		$(LATER) $(SIGNOFF) run -j 2 $$config > $(CHECK_LOGS)/$$(basename $$config .toml).log 2>&1 || status=1; \
 	done; exit $$status
 
 # Channel lane: the first step, then oripstat beside the macro lane
@@ -168,13 +170,13 @@ check-channel:
 	wait $$macro || status=1; exit $$status
 
 check-oripstat:
-	@$(SIGNOFF) run -j $(CORES) $(CONFIG) > $(CHECK_LOGS)/oripstat.log 2>&1
+	@$(SIGNOFF) run -j $(ORIPSTAT_JOBS) $(CONFIG) > $(CHECK_LOGS)/oripstat.log 2>&1
 
 # Macro lane: each step waits for the one before to pass
 check-macro:
-	@$(MAKE) --no-print-directory macro > $(CHECK_LOGS)/macro.log 2>&1
-	@$(SIGNOFF) run -j 2 $(CELLS_CONFIG) --only logic > $(CHECK_LOGS)/cells.log 2>&1
-	@$(SIGNOFF) run -j 3 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1
+	@$(LATER) $(MAKE) --no-print-directory macro > $(CHECK_LOGS)/macro.log 2>&1
+	@$(LATER) $(SIGNOFF) run -j 2 $(CELLS_CONFIG) --only logic > $(CHECK_LOGS)/cells.log 2>&1
+	@$(LATER) $(SIGNOFF) run -j 3 $(MACRO_CONFIG) > $(CHECK_LOGS)/channel.log 2>&1
 
 # Run each block's shortest bench once at the crossings of the ranges, outside CI
 crossings: $(LAYOUTS) control

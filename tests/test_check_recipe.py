@@ -102,7 +102,13 @@ def test_dry_listing_shows_lanes(tree):
     order = [first("make --no-print-directory test >"), first("make --no-print-directory check-macro & macro=$!"),
              first("wait $macro || status=1")]
     assert order == sorted(order)
-    assert f"signoff run -j {os.cpu_count()} signoff/oripstat.toml > build/check/oripstat.log" in result.stdout
+    jobs = max(2, os.cpu_count() - 1)
+    assert f"\nsignoff run -j {jobs} signoff/oripstat.toml > build/check/oripstat.log" in result.stdout
+
+    # The blocks and the macro lane give way to oripstat
+    for line in ("signoff run -j 2 $config", "make --no-print-directory macro >",
+                 "signoff run -j 2 build/control/cut/logic_cells.toml", "signoff run -j 3 signoff/channel.toml"):
+        assert f"nice -n 10 {line}" in result.stdout
 
     # Macro lane: macro, kit cells, then the macro's configuration
     order = [first("make --no-print-directory macro >"),

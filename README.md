@@ -431,7 +431,9 @@ Set up the Python tools, then run the tests and the whole sign-off:
 the drawn blocks' configurations one after another in one lane, and the tests in another. Once
 the tests have passed, the channel's configuration starts, because its 10 nA conversion is the
 longest run, and beside it a third lane draws the macro, checks the control's kit cells and
-runs the macro's configuration. Each step writes its log into `build/check`, and the logs and
+runs the macro's configuration. The blocks' and the macro's lanes run at a lower priority
+(`nice`), and the channel's configuration takes all but one core, because its `agreement`
+bench runs a second ngspice at typical, so that the 10 nA conversion keeps a core of its own. Each step writes its log into `build/check`, and the logs and
 `signoff/pending` are printed once every lane has ended.
 `make channel` runs the main job alone: the whole channel converting 100 nA at the typical
 corner with the cut control. `make test` runs the tests only, `make control` routes the control
