@@ -917,7 +917,10 @@ CI with the macro bench and the 10 nA conversion
    before (``supply`` 1,304 s against 861 s, the planted faults of ``channel.toml`` 751 s
    against 425 s), and the benches of the cut under 10% more. The 10 nA conversion still set
    the wall time, and signoff's planted faults of ``oripstat.toml`` ran for 74 s after it.
-   Both budgets stand in ``signoff/pending`` with the figures of both runs.
+   The blocks' and the macro's lanes now run under ``nice``, and the channel's configuration
+   takes all but one core, so the conversion keeps a core of its own from its start. The next
+   run (clean clone of b7988fc) took 28.0 minutes and 114.7 minutes of CPU with the same
+   figures, inside both aims, with the ``agreement`` bench at 1,442 s against 1,619 s.
 
 A slice timer that lost the transient
    Once the ``channel`` deck ran its transient from ``bench/first_conversion.control`` through

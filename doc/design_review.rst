@@ -377,8 +377,8 @@ that covers it. No limit of the specification was changed.
      - ``make slice`` (0.66 s of CPU a clock with the cut, 11.3 s with the whole control, on
        the clone of 2b23fa1) and the CI time and CPU in the README (clean clone of 2b23fa1:
        28.3 minutes on 8 cores, 95.6 minutes of CPU, with the macro's bench and the 10 nA
-       conversion; e3b263d, the same benches: 30.4 minutes and 125.3 minutes, in the ``ci:``
-       rows of ``signoff/pending``), the ``fidelity`` bench's rows.
+       conversion; e3b263d, the same benches: 30.4 minutes and 125.3 minutes; b7988fc, with the
+       lanes' priorities: 28.0 minutes and 114.7 minutes), the ``fidelity`` bench's rows.
    * - H2
      - The macro's top-level wires (Z's route to the comparator, RST_B under the capacitor's
        plate, FIRE, the comparator's clock, the bias lines) entered no transient that CI ran.

@@ -129,17 +129,18 @@ the current: 0.5% at one sigma and 1.9% at the mean plus 3 sigma, which each cha
 calibration line absorbs.
 `doc/datasheet.rst` gives these figures as a user guide.
 
-`.ci/run` on the clean clone of 2b23fa1 returned 0 after 1,700 s (28.3 minutes) of wall time
-on 8 cores and used 93.6 minutes of user and 2.0 minutes of system CPU (its own `times` line),
+`.ci/run` on the clean clone of b7988fc returned 0 after 1,682 s (28.0 minutes) of wall time
+on 8 cores and used 112.5 minutes of user and 2.2 minutes of system CPU (its own `times` line),
 inside both the 30 minutes and the 120 minutes aimed at. The `agreement` bench at typical set
-the wall time: its 10 nA conversion started about five minutes into the run and ended with it,
-the last 13 minutes alone on the machine. The run of e3b263d, whose benches are the same (it
-changed time-outs, documents and the slice timer), returned 0 with the same figures and
-verdicts after 1,826 s (30.4 minutes) and used 122.9 minutes of user and 2.4 minutes of system
-CPU, over both aims. In it the benches of the whole control took 40 to 50% more wall time than
-in the run before (`supply` 1,304 s against 861 s, the macro configuration's planted faults
-751 s against 425 s), while the benches of the cut moved by under 10%. Both budgets stand in
-`signoff/pending` with these figures. The run before, on 3e75634 without the macro's bench
+the wall time (1,442 s), and signoff's planted faults of `oripstat.toml` ran for 68 s after it.
+Two runs before it, with the same benches and figures, show how far the machine moves these
+totals. The run of 2b23fa1 took 28.3 minutes and 95.6 minutes of CPU. The run of e3b263d
+(time-outs, documents and the slice timer changed) took 30.4 minutes and 125.3 minutes of CPU,
+over both aims, with the benches of the whole control 40 to 50% slower than in the run before
+(`supply` 1,304 s against 861 s) while those of the cut moved by under 10%. In that run the
+10 nA conversion shared its core with the other lanes for its first minutes. Since b7988fc
+the blocks' and the macro's lanes run at a lower priority and the channel's configuration
+leaves a core for the conversion (Getting started). The run before, on 3e75634 without the macro's bench
 and the 10 nA conversion, took 29.7 minutes and 149.9 minutes of CPU, with a cut of 16 cells
 and ngspice's trtol of 1 in every deck of the cut (design notes, Co-simulated control). A
 2-core machine should need about an hour.
