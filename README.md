@@ -176,7 +176,7 @@ timer of commit e1257b4). The cut of 16 cells cost 2.12 s a clock and the whole 
 reads the first conversion after RESET_N and stops 400 ns after VALID rises (at most 250
 clocks), and the `agreement` bench's conversions stop the same way (at most 253 clocks at 100
 nA and 2,303 at 10 nA), the `supply` bench runs 88 clocks and the `standby` bench 20. Each
-bench's time-out is about three times its wall time in the CI run of 2b23fa1, or more.
+bench's time-out is at least three times its wall time in the slowest CI run so far (e3b263d).
 
 The crossings of the ranges are run by `make crossings` outside CI. Every block bench met its
 rows at every crossing (commit f96641a), and the `channel` bench met its rows at every crossing
