@@ -36,8 +36,8 @@ calibrated by a line of N against 1/I that minimises relative error.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2b23fa1 (empty HOME, 8 cores). `signoff
-run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
+Figures from `.ci/run` on a clean clone of commit 2b23fa1 (empty HOME, 8 cores); the runs of
+e3b263d and b7988fc gave the same figures and verdicts. `signoff run` ended in "SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals" for
 `core.toml`, "SIGNOFF PASS bias: 5 passed; not applicable: lef, rebuilt, goals, faults" for
 `bias.toml`, "SIGNOFF PASS comparator: 5 passed; not applicable: lef, rebuilt, goals, faults"
 for `comparator.toml`, and "SIGNOFF PASS oripstat: 3 passed; not applicable: logic, liberty,
