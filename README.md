@@ -46,7 +46,7 @@ arcs, reference, rebuilt, goals" (38 of 38 spec items, 3 of 3 planted faults cau
 `z_coupling` row and the three `macro_reset` rows, 2 of 2 planted faults caught) for the
 macro's `channel.toml`. The logic check of the cut control's kit cells passed 144 of 144 items
 ("SIGNOFF PARTIAL", because CI runs it with `--only logic`; see Co-simulated control). 344
-tests passed. The corners are typical (tt,
+tests passed, and 346 in the later runs with the slice timer's new tests. The corners are typical (tt,
 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
 blocks" means that the drawn core, bias and comparator were simulated from their
