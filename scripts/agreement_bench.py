@@ -62,7 +62,7 @@ def main():
 
     # Start the 10 nA conversion first, because it is the longest run of the bench
     # Each conversion is one single-threaded ngspice beside the block decks.
-    pool = ThreadPoolExecutor(max_workers=2)
+    pool = ThreadPoolExecutor(max_workers=1)
     low_job = None
     if low:
         stop_s = RELEASE_S + (LOW_LONGEST_COUNT + 3) * PERIOD_S
@@ -76,7 +76,7 @@ def main():
 
     # Convert 100 nA on the transistor blocks with the cut control
     stop_s = RELEASE_S + (LONGEST_COUNT + 3) * PERIOD_S
-    found, events = pool.submit(transistor_conversion, header, netlist, folder, CURRENT_A, stop_s).result()
+    found, events = transistor_conversion(header, netlist, folder, CURRENT_A, stop_s)
 
     # Judge 100 nA by RST_B's edges
     transistor_count = channel_count(found["release_s"], found["assertion_s"])

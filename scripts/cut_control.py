@@ -474,7 +474,8 @@ def advance_clock_tree(text, tree, advance_ns, source="SDF"):
     d_cosim delays every output of the logic by its own delay. Each cell of the tree gives up
     as much of the rest as its shortest arc allows, so that a rising and a falling clock edge
     move alike and no delay turns negative. A branch whose cells are too fast keeps the rest
-    of the delay. Returns the SDF and the advance of each cell.
+    of the delay. Returns the SDF, the advance of each cell, and the advance from the root to
+    each cell.
     """
     if "(TIMESCALE 1ns)" not in text:
         raise ConversionError(f"{source}: the clock tree is advanced in ns, and the timescale is not 1ns")
@@ -525,22 +526,7 @@ def advance_clock_tree(text, tree, advance_ns, source="SDF"):
         pieces.append(arc.sub(lambda match: shorter(match, advance[name]), text[start:end]))
         last = end
     pieces.append(text[last:])
-    return "".join(pieces), advance
-
-
-def advance_total(tree, advance):
-    """Advance from the root to each cell of the tree."""
-    total = {}
-
-    def walk(name):
-        if name not in total:
-            parent = tree[name]
-            total[name] = advance[name] + (walk(parent) if parent else 0.0)
-        return total[name]
-
-    for name in tree:
-        walk(name)
-    return total
+    return "".join(pieces), advance, {name: advance_ns - left for name, left in rest.items()}
 
 
 def compile_logic(work, library):
@@ -658,19 +644,19 @@ def cut(arguments):
     image = compile_logic(work, arguments.verilog_library)
 
     # write each corner's delays and netlist
-    tree = {verilog_name(name): verilog_name(parent) if parent else None
-            for name, parent in clock_tree(instances, set(logic), first).items()}
     kit_text = kit_subcircuits(cell_text, {named[name] for name in transistor}, arguments.cells)
     logic_cells = set(logic)
+    tree = {verilog_name(name): verilog_name(parent) if parent else None
+            for name, parent in clock_tree(instances, logic_cells, first).items()}
     timed = {name for name in logic
              if any(direction == "input" for direction in directions[named[name]].values())}
     for corner in sorted(delays):
         folder = work / corner
         folder.mkdir(exist_ok=True)
         sdf_text, count = clean_sdf(read_text(delays[corner]), logic_cells, timed, delays[corner])
-        sdf_text, advance = advance_clock_tree(sdf_text, tree, OUTPUT_DELAY_NS, delays[corner])
+        sdf_text, _, reach = advance_clock_tree(sdf_text, tree, OUTPUT_DELAY_NS, delays[corner])
         print(f"cut_control: {corner}: clock tree of {len(tree)} cells advanced by at most "
-              f"{max(advance_total(tree, advance).values(), default=0):.3f} ns")
+              f"{max(reach.values(), default=0):.3f} ns")
         sdf = folder / "control_logic.sdf"
         sdf.write_text(sdf_text)
         check_annotation(image, sdf)

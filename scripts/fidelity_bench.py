@@ -60,7 +60,7 @@ def main():
     # Run the whole control as transistors, then the cut control
     # The two channels run in decks of their own, one after the other, on one core. In one deck
     # the cut channel would take every time step of the transistor control, which costs about
-    # 13 s of CPU a clock against 1 s for the cut.
+    # 11 s of CPU a clock against 0.7 s for the cut (make slice).
     whole, whole_waves, _ = simulate("whole", vectors, header, netlist, *RUNS["whole"], folder)
     cut, cut_waves, cut_log = simulate("cut", vectors, header, netlist, *RUNS["cut"], folder)
     for name, found in (("whole", whole), ("cut", cut)):

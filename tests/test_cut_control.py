@@ -166,9 +166,9 @@ def test_clock_tree_runs_from_the_registers_back_to_the_cut():
 
 @pytest.mark.parametrize("tree", [CLOCK_TREE, dict(reversed(CLOCK_TREE.items()))])
 def test_clock_tree_gives_up_the_output_delay_root_first(tree):
-    text, advance = cut_control.advance_clock_tree(CLOCK_SDF, tree, 1.0)
+    text, advance, reach = cut_control.advance_clock_tree(CLOCK_SDF, tree, 1.0)
     assert advance == pytest.approx({"left": 0.2, "gate": 0.4, "right": 0.05})
-    assert cut_control.advance_total(tree, advance) == pytest.approx({"left": 0.2, "gate": 0.6, "right": 0.05})
+    assert reach == pytest.approx({"left": 0.2, "gate": 0.6, "right": 0.05})
     assert "(INSTANCE left)\n  (DELAY\n   (ABSOLUTE\n    (IOPATH A X (0.100:0.100:0.100) (0.000:0.000:0.000))" in text
     assert "(IOPATH CLK GCLK (0.100:0.100:0.100) (0.000:0.000:0.000))" in text
     assert "(IOPATH A X (0.050:0.050:0.050) (0.000:0.000:0.000))" in text
@@ -176,7 +176,7 @@ def test_clock_tree_gives_up_the_output_delay_root_first(tree):
 
 
 def test_clock_tree_stops_at_its_advance():
-    text, advance = cut_control.advance_clock_tree(CLOCK_SDF, CLOCK_TREE, 0.3)
+    text, advance, _ = cut_control.advance_clock_tree(CLOCK_SDF, CLOCK_TREE, 0.3)
     assert advance == pytest.approx({"left": 0.2, "gate": 0.1, "right": 0.05})
     assert "(IOPATH CLK GCLK (0.400:0.400:0.400) (0.300:0.300:0.300))" in text
 
