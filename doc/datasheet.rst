@@ -3,7 +3,10 @@ oripstat potentiostat channel
 
 oripstat holds a working electrode at a set potential and turns its anodic current of 1 to
 100 nA into a count of 2 MHz clock periods. It is built on SKY130 for an implantable
-electrochemical sensor chip and draws about 2.4 uA from 1.8 V, and 0.96 uA in standby.
+electrochemical sensor chip and runs from 1.8 V. At typical it draws 2.31 uA at 10 nA and
+0.95 uA in standby with its control cells simulated from the kit's schematic netlists, which
+leave out the cells' own capacitance (``supply`` and ``standby`` benches, CI run of commit
+4b84a6a). The drawn macro draws more; no run of this project has measured how much.
 
 A current conveyor (CCII) holds the electrode WE at VSET and passes the electrode current,
 through a common-gate NMOS pass device, out of a 20 pF MIM capacitor that starts each
@@ -20,11 +23,12 @@ where d is about two clocks of detection and reset. No ADC and no resistor sets 
 read the current as I = fclk Q / (N - d), with Q and d from a calibration line.
 
 Figures in this document name the run that made them. "Model" is the real-number model with
-parameters extracted at that corner, "extracted" is a run in ngspice with the drawn core, bias
+parameters extracted at that corner. "Extracted" is a run in ngspice with the drawn core, bias
 and comparator taken from their capacitance-only extractions and the control as its routed
-netlist of kit cells with each net's extracted capacitance, and "schematic" is a run of the
-blocks' schematics. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, high R
-and C) and fast (ff, 1.98 V, 70 C, low R and C).
+netlist of kit cells with each net's extracted capacitance; the cells themselves come from the
+kit's schematic netlists, which carry no junction areas and no wiring inside the cell.
+"Schematic" is a run of the blocks' schematics. The corners are typical (tt, 1.8 V, 27 C),
+slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C).
 
 Operation
 ---------
@@ -32,6 +36,21 @@ Operation
 You hold RESET_N low while the supply and the bench levels settle. The reset switch is then
 closed and the capacitor node Z sits at VRST. The control releases the switch within three
 falling CLK edges after RESET_N rises, and the first conversion starts.
+
+After power-up, hold RESET_N low for at least 11 time constants (RD + Rs) Ci after VDD and
+VSET are up, where RD is the channel's 20 kOhm electrode resistor and Rs and Ci are your
+electrode's series resistance and double-layer capacitance. With 10 nF and 500 Ohm that is
+about 2.2 ms at typical and 2.5 ms at slow, and WE is then within 10 uV of its final value.
+The channel counts the double layer's charging current as electrode current, so whatever is
+still to settle falls in the first conversions, at 1 nA all of it in the first. On 10 nF each
+10 uV still to settle is 100 fC, 1% of one conversion's charge. A larger Ci needs
+ln(VSET Ci / 0.1 pC) time constants for the same 1%, 16 with 1 uF. After a shorter hold,
+discard every conversion that starts before that time.
+
+The time constant comes from ``make powerup`` on commit 683f460, which charges a discharged
+10 nF electrode with Rs of 500 Ohm through the extracted core. WE came within 1 mV of its final
+value after ln(VSET / 1 mV) time constants, 6.0 at VSET 0.4 V and 6.4 at 0.6 V, of 0.20 ms at
+typical, 0.23 ms at slow and 0.18 ms at fast. From 0.6 V, 11 time constants leave 10 uV.
 
 The comparator samples Z against VCMP on every rising CLK edge and holds its decision on FIRE
 through the low phase. The control samples FIRE on the falling edge, pulls RST_B low for exactly
@@ -60,7 +79,8 @@ CLK.
    * - Figure, RESET_N low, 2 MHz clock, 100 nA at WE
      - typical
      - Run
-   * - Supply current
+   * - Supply current, control cells without their internal capacitance (the drawn macro
+       draws more)
      - 0.95 uA
      - ``standby`` (``idd_ua``)
    * - CLK pin, drawn from your clock driver
@@ -77,10 +97,11 @@ CLK.
      - ``standby`` (``fire_v``)
 
 The figures come from the ``standby`` bench at typical in the CI run of commit 4b84a6a, with
-the drawn blocks and the whole control as transistors. The ``standby`` row holds the supply
-current to 1.2 uA at typical, and the ``standby_fire`` row holds FIRE below 0.2 V at every
-corner. The same run read 0.90 uA at slow and 1.11 uA at fast, with FIRE at 0.3 and 0.9 mV at
-most.
+the drawn blocks and the whole control as transistors from the kit's schematic cell netlists.
+The ``standby`` row holds that supply current to 1.2 uA at typical alone. No row judges the
+standby supply at slow or fast, and no run has measured the drawn macro's standby supply. The
+``standby_fire`` row holds FIRE below 0.2 V at every corner; the same run read at most 0.3 mV
+at slow and 0.9 mV at fast.
 
 You leave standby by releasing RESET_N. The release is synchronised to the falling CLK edge.
 The comparator's clock gate opens on the second falling edge after the release, so the
@@ -154,9 +175,10 @@ Electrical characteristics
 Every figure in the table below comes from one run of ``signoff run signoff/oripstat.toml`` on
 a clean clone in CI (commit 2b23fa1), from the bench named in the last column. Blank cells are
 corners at which the row is not judged. In the Source column, "extracted" means the drawn
-analog blocks from their extraction, "whole control" the routed control as kit transistors,
-and "cut control" the routed control with its cells on the analog nets as kit transistors and
-the rest as the kit's logic models inside ngspice (see Layout below).
+analog blocks from their extraction, "whole control" the routed control as kit transistors
+from the kit's schematic cell netlists, without the cells' own junction and wiring
+capacitance, and "cut control" the routed control with its cells on the analog nets as kit
+transistors and the rest as the kit's logic models inside ngspice (see Layout below).
 
 .. list-table::
    :header-rows: 1
@@ -262,13 +284,15 @@ the rest as the kit's logic models inside ngspice (see Layout below).
      - 2.31 uA
      -
      -
-     - extracted, whole control
+     - extracted, whole control (cells without their internal capacitance; the drawn macro
+       draws more)
      - ``supply``
    * - Supply current in standby (limit 1.2 uA)
      - 0.95 uA
      -
      -
-     - extracted, whole control
+     - extracted, whole control (cells without their internal capacitance; the drawn macro
+       draws more)
      - ``standby``
 
 The count moves with the kit's MIM capacitance corners by about 11% each way. Your
@@ -318,7 +342,9 @@ which a discharged electrode draws at power-up. The worst margin over the three 
 0.4 and 0.6 V and Rs from 50 Ohm to 5 kOhm is 49.6 degrees at 20 uA and 50.8 degrees at
 10 uA (fast corner), and 60 degrees or more up to 1 uA (``loop`` bench, extracted core,
 commit 683f460). Power-up from a discharged 10 nF electrode settles WE within 1 mV of its final
-value in 1.1 to 1.4 ms with no overshoot or ringing (``make powerup``, same commit).
+value in 1.1 to 1.4 ms with no overshoot or ringing (``make powerup``, same commit). That is
+not yet settled for a reading: 1 mV on 10 nF is 10 pC, the charge of a whole conversion. Hold
+RESET_N as Operation says.
 
 The verified range of the count is 1 to 150 nA. OVR flags every count below 153, which is the
 count of 150 nA at the slow corner (``make range``, model from the extracted blocks), so
@@ -346,13 +372,13 @@ Supply current
    * - Comparator at 2 MHz
      - 0.41 uA
      - ``comparator`` (``comparator.toml``)
-   * - Control at 2 MHz, with the comparator's clock
+   * - Control at 2 MHz, with the comparator's clock, cells without their internal capacitance
      - 1.19 uA
      - ``supply`` less the two rows above
-   * - Channel at 10 nA
+   * - Channel at 10 nA, control cells without their internal capacitance
      - 2.31 uA
      - ``supply``
-   * - Channel in standby, RESET_N low
+   * - Channel in standby, RESET_N low, control cells without their internal capacitance
      - 0.95 uA
      - ``standby``
    * - CLK pin, drawn from your clock driver
@@ -361,7 +387,12 @@ Supply current
 
 The channel's, the control's, the standby and the CLK pin's figures are from the CI run of
 commit 4b84a6a, with the whole control as transistors; the block rows are from their own
-benches.
+benches. The ``supply`` and ``standby`` benches take the control's cells from the kit's
+schematic netlists and add only the routed nets' extracted capacitance. Those netlists carry no
+junction areas and no wiring inside the cell, so the charge of the cells' own diffusion and
+wiring, which switches on every clock, is missing from the control's, the channel's and the
+standby rows. The drawn macro, whose extraction holds that capacitance, draws more than they
+say. No bench reads the supply current of the extracted macro.
 
 The control's output register, OVF and OVR are 17 latches behind the kit's clock gate, so
 only its 20 flip-flops see every clock.

@@ -1176,8 +1176,9 @@ figures were 71.8 degrees for ``stability``, 70.1 for ``loop_margin_low_current`
 ``loop_margin_high_current`` (fast, 70 C, 1.62 V, 20 uA), 78.1 dB of OTA gain, 1.93 pA of
 leakage, 3.83 pA of transfer offset, -2.36 mV of nominal offset, 182 to 230 counts, the first
 reset within 1.0002 to 1.0007 clocks, Z within 1.27 mV of VRST after it, and FIRE at most
-0.7 mV in standby. The standby supply read 0.91 to 1.11 uA; its row is judged at typical
-alone and was not held at the crossings.
+0.7 mV in standby. The standby supply read 0.91 to 1.11 uA, with the control's cells from the
+kit's schematic netlists and so without their internal capacitance; the drawn macro draws more.
+Its row is judged at typical alone and was not held at the crossings.
 
 Power-up
 --------

@@ -464,3 +464,9 @@ that covers it. No limit of the specification was changed.
        1.3 V after release, with a reset-swing row. The macro's half of the case is the next
        step's.
      - The ``fidelity_reset_swing`` row.
+   * - S1
+     - Supply figures left out the control cells' own capacitance; RESET_N was released with
+       1 mV, a whole conversion's charge, still to settle.
+     - moderate
+     - Figures say so; Operation holds RESET_N 11 (RD + Rs) Ci.
+     - No bench; documents only.

@@ -51,11 +51,12 @@ tests passed, and 346 in the later runs with the slice timer's new tests. The co
 A blank cell is a corner at which the row is not judged. In the Netlist column, "extracted
 blocks" means that the drawn core, bias and comparator were simulated from their
 capacitance-only extractions. "Whole control" means the routed control as kit transistor cells
-with its extracted wire capacitance, and "cut control" the same routed control cut at its
-analog boundary: its 7 boundary cells as kit transistor cells with their wire capacitance and
-its other 134 cells as the kit's Verilog models in Icarus inside ngspice, with the corner's
-cell delays (Co-simulated control). signoff's own table labels some of these rows "schematic",
-because the control and the benches' kit cells are not drawn.
+with its extracted wire capacitance, the cells from the kit's schematic netlists, which carry
+no junction areas and no wiring inside the cell, and "cut control" the same routed control cut
+at its analog boundary: its 7 boundary cells as kit transistor cells with their wire
+capacitance and its other 134 cells as the kit's Verilog models in Icarus inside ngspice, with
+the corner's cell delays (Co-simulated control). signoff's own table labels some of these rows
+"schematic", because the control and the benches' kit cells are not drawn.
 
 | Row | Limit | typical | slow | fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
@@ -74,8 +75,8 @@ because the control and the benches' kit cells are not drawn.
 | Loop phase margin at 0.3, 1, 10 and 20 uA | at least 45 deg | 59.9 deg | 65.8 deg | 49.6 deg | `loop` | extracted core and bias |
 | OTA DC gain, worst of 1 and 100 nA | at least 60 dB | 80.3 dB | 78.5 dB | 78.3 dB | `loop` | extracted core and bias |
 | IBIAS pin voltage | at least 0.5 V | 1.27 V | 0.96 V | 1.61 V | `offset` | extracted core and bias |
-| Supply current at 10 nA | at most 4 uA | 2.31 uA |  |  | `supply` | extracted blocks, whole control |
-| Supply current in standby, RESET_N low | at most 1.2 uA | 0.950 uA |  |  | `standby` | extracted blocks, whole control |
+| Supply current at 10 nA | at most 4 uA | 2.31 uA |  |  | `supply` | extracted blocks, whole control; cells without their internal capacitance, the drawn macro draws more |
+| Supply current in standby, RESET_N low | at most 1.2 uA | 0.950 uA |  |  | `standby` | extracted blocks, whole control; cells without their internal capacitance, the drawn macro draws more |
 | FIRE in standby, highest level | at most 0.2 V | 0.6 mV | 0.3 mV | 0.9 mV | `standby` | extracted blocks, whole control |
 | Linearity of count against 1/I, 1 to 100 nA | at most 1% | 0.123% | 0.148% | 0.146% | `model` | model from extracted blocks |
 | Model against transistors at 100 nA | at most 2% | 0.00% | 0.00% | 0.00% | `agreement` | model, extracted blocks, cut control |
@@ -189,7 +190,9 @@ tables and figures are in `doc/design_notes.rst`.
 The power-up of the electrode, VSET stepped with the reset switch closed and Ci discharged, is
 run by `make powerup` outside CI. On commit 683f460 WE settled within 1 mV of its final value in
 1.1 to 1.4 ms at every corner and VSET, with at most 1.1 uV of overshoot and no ringing, while
-the pass device carried up to 34 uA (design notes, Power-up).
+the pass device carried up to 34 uA (design notes, Power-up). That is not yet settled for a
+reading: 1 mV on 10 nF is 10 pC, a whole conversion's charge. The datasheet's Operation says how
+long to hold RESET_N low after power-up.
 
 The verified range of the count is 1 to 150 nA. `make range` runs the model from 1 to 150 nA at
 every corner outside CI. On commit e00c476 it gave 0.18% of linearity or less and 153 counts
@@ -603,16 +606,22 @@ corners in parallel, on a machine loaded with other runs).
 | `bias` | Cascoded PMOS reference unit fed by IBIAS (100 nA out of the pin), and copies of repeated units that set PBIAS, PCAS, NCAS and NBIAS. Drawn and extracted | 0.71 uA with `core` and IBIAS |
 | `core` | Folded-cascode OTA of repeated units, nfet_01v8_lvt pass device, 20 pF of MIM, pfet_01v8_lvt reset switch, RD of 20 kOhm, lead network on the OTA output. Drawn and extracted | (with `bias`) |
 | `comparator` | StrongARM latch with a 10 um2 input pair and a slow tail, matched inverters and a NOR3 SR latch with a reset input, no static current. Drawn and extracted | 0.41 uA |
-| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, clock gates of the comparator, counter and output latches, one-clock reset pulse, 15-bit counter, output latches and VALID strobe | 1.19 uA |
+| `control` | Routed from `rtl/control.sv`: RESET_N synchroniser, clock gates of the comparator, counter and output latches, one-clock reset pulse, 15-bit counter, output latches and VALID strobe | 1.19 uA, cells without their internal capacitance |
 
 The `bias` and `core` figure is the operating point of the `offset` bench at VSET 0.5 V with
 the extracted core and bias (`signoff sim signoff/oripstat.toml offset --corner typical
 --samples 0`). The comparator figure is the mean supply of the drawn comparator in its own
 `comparator` bench at typical, over the 30 samples of `signoff run signoff/comparator.toml`. The
 control's figure is what remains of the `supply` bench at typical (2.31 uA for the whole
-channel at 10 nA, CI run of commit 4b84a6a) after the other two rows. It
-now includes the charge of the comparator's clock, which the control's clock gate drives, and
-was 0.97 uA with the control before standby (commit 5b01a06). The bench clock charges the CLK
-pin of the control, 0.02 uA at 2 MHz (`clock_ua` of the same run; 0.12 uA in the CI run of commit e2ad991,
-and the control has been routed again since), which your clock driver supplies and the supply
-row does not include.
+channel at 10 nA, CI run of commit 4b84a6a) after the other two rows. It includes the charge of
+the comparator's clock, which the control's clock gate drives, and was 0.97 uA with the control
+before standby (commit 5b01a06). The bench clock charges the CLK pin of the control, 0.02 uA at
+2 MHz (`clock_ua` of the same run; 0.12 uA in the CI run of commit e2ad991, and the control has
+been routed again since), which your clock driver supplies and the supply row does not include.
+
+The `supply` and `standby` benches take the control's cells from the kit's schematic netlists
+and add only the routed nets' extracted capacitance. Those netlists carry no junction areas and
+no wiring inside the cell, so the charge of the cells' own diffusion and wiring, which switches
+on every clock, is missing from every control and channel figure above and from the supply and
+standby rows of the Results. The drawn macro, whose extraction holds that capacitance, draws
+more than they say. No bench reads the supply current of the extracted macro.
