@@ -920,7 +920,11 @@ CI with the macro bench and the 10 nA conversion
    The blocks' and the macro's lanes now run under ``nice``, and the channel's configuration
    takes all but one core, so the conversion keeps a core of its own from its start. The next
    run (clean clone of b7988fc) took 28.0 minutes and 114.7 minutes of CPU with the same
-   figures, inside both aims, with the ``agreement`` bench at 1,442 s against 1,619 s.
+   figures, inside both aims, with the ``agreement`` bench at 1,442 s against 1,619 s. The
+   run after it (clean clone of 1977a56; documents, time-outs and the cut script's walk of the
+   clock tree changed) gave the same verdicts in 29.6 minutes but used 137.8 minutes of CPU,
+   with the planted faults of ``channel.toml`` at 867 s, so the CPU row is back in
+   ``signoff/pending``.
 
 A slice timer that lost the transient
    Once the ``channel`` deck ran its transient from ``bench/first_conversion.control`` through

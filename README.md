@@ -143,8 +143,12 @@ over both aims, with the benches of the whole control 40 to 50% slower than in t
 the blocks' and the macro's lanes run at a lower priority and the channel's configuration
 leaves a core for the conversion (Getting started). The run before, on 3e75634 without the macro's bench
 and the 10 nA conversion, took 29.7 minutes and 149.9 minutes of CPU, with a cut of 16 cells
-and ngspice's trtol of 1 in every deck of the cut (design notes, Co-simulated control). A
-2-core machine should need about an hour.
+and ngspice's trtol of 1 in every deck of the cut (design notes, Co-simulated control). The
+run after b7988fc, on 1977a56 (documents, time-outs and the cut script's walk of the clock
+tree changed), returned 0 with the same verdicts after 29.6 minutes and used 135.3 minutes of
+user and 2.6 minutes of system CPU, over the 120 minutes aimed at, with the planted faults of
+`channel.toml` at 867 s; the CPU row stands in `signoff/pending`. A 2-core machine should need
+about an hour.
 
 The table gives the CPU (user and system) of each part of CI. The parts that this release
 changed or added were run again on the built clone of 2b23fa1 after CI with `/usr/bin/time`
